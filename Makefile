@@ -1,0 +1,74 @@
+# ==============================================================================
+# Makefile : PASWO netlists, logic, benches and sign-off
+# ==============================================================================
+SHELL        := /bin/bash
+PDK_ROOT     ?= /opt/pdk
+export PDK_ROOT
+export PDK   := ihp-sg13g2
+PYTHON       ?= python3
+SIGNOFF      ?= signoff
+CONFIG       := signoff/paswo.toml
+
+XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS     := $(XSCHEM_CELLS:%=build/xschem/%.spice)
+RTL          := $(wildcard rtl/*.sv)
+
+.PHONY: all netlists rtl whole test pytest rtltest signoff tools clean
+
+all: netlists rtl whole
+
+# ------------------------------------------------------------------------------
+# Tool and kit checks
+# ------------------------------------------------------------------------------
+tools:
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" || { echo "error: PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit" >&2; exit 1; }
+	@for tool in xschem ngspice iverilog vvp verilator $(SIGNOFF); do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
+	@mkdir -p $(HOME)/.xschem
+
+# ------------------------------------------------------------------------------
+# Schematic netlists
+# ------------------------------------------------------------------------------
+netlists: tools $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc Makefile | tools
+	@mkdir -p build/xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	@test -s $@ || { echo "error: xschem wrote no netlist for $*" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+rtl: tools
+	@$(MAKE) -s -C rtl
+
+rtltest: rtl
+	@$(MAKE) -s -C rtl test
+
+# ------------------------------------------------------------------------------
+# Whole circuit at typical
+# ------------------------------------------------------------------------------
+whole: netlists rtl
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: netlists rtl pytest rtltest signoff
+
+signoff: netlists rtl
+	@start=$$(date +%s); status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "signoff wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	exit $$status
+
+clean:
+	rm -rf build

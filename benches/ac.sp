@@ -1,0 +1,116 @@
+PASWO tank frequency against code
+* ==============================================================================
+* ac.sp : impedance peak of the biased tank at all 128 codes
+* ==============================================================================
+
+.include ../spice/osc_core.spice
+.include ../spice/wires/cml_buffer.spice
+.include ../spice/prescaler.spice
+.include ../spice/wires/cml2cmos.spice
+.include mixer_load.spice
+
+.param vdd=1.2
+.csparam supply={vdd}
+
+* ------------------------------------------------------------------------------
+* Supplies, bias and enable
+* ------------------------------------------------------------------------------
+vdd    vdd    0      {vdd}
+vss    vss    0      0
+iref   vdd    iref   100u
+ven    en_s   0      {vdd}
+ren    en_s   en     1k
+vdiv   div_s  0      {vdd}
+rdiv   div_s  div_en 1k
+
+* ------------------------------------------------------------------------------
+* Code inputs
+* ------------------------------------------------------------------------------
+vcode0  c0  0  0
+vcode1  c1  0  0
+vcode2  c2  0  0
+vcode3  c3  0  0
+vcode4  c4  0  0
+vcode5  c5  0  0
+vcode6  c6  0  0
+rcode0  c0  code0  1k
+rcode1  c1  code1  1k
+rcode2  c2  code2  1k
+rcode3  c3  code3  1k
+rcode4  c4  code4  1k
+rcode5  c5  code5  1k
+rcode6  c6  code6  1k
+
+* ------------------------------------------------------------------------------
+* Tank, coil and loads
+* ------------------------------------------------------------------------------
+xcore   lop lon code0 code1 code2 code3 code4 code5 code6 en iref vdd vss  osc_core
+xcoil   lop lon vdd  coil
+
+xbuf    lop lon outp outn en iref vdd vss  cml_buffer
+xwbuf   lop lon outp outn en iref vss      cml_buffer_wires
+
+* divider chain, on, as while the search counts
+xdiv    outp outn d4p d4n div_en iref vdd vss  prescaler
+xconv   d4p d4n div4 div_en iref vdd vss       cml2cmos
+xwconv  d4p d4n div4 div_en iref vss           cml2cmos_wires
+
+* one mixer switch pair, held at 0.4 V
+xmix    lop lon mixcm vss  mixer_load
+vmix    mix_s  0      0.4
+rmix    mix_s  mixcm  100
+
+* unit differential test current
+iac     lon  lop  dc 0 ac 1
+
+* Direct Newton fails on this operating point at every code and gmin stepping
+* then costs a second each, so the deck starts with a short gmin ramp instead.
+.option noopiter gminsteps=5
+
+* ------------------------------------------------------------------------------
+* Sweep of every code
+* ------------------------------------------------------------------------------
+* The peak is the zero of Im(Y) of the tank admittance. Im(Y) times f is close
+* to linear in f, so its zero interpolates to a few kHz on a 20 MHz grid.
+.control
+save v(lop) v(lon)
+setplot const
+let freq = vector(128)*0
+let code = 0
+while code < 128
+  let rest = code
+  let bit = 0
+  while bit < 7
+    let level = (rest - 2*floor(rest/2))*supply
+    alter vcode$&bit dc = $&level
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  ac lin 48 2.0g 2.95g
+  let yimag = imag(1/(v(lop) - v(lon)))*frequency
+  meas ac fpeak when yimag=0
+  let freq[code] = fpeak
+  destroy
+  let code = code + 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+setplot const
+if vecmin(freq) > 0
+  let step = (freq[0,126] - freq[1,127])/1e6
+  let max_step = vecmax(step)
+  let min_step = vecmin(step)
+  let f_code0 = freq[0]/1e9
+  let f_code127 = freq[127]/1e9
+  echo "max_step_mhz = $&max_step"
+  echo "min_step_mhz = $&min_step"
+  echo "f_code0_ghz = $&f_code0"
+  echo "f_code127_ghz = $&f_code127"
+else
+  echo "error: a code found no impedance peak"
+end
+.endc
+
+.end

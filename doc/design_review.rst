@@ -1,0 +1,73 @@
+=====================================
+PASWO design review of the plan
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed by reading only, before any circuit existed, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below was worked as a concrete case against the plan's own numbers. The table gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - DIV_EN also switched the buffer. Its input pair loses 4 to 8 fF of gate capacitance when its tail turns off, which moves code 0 up by 2.7 to 5.4 MHz after calibration, so the in-use error reaches 6 to 9 MHz against 5 MHz. The model saw one buffer state only.
+     - serious
+     - The buffer stays on with EN and DIV_EN gates only the prescaler and converter. The buffer gate is driven through a capacitive divider. The search counts calibration-state frequencies and the model judges use-state frequencies.
+     - ``tran.div_en_shift_mhz`` at codes 0, 64 and 127 at every corner, held to 0.5 MHz by the project row ``div_en_shift``.
+   * - R2
+     - A 1 mV imbalance set at time zero decays with a 1.3 ns envelope time constant to about 7e-12 V before EN rises 25 to 50 ns later, so start-up grows from round-off and a symmetric schematic may not start.
+     - serious
+     - Every start-up bench applies the imbalance at the rising edge of EN, as a short differential charge from a source of known resistance.
+     - ``whole.t90_ns`` at every corner, shown beside ``startup.t90_ns`` at slow (agreement within 10 ns is the review's check).
+   * - R3
+     - The logic had no way to keep the oscillator on outside an event. Only rst_n stopped it, and rst_n cleared the code, so the specified on and off cycling per packet with the code held was impossible.
+     - serious
+     - Input osc_on, osc_en = busy or osc_on, the code is cleared only by rst_n, and start is accepted while the oscillator is on.
+     - Icarus test of paswo_cal: an event, osc_on low for 10 us and high again, code unchanged, osc_en follows osc_on, div_en stays low.
+   * - R4
+     - At slow, code 0, the tank swings about 0.4 V peak per side and the buffer's low output is 0.59 V. Keeping pair and tail saturated needs a drain at 0.71 V or more, whatever the input common mode. A stacked CML latch clock pair fails the same way.
+     - serious
+     - The buffer gate is driven through a capacitive divider of about 2:1 to a lower common mode set by a large rppd bias. The latch clock is level-shifted the same way or the latch has no stacked tail.
+     - ``tran.tail_headroom_mv`` at code 0 at every corner, held to 50 mV by the project row ``tail_headroom``, and the ``swing`` row.
+   * - R5
+     - The headroom rule covered switching pairs too. The conducting pair device sees Vg - Vd equal to the differential peak, so it is in triode at every peak and no circuit could meet the rule.
+     - minor
+     - Switching pairs are exempt from the headroom rule. The amplitude at code 0 is taken from ``tran``, and the model's large-signal term is fitted at codes 16 and 112 and compared at 0, 64 and 127.
+     - ``tail_headroom`` lists tail and mirror devices only. ``model_agreement`` at code 0 (pending with the model).
+   * - R6
+     - A bit-3 unit planted at twice its size opens a gap of 2 LSB, so the calibration figure reads 4.1 to 5.4 MHz and the fault is caught at slow only, by 0.4 MHz.
+     - minor
+     - The unit is planted at three times its size, which gives 6.8, 7.4 and 8.1 MHz at fast, typical and slow.
+     - The model fault, pending with the model.
+   * - R7
+     - The whole-circuit run needs about 750 ns, not 550 ns, and start-up simulates the whole bank for 500 ns at two codes, so the benches add up to about 130 core-minutes at three corners.
+     - minor
+     - The ``whole`` and ``startup`` budgets were raised to 10 and 6 core-minutes, and one ``whole`` run at typical was timed before the other benches were written.
+     - CI prints the sign-off wall time.
+
+2. Later cases
+==============
+
+A second reading of the plan and the specification raised the case below. It was worked by reading and checked by the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The model separates the counting state (DIV_EN high) from the use state (DIV_EN low) only through small-signal ``ac`` capacitances, and ``ac`` has no running prescaler, so both states can come out equal. A 1.5 MHz large-signal shift in ``tran`` would give a true worst error of 3.5 + 0.5 + 1.5 = 5.5 MHz while the model still reports about 4.0 MHz.
+     - serious
+     - The shift when DIV_EN falls is held to 0.5 MHz at every corner by a project row on ``tran``, so a larger shift fails sign-off whatever the model says. The model must take its use-state frequencies from transients of the whole chain with the prescaler and converter running and stopped at its fitting codes.
+     - ``div_en_shift`` row on ``tran.div_en_shift_mhz``. The model's part stays on the open list until the model is built.

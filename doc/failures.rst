@@ -1,0 +1,85 @@
+=====================================
+PASWO design failures
+=====================================
+
+1. Failures met while building
+==============================
+
+Each note gives what failed, its cause and the fix. Figures are from schematic simulations at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Item
+     - Failure
+     - Cause
+     - Fix
+   * - F1
+     - A three-level CML latch (data pair on clock pair on tail) did not latch at 1.2 V, typical corner.
+     - The clock pair drain sat at about 0.35 V, so the pair was in deep triode and could not steer the tail current. A lower clock common mode starved the tail below Vdsat + 50 mV instead.
+     - Two-level latch without a stacked tail. Each half has its own IREF mirror device whose gate is AC-coupled to the clock and biased through about 10 kohm, so the two clocked tails form the clock switching pair.
+   * - F2
+     - With equal track and hold pairs the latch lost its state within one half period.
+     - The hold pair's loop gain was below one at 3 GHz with the first load value.
+     - A small track pair, a strong hold pair and higher rppd loads.
+   * - F3
+     - The second divide-by-2 never toggled, first at typical.
+     - The master-slave loop is exactly symmetric in a simulation without mismatch, so it sat at its metastable point, and the first latch cell gave it too little clock swing at half the frequency.
+     - A second, lower-current latch cell for the second stage and a defined start state while DIV_EN is low.
+   * - F4
+     - The converter's delay drifted over the first 40 ns at slow, -40 C.
+     - The 0.5 um bias switch halves sat in weak inversion near 0.6 V, so the tail gate crept from 0.541 V to 0.580 V.
+     - Both switch halves widened to 2 um. The gate settles by 10 ns.
+   * - F5
+     - The co-simulated logic never started a calibration event.
+     - The logic leaves reset on the second clk edge after rst_n rises, so a start pulse that ended before the third edge was lost.
+     - The whole-circuit testbench holds start high across the third clk edge after reset.
+   * - F6
+     - A transient of the whole chain ran at 0.2 ns of simulated time per second, so one 340 ns code of ``tran`` took over 20 minutes, typical corner.
+     - The first bank unit carried four weak bias devices besides its switch, so 635 bank transistors took 70% of the device evaluation time (8 ms for each Newton iteration). A second cut with two long NMOS to a per-bit inverse line still had 381.
+     - The bias devices moved from each unit to one bank_bias instance per bit, with m equal to the bit's unit count. Each unit keeps its own cap_cmim pair and switch. The same 20 ns ran 3.7 times faster than with the first unit.
+   * - F7
+     - The operating point of ``ac`` took about 1 s at each of the 128 codes.
+     - Direct Newton failed at every code, and ngspice then fell back to full gmin stepping.
+     - The deck starts with a short gmin ramp (``noopiter gminsteps=5``), and the whole sweep takes 30 to 50 s.
+   * - F8
+     - ``.noise`` wrote no output.
+     - The deck's ``save`` list for the transient also applied to the noise analysis.
+     - ``delete all`` before the noise analysis.
+   * - F9
+     - The transient frequency read 0.35% low with a 10 ps step limit under gear integration, typical corner, code 0.
+     - Gear integration at about 14 points per period shifts the frequency of a high-Q tank. At 5 ps it still read 0.25% low, and trapezoidal integration at 5 ps read 0.07% low against a 2 ps run.
+     - ``tran`` integrates with the trapezoidal rule at 5 ps, and ``whole`` at 10 ps, where the judge compares edges of the same run. ``startup`` prints no frequency.
+   * - F10
+     - The start imbalance of the prescaler vanished at once, and both stages stayed balanced after DIV_EN rose.
+     - A pull-down gated by the inverted enable let go within picoseconds, while the clocked tails need 10 to 20 ns to bias from IREF through their coupling capacitors.
+     - The start device is gated by a timer node that discharges only once the tail bias is up, 20 to 40 ns after DIV_EN.
+   * - F11
+     - The prescaler tails crept for more than 40 ns at slow, -40 C, and stage 1 divided only near full bias at slow, 85 C.
+     - The 1 um and 2 um IREF pass gates conducted only near threshold, and the hold gain of stage 1 was too low with 700 ohm loads.
+     - 8 um pass gates, smaller clock coupling capacitors, a 5 kohm gate bias, and 900 ohm loads in stage 1.
+   * - F12
+     - Stage 2 of the prescaler skipped pulses or free-ran at the hot corners, and froze with larger track pairs.
+     - Its loop gain was either too low (1.2 kohm loads, 4 um hold pair) or high enough to oscillate without a clock (1.8 kohm), and a track pair of 1.5 um or more held the loop at balance.
+     - 1.5 kohm loads, an 8 um hold pair and a 1 um track pair. The start device has L = 4 um, so its offset is a few mV and no pulse is skipped at fast.
+   * - F13
+     - The whole-circuit testbench wrote no waveform table for the step judge.
+     - Two vectors computed in the control section had the names of nets of the deck, and ngspice refused to write them on one scale.
+     - The vectors were renamed (``window``, ``enable``).
+
+2. Design points not yet met
+============================
+
+These misses concern the plan's design points, not rows of the specification, and stay on the open list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Item
+     - Miss
+     - Cause and state
+   * - D1
+     - Small-signal loop gain gm Rp / 2 is 1.57 at slow, code 127, against the plan's 2 (schematic, by hand from the pair's gm of 14.0 mS and the coil's 224 ohm).
+     - The tail mirror gives 3.43 mA at slow instead of 4.0 mA, because its Vds (0.29 V) is far below that of the reference diode (0.58 V) at L = 0.26 um. A wider pair or a cascoded reference would restore it. Start-up at slow still meets its row.

@@ -1,0 +1,61 @@
+# ==============================================================================
+# test_gen_osc_bank.py : checks of the generated bank netlist
+# ==============================================================================
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import gen_osc_bank  # noqa: E402
+
+
+def unit_lines(text):
+    return [line.split() for line in text.splitlines() if line.endswith(" bank_unit")]
+
+
+def test_binary_weights():
+    units = unit_lines(gen_osc_bank.bank_netlist())
+    counts = [sum(1 for unit in units if unit[5] == f"CODE{bit}") for bit in range(7)]
+    assert counts == [1, 2, 4, 8, 16, 32, 64]
+
+
+def test_separate_instances_without_m():
+    text = gen_osc_bank.bank_netlist()
+    names = [unit[0] for unit in unit_lines(text)]
+    assert len(names) == 127 == len(set(names))
+    units = [line for line in text.splitlines() if " bank_unit" in line]
+    assert not any(re.search(r"\bm=", line) for line in units)
+
+
+def test_each_unit_has_its_wire_load():
+    text = gen_osc_bank.bank_netlist()
+    loads = [line for line in text.splitlines() if line.endswith("bank_unit_wires")]
+    assert len(loads) == 127
+
+
+def test_units_share_their_bit_nodes():
+    units = unit_lines(gen_osc_bank.bank_netlist())
+    for unit in units:
+        bit = unit[5].removeprefix("CODE")
+        assert unit[3:5] == [f"A{bit}", f"B{bit}"]
+
+
+def test_each_bit_has_bias_scaled_to_its_units():
+    text = gen_osc_bank.bank_netlist()
+    bias = [line.split() for line in text.splitlines() if line.endswith(" bank_bias") or " bank_bias m=" in line]
+    assert [line[-1] for line in bias] == [f"m={2 ** bit}" for bit in range(7)]
+    assert [line[1:4] for line in bias] == [[f"A{bit}", f"B{bit}", f"CODE{bit}"] for bit in range(7)]
+
+
+def test_committed_netlist_is_current():
+    committed = (ROOT / "spice" / "osc_bank.spice").read_text()
+    assert committed == gen_osc_bank.bank_netlist()
+
+
+def test_unwritable_output_fails(tmp_path):
+    with pytest.raises(OSError):
+        gen_osc_bank.main(["-o", str(tmp_path / "missing" / "osc_bank.spice")])

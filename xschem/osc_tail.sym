@@ -1,0 +1,27 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -60 80 60 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=TAIL dir=inout}
+L 4 -100 -40 -80 -40 {}
+T {TAIL} -75 -46 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=IREF dir=inout}
+L 4 -100 -20 -80 -20 {}
+T {IREF} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=EN dir=in}
+L 4 -100 0 -80 0 {}
+T {EN} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VDD dir=inout}
+L 4 -100 20 -80 20 {}
+T {VDD} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
+L 4 -100 40 -80 40 {}
+T {VSS} -75 34 0 0 0.2 0.2 {}
+T {@symname} -70 -85 0 0 0.3 0.3 {}
+T {@name} -70 65 0 0 0.2 0.2 {}
