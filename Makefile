@@ -51,6 +51,7 @@ rtltest: rtl
 # ------------------------------------------------------------------------------
 whole: netlists rtl
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
+	@cat build/signoff/paswo.sim.whole/spec/whole/tt/post.log
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

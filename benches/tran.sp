@@ -24,14 +24,16 @@ iref    vdrv    iref    100u
 * ------------------------------------------------------------------------------
 * One run visits codes 0, 64 and 127. At each code the calibration state
 * (DIV_EN high) is measured first, then DIV_EN falls and the use state is
-* measured. DIV_EN rises again with each code change.
+* measured. DIV_EN rises again with each code change. The tank gets 100 ns
+* after a code change, because a step of 63 or 64 units drops its amplitude
+* and the slow corner needs that long to regrow it.
 ven     en_s    0       pwl(0 0 2n 0 2.1n {vdd})
 ren     en_s    en_in   100
 vdiv    div_s   0       pwl(0 0 2n 0 2.1n {vdd} 112n {vdd} 112.1n 0 150n 0 150.1n {vdd}
-+                           205n {vdd} 205.1n 0 245n 0 245.1n {vdd} 302n {vdd} 302.1n 0)
++                           274n {vdd} 274.1n 0 310n 0 310.1n {vdd} 436n {vdd} 436.1n 0)
 rdiv    div_s   div_in  100
 vhigh   high_s  0       pwl(0 0 150n 0 150.1n {vdd})
-vlow    low_s   0       pwl(0 0 245n 0 245.1n {vdd})
+vlow    low_s   0       pwl(0 0 310n 0 310.1n {vdd})
 xben    en      en_in   vdrv vss  sg13g2_buf_1
 xbdiv   div_en  div_in  vdrv vss  sg13g2_buf_1
 
@@ -82,7 +84,7 @@ save v(lop) v(lon) v(xdut.bufp) v(xdut.bufn) i(vsup)
 + @n.xdut.xcore.xtail.xmtail.nsg13_lv_nmos[vds] @n.xdut.xcore.xtail.xmtail.nsg13_lv_nmos[vdss]
 + @n.xdut.xbuf.xmt.nsg13_lv_nmos[vds] @n.xdut.xbuf.xmt.nsg13_lv_nmos[vdss]
 + @n.xdut.xconv.xm9.nsg13_lv_nmos[vds] @n.xdut.xconv.xm9.nsg13_lv_nmos[vdss]
-tran 1p 342n 0 5p
+tran 1p 478n 0 5p
 
 let prescaler_in = v(xdut.bufp) - v(xdut.bufn)
 let swing_min = 1e9
@@ -95,12 +97,12 @@ foreach code 0 64 127
     let use_at = 125n
   end
   if $code = 64
-    let cal_at = 180n
-    let use_at = 218n
+    let cal_at = 250n
+    let use_at = 286n
   end
   if $code = 127
-    let cal_at = 275n
-    let use_at = 315n
+    let cal_at = 410n
+    let use_at = 450n
   end
   meas tran cal_start when v(lop)=v(lon) rise=1 td=$&cal_at
   meas tran cal_stop when v(lop)=v(lon) rise=51 td=$&cal_at

@@ -177,6 +177,7 @@ def main(arguments=None):
               + (f", wrong: {' '.join(step.wrong)}" if step.wrong else ""))
         print(f"step{number}_code = {step.trial_code}")
         print(f"step{number}_count = {step.count}")
+        print(f"step{number}_kept = {int(step.kept)}")
         print(f"step{number}_f_ghz = {step.frequency_hz / 1e9:.6f}")
     print(f"steps_judged = {len(steps)}")
     print(f"wrong_steps = {sum(bool(step.wrong) for step in steps)}")

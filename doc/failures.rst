@@ -39,6 +39,10 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - A transient of the whole chain ran at 0.2 ns of simulated time per second, so one 340 ns code of ``tran`` took over 20 minutes, typical corner.
      - The first bank unit carried four weak bias devices besides its switch, so 635 bank transistors took 70% of the device evaluation time (8 ms for each Newton iteration). A second cut with two long NMOS to a per-bit inverse line still had 381.
      - The bias devices moved from each unit to one bank_bias instance per bit, with m equal to the bit's unit count. Each unit keeps its own cap_cmim pair and switch. The same 20 ns ran 3.7 times faster than with the first unit.
+   * - F14
+     - With the switch nodes of the off units held by long NMOS whose gate is at VDD, the frequency at code 0 crept up by 3.7 MHz between 60 and 200 ns of a steady run, typical corner. ``tran`` read this as a 0.97 MHz shift when DIV_EN fell.
+     - Those devices source-follow to VDD less Vt and then conduct only in weak inversion, so the tank swing pumped the nodes above VDD (1.25 V to 1.33 V over the run) and their junction capacitance kept falling.
+     - Each bit's bias now pulls its switch nodes to VSS with NMOS while on and to VDD with long PMOS while off. The frequency held to 0.01 MHz from 60 to 200 ns. The PMOS channel adds off-state capacitance, so the unit capacitor grew to 3.52 um and the fixed capacitor shrank to 20.78 um plates.
    * - F7
      - The operating point of ``ac`` took about 1 s at each of the 128 codes.
      - Direct Newton failed at every code, and ngspice then fell back to full gmin stepping.
@@ -67,6 +71,11 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - The whole-circuit testbench wrote no waveform table for the step judge.
      - Two vectors computed in the control section had the names of nets of the deck, and ngspice refused to write them on one scale.
      - The vectors were renamed (``window``, ``enable``).
+
+   * - F15
+     - At slow, the swing at the prescaler input read 8 mV at code 127 in ``tran``, 30 ns after the code had stepped from 64 to 127.
+     - Closing 63 bank switches while the tank swings shares charge between the switch nodes, so the oscillation loses most of its amplitude and regrows at the slow corner's low loop gain. Started at code 127, the same corner swings 342 mV.
+     - ``tran`` gives the tank 100 ns after each code change. The search logic allows 2 clk cycles (50 ns) after a trial bit is set, so the recovery time at slow stays on the open list until the whole-circuit bench or the model shows its effect on the count.
 
 2. Design points not yet met
 ============================

@@ -7,8 +7,8 @@ E {}
 T {cml2cmos : CML divide-by-4 output to CMOS clock} -200 -480 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -17,11 +17,11 @@ C {devices/lab_pin.sym} 20 -30 3 0 {name=p1 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p2 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 30 1 0 {name=p3 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 0 2 0 {name=p4 sig_type=std_logic lab=VSS}
-T {M1: input pair, switches fully at 0.3 V differential peak} -40 45 0 0 0.15 0.15 {}
+T {M1: input pair, wide for a low Vgs, so the tail keeps 50 mV of headroom at slow} -40 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 320 -30 3 0 {name=p5 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 280 0 0 0 {name=p6 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 320 30 1 0 {name=p7 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 320 0 2 0 {name=p8 sig_type=std_logic lab=VSS}
-T {M2: input pair, switches fully at 0.3 V differential peak} 260 45 0 0 0.15 0.15 {}
+T {M2: input pair, wide for a low Vgs, so the tail keeps 50 mV of headroom at slow} 260 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M9
 l=0.26u
 w=5u
