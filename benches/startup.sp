@@ -102,6 +102,7 @@ foreach code 0 127
   let level90 = 0.9*final
   meas tran t_reach when diff=level90 rise=1
   let t90 = (t_reach - t_enable)*1e9
+  echo "t90_code{$code}_ns = $&t90"
   if t90 > worst
     let worst = t90
   end
