@@ -49,7 +49,7 @@ The plan was reviewed by reading only, before any circuit existed, by reviewers 
    * - R7
      - The whole-circuit run needs about 750 ns, not 550 ns, and start-up simulates the whole bank for 500 ns at two codes, so the benches add up to about 130 core-minutes at three corners.
      - minor
-     - The ``whole`` and ``startup`` budgets were raised to 10 and 6 core-minutes. Measured, one ``whole`` run took about 25 minutes at typical and about 40 at fast on one core, and ``startup`` about 6 at slow, so the sign-off run took 2,332 s on 8 cores, over its 30-minute aim.
+     - The ``whole`` and ``startup`` budgets were raised to 10 and 6 core-minutes. In the CI sign-off run, ``whole`` took 26, 23 and 37 minutes at typical, slow and fast, ``tran`` 15 minutes at each corner and ``startup`` 7 minutes at slow, each on one core, so the run took 2,332 s on 8 cores, over its 30-minute aim.
      - CI prints the sign-off wall time.
 
 2. Later cases

@@ -73,7 +73,7 @@ Two commands cover the project. Both need the IHP SG13G2 kit under `PDK_ROOT` (d
 | `make` | netlists every xschem cell, builds the logic, and runs the whole circuit at the typical corner, printing each search step (trial code, count, decision) with the bench's own frequency for the window |
 | `make test` | runs the project's short tests (pytest and Icarus), then `signoff run` on each configuration in `signoff/` |
 
-The sign-off run took 2,332 s on 8 cores, over the aim of 30 minutes. The three `whole` runs dominate it (up to about 40 minutes each at the fast corner).
+The sign-off run took 2,332 s on 8 cores, over the aim of 30 minutes. The three `whole` runs dominate it (26, 23 and 37 minutes on one core at typical, slow and fast).
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds the rows whose model, logic bench and flow are not built yet, the layout of osc_core, and the planted faults that come with those parts.
 
