@@ -13,7 +13,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS     := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 RTL          := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl whole test pytest rtltest signoff tools clean
+.PHONY: all netlists rtl whole crossings test pytest rtltest signoff tools clean
 
 all: netlists rtl whole
 
@@ -52,6 +52,20 @@ rtltest: rtl
 whole: netlists rtl
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 	@cat build/signoff/paswo.sim.whole/spec/whole/tt/post.log
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+# Each block's shortest bench once at every crossing, tabled in doc/crossings.rst
+# whether its rows are met or not.
+CROSSINGS := ss_hot,ff_low_hot,ff_high_cold,ss_bcs,ff_wcs
+
+crossings: netlists rtl
+	@status=0; \
+	$(SIGNOFF) sim crossings/paswo_crossings.toml ac startup prescaler tran \
+	  --corner $(CROSSINGS) --samples 0 -j $$(nproc) --out build/crossings || status=$$?; \
+	$(PYTHON) tools/crossings_table.py --out doc/crossings.rst || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

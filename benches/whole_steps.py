@@ -45,7 +45,7 @@ class Step:
     wrong: list
 
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -53,11 +53,11 @@ def read_table(path):
     except (OSError, ValueError) as error:
         raise BenchError(f"cannot read {path}: {error}") from None
     names = [name.lower() for name in header]
-    if missing := [name for name in COLUMNS if name not in names]:
+    if missing := [name for name in columns if name not in names]:
         raise BenchError(f"{path} lacks the columns {', '.join(missing)}")
     if rows.shape[0] < 100 or rows.shape[1] != len(names):
         raise BenchError(f"{path} holds {rows.shape[0]} rows of {rows.shape[1]} columns, not a waveform")
-    table = {name: rows[:, names.index(name)] for name in COLUMNS}
+    table = {name: rows[:, names.index(name)] for name in columns}
     if not np.all(np.isfinite(rows)) or np.any(np.diff(table["time"]) < 0):
         raise BenchError(f"{path} holds non-finite values or time that runs backwards")
     return table
