@@ -1,6 +1,6 @@
 PASWO divider periods after the largest code step
 * ==============================================================================
-* codestep.sp : DIV4 periods after code 63 to 64 and back
+* codestep.sp : tail at DIV_EN and DIV4 periods after code steps
 * ==============================================================================
 
 .include ../spice/paswo.spice
@@ -21,13 +21,17 @@ iref    vdrv    iref    100u
 * ------------------------------------------------------------------------------
 * Enables and code through kit buffers
 * ------------------------------------------------------------------------------
-* EN and DIV_EN rise together, as at a calibration event. Code 63 holds until
-* 150 ns, code 64 until 325 ns, then code 63 again. Every bit line moves at
-* the same edge, as the search logic's code register does.
+* The tank starts at code 63 with DIV_EN low. At 100 ns DIV_EN rises with the
+* tank running and the code held, as at an event that starts while osc_on
+* keeps the oscillator on. Code 64 follows at 150 ns and code 63 again at
+* 325 ns. Every bit line moves at the same edge, as the search logic's code
+* register does.
 ven     en_s    0       pwl(0 0 2n 0 2.1n {vdd})
 ren     en_s    en_in   100
+vdiv    div_s   0       pwl(0 0 100n 0 100.1n {vdd})
+rdiv    div_s   div_in  100
 xben    en      en_in   vdrv vss  sg13g2_buf_1
-xbdiv   div_en  en_in   vdrv vss  sg13g2_buf_1
+xbdiv   div_en  div_in  vdrv vss  sg13g2_buf_1
 
 vlow    low_s   0       pwl(0 {vdd} 150n {vdd} 150.1n 0 325n 0 325.1n {vdd})
 vhigh   high_s  0       pwl(0 0 150n 0 150.1n {vdd} 325n {vdd} 325.1n 0)
@@ -69,13 +73,43 @@ xflop   q qn div4 qn vdrv vdrv vss  sg13g2_dfrbp_1
 .options method=trap reltol=1e-3
 
 * ------------------------------------------------------------------------------
-* Run and table for the period judge
+* Run, tail current and table for the period judge
 * ------------------------------------------------------------------------------
+* The tail current is the coil's DC current. It flows out of the centre tap,
+* against the direction of the coil's branch currents, and is averaged over
+* two tank periods at a time for 30 ns after DIV_EN rises. A failed measure
+* keeps its old value, so each starts from -1.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(lop) v(lon) v(div4) v(code0) v(code6)
+save v(lop) v(lon) v(div4) v(code0) v(code6) l.xdut.xcoil.l1#branch l.xdut.xcoil.l2#branch
 tran 5p 500n 0 20p
+
+let tail = -(l.xdut.xcoil.l1#branch + l.xdut.xcoil.l2#branch)
+let settled = -1
+meas tran settled avg tail from=80n to=100n
+let dip_max = -1
+let pair = 0
+while pair < 40
+  let pair_start = -1
+  let pair_stop = -1
+  let first = 2*pair + 1
+  let last = 2*pair + 3
+  meas tran pair_start when v(lop)=v(lon) rise=$&first td=100n
+  meas tran pair_stop when v(lop)=v(lon) rise=$&last td=100n
+  if pair_start > 0 and pair_stop > pair_start and settled > 0
+    meas tran pair_avg avg tail from=$&pair_start to=$&pair_stop
+    let dip = 100*abs(pair_avg - settled)/settled
+    let dip_max = max(dip_max, dip)
+  else
+    let dip_max = 1e9
+  end
+  let pair = pair + 1
+end
+let settled_ma = 1e3*settled
+echo "tail_settled_ma = $&settled_ma"
+echo "tail_dip_pct = $&dip_max"
+
 let diff = v(lop) - v(lon)
 let divided = v(div4)/supply
 let code = 63*(v(code0) gt 0.5*supply) + 64*(v(code6) gt 0.5*supply)

@@ -22,18 +22,18 @@ iref    vdrv    iref    100u
 * ------------------------------------------------------------------------------
 * Controls through kit buffers
 * ------------------------------------------------------------------------------
-* One run visits codes 0, 64 and 127. At each code the calibration state
-* (DIV_EN high) is measured first, then DIV_EN falls and the use state is
-* measured. DIV_EN rises again with each code change. The tank gets 100 ns
-* after a code change, because a step of 63 or 64 units drops its amplitude
-* and the slow corner needs that long to regrow it.
+* One run visits codes 0, 64 and 127 in the order of the search logic. At each
+* code the calibration state (DIV_EN high) is measured first, then DIV_EN
+* falls and the use state is measured. DIV_EN rises again with each code
+* change, as the logic raises it with its first code of an event. The tank
+* gets 60 ns after each code change, 10 ns more than the logic's settle.
 ven     en_s    0       pwl(0 0 2n 0 2.1n {vdd})
 ren     en_s    en_in   100
-vdiv    div_s   0       pwl(0 0 2n 0 2.1n {vdd} 112n {vdd} 112.1n 0 150n 0 150.1n {vdd}
-+                           274n {vdd} 274.1n 0 310n 0 310.1n {vdd} 436n {vdd} 436.1n 0)
+vdiv    div_s   0       pwl(0 0 2n 0 2.1n {vdd} 110n {vdd} 110.1n 0 145n 0 145.1n {vdd}
++                           228n {vdd} 228.1n 0 265n 0 265.1n {vdd} 350n {vdd} 350.1n 0)
 rdiv    div_s   div_in  100
-vhigh   high_s  0       pwl(0 0 150n 0 150.1n {vdd})
-vlow    low_s   0       pwl(0 0 310n 0 310.1n {vdd})
+vhigh   high_s  0       pwl(0 0 145n 0 145.1n {vdd})
+vlow    low_s   0       pwl(0 0 265n 0 265.1n {vdd})
 xben    en      en_in   vdrv vss  sg13g2_buf_1
 xbdiv   div_en  div_in  vdrv vss  sg13g2_buf_1
 
@@ -71,20 +71,23 @@ rmix    mix_s   mixcm   100
 xflop   q qn div4 qn vdrv vdrv vss  sg13g2_dfrbp_1
 
 * Trapezoidal integration at 5 ps keeps the frequency error near 0.07%, where
-* gear at the same step reads 0.25% low.
-.options method=trap
+* gear at the same step reads 0.25% low. A 6 ps step adds about 0.03% and runs
+* the bench within its time on the slowest corner, and KLU takes 12% off.
+.options method=trap klu
 
 * ------------------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------------------
 * Each window holds 50 tank periods. Headroom is Vds - Vdsat of every tail and
 * mirror device over the code-0 calibration window, where the tank swings most.
+* Every measure starts from -1, because a failed meas keeps the value of the
+* code before.
 .control
 save v(lop) v(lon) v(xdut.bufp) v(xdut.bufn) i(vsup)
 + @n.xdut.xcore.xtail.xmtail.nsg13_lv_nmos[vds] @n.xdut.xcore.xtail.xmtail.nsg13_lv_nmos[vdss]
 + @n.xdut.xbuf.xmt.nsg13_lv_nmos[vds] @n.xdut.xbuf.xmt.nsg13_lv_nmos[vdss]
 + @n.xdut.xconv.xm9.nsg13_lv_nmos[vds] @n.xdut.xconv.xm9.nsg13_lv_nmos[vdss]
-tran 1p 478n 0 5p
+tran 1p 390n 0 6p
 
 let prescaler_in = v(xdut.bufp) - v(xdut.bufn)
 let swing_min = 1e9
@@ -94,42 +97,50 @@ let windows = 0
 foreach code 0 64 127
   if $code = 0
     let cal_at = 90n
-    let use_at = 125n
+    let use_at = 122n
   end
   if $code = 64
-    let cal_at = 250n
-    let use_at = 286n
+    let cal_at = 205n
+    let use_at = 240n
   end
   if $code = 127
-    let cal_at = 410n
-    let use_at = 450n
+    let cal_at = 325n
+    let use_at = 363n
   end
+  let cal_start = -1
+  let cal_stop = -1
+  let use_start = -1
+  let use_stop = -1
   meas tran cal_start when v(lop)=v(lon) rise=1 td=$&cal_at
   meas tran cal_stop when v(lop)=v(lon) rise=51 td=$&cal_at
   meas tran use_start when v(lop)=v(lon) rise=1 td=$&use_at
   meas tran use_stop when v(lop)=v(lon) rise=51 td=$&use_at
-  let f_cal = 50/(cal_stop - cal_start)
-  let f_use = 50/(use_stop - use_start)
-  let f_ghz = f_use/1e9
-  let f_cal_ghz = f_cal/1e9
-  let shift = abs(f_use - f_cal)/1e6
-  echo "f_code{$code}_ghz = $&f_ghz"
-  echo "fcal_code{$code}_ghz = $&f_cal_ghz"
-  echo "shift_code{$code}_mhz = $&shift"
+  if cal_start > 0 and cal_stop > cal_start and use_start > 0 and use_stop > use_start
+    let f_cal = 50/(cal_stop - cal_start)
+    let f_use = 50/(use_stop - use_start)
+    let f_ghz = f_use/1e9
+    let f_cal_ghz = f_cal/1e9
+    let shift = abs(f_use - f_cal)/1e6
+    echo "f_code{$code}_ghz = $&f_ghz"
+    echo "fcal_code{$code}_ghz = $&f_cal_ghz"
+    echo "shift_code{$code}_mhz = $&shift"
 
-  meas tran in_max max prescaler_in from=$&cal_start to=$&cal_stop
-  meas tran in_min min prescaler_in from=$&cal_start to=$&cal_stop
-  let swing = 1e3*(in_max - in_min)/2
-  echo "swing_code{$code}_mv = $&swing"
+    meas tran in_max max prescaler_in from=$&cal_start to=$&cal_stop
+    meas tran in_min min prescaler_in from=$&cal_start to=$&cal_stop
+    let swing = 1e3*(in_max - in_min)/2
+    echo "swing_code{$code}_mv = $&swing"
 
-  meas tran supply_avg avg i(vsup) from=$&cal_start to=$&cal_stop
-  let idd = -1e3*supply_avg
-  echo "idd_code{$code}_ma = $&idd"
+    meas tran supply_avg avg i(vsup) from=$&cal_start to=$&cal_stop
+    let idd = -1e3*supply_avg
+    echo "idd_code{$code}_ma = $&idd"
 
-  let swing_min = min(swing_min, swing)
-  let shift_max = max(shift_max, shift)
-  let idd_max = max(idd_max, idd)
-  let windows = windows + 1
+    let swing_min = min(swing_min, swing)
+    let shift_max = max(shift_max, shift)
+    let idd_max = max(idd_max, idd)
+    let windows = windows + 1
+  else
+    echo "error: the tank has no 50 periods in a window at code $code"
+  end
 end
 
 let core_room = @n.xdut.xcore.xtail.xmtail.nsg13_lv_nmos[vds] - @n.xdut.xcore.xtail.xmtail.nsg13_lv_nmos[vdss]

@@ -25,9 +25,9 @@ iref    bias    iref    100u
 vclk    clk_s   0       pulse(0 {vdd} 5n 200p 200p 12.3n 25n)
 rclk    clk_s   clk_in  100
 xclk    clk_b   clk_in  vdd vss  sg13g2_buf_1
-vrst    rst_s   0       pwl(0 0 20n 0 20.2n {vdd})
+vrst    rst_s   0       pwl(0 0 3n 0 3.2n {vdd})
 rrst    rst_s   rst_a   100
-vstart  start_s 0       pwl(0 0 60n 0 60.2n {vdd} 90n {vdd} 90.2n 0)
+vstart  start_s 0       pwl(0 0 35n 0 35.2n {vdd} 65n {vdd} 65.2n 0)
 rstart  start_s start_a 100
 von     on_s    0       0
 ron     on_s    on_a    100
@@ -86,17 +86,19 @@ xflop   q qn div4 qn vdd vdd vss  sg13g2_dfrbp_1
 * ------------------------------------------------------------------------------
 * Run and table for the step judge
 * ------------------------------------------------------------------------------
-* Trapezoidal integration keeps the phase error small at a 10 ps step. The
-* judge compares the counter with the tank edges of this same run, so their
-* agreement does not rest on the step.
-.options method=trap
+* Trapezoidal integration at a 20 ps step with reltol 1e-3 and the KLU solver
+* runs in less than half the time of 10 ps and 1e-4. Trial frequencies read
+* about 0.45% low against 10 ps. The judge compares the counter with the tank edges of
+* this same run, so their agreement does not rest on the step, and a trial's
+* frequency moves by far more than the integration error between trials.
+.options method=trap reltol=1e-3 klu
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(lop) v(lon) v(en) v(gate_a) v(d0_a) v(d1_a) v(d2_a) v(d3_a) v(d4_a) v(d5_a) v(d6_a)
 + v(n0_a) v(n1_a) v(n2_a) v(n3_a) v(n4_a) v(n5_a) v(n6_a) v(n7_a) v(n8_a) v(n9_a) v(n10_a) v(n11_a) v(n12_a)
-tran 5p 760n 0 10p
+tran 5p 700n 0 20p
 
 meas tran t_enable when v(en)=half rise=1
 meas tran t_gate when v(gate_a)=half rise=2
