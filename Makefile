@@ -13,7 +13,10 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS     := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 RTL          := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl whole test pytest rtltest signoff tools clean
+CORE_LEAVES  := $(addprefix build/xschem/,$(addsuffix .spice,osc_pair osc_tail bank_unit bank_bias))
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all netlists rtl whole test pytest rtltest signoff tools clean layout lvs-netlist layout-png
 
 all: netlists rtl whole
 
@@ -36,6 +39,32 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc Makefile | tools
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Core without wire loads, for LVS of the drawn core
+# ------------------------------------------------------------------------------
+lvs-netlist: build/osc_core/osc_core.spice
+
+build/osc_core/osc_core.spice: $(CORE_LEAVES) spice/osc_core.spice tools/gen_osc_bank.py
+	@mkdir -p build/osc_core
+	$(PYTHON) tools/gen_osc_bank.py --no-wires -o build/osc_core/osc_bank.spice
+	{ cat $(CORE_LEAVES) build/osc_core/osc_bank.spice; \
+	  sed -e '/^\.include/d' -e '/^xw/d' spice/osc_core.spice; } > $@
+
+# ------------------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------------------
+layout: build/layout/osc_core.gds lvs-netlist
+
+build/layout/osc_core.gds: layout/osc_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl
+	@test -s $@ || { echo "error: magic wrote no osc_core.gds" >&2; exit 1; }
+
+layout-png: doc/osc_core_layout.png
+
+doc/osc_core_layout.png: build/layout/osc_core.gds tools/draw_layout.py
+	$(PYTHON_EXE) tools/draw_layout.py $< $@
 
 # ------------------------------------------------------------------------------
 # Logic

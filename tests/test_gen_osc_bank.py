@@ -56,6 +56,19 @@ def test_committed_netlist_is_current():
     assert committed == gen_osc_bank.bank_netlist()
 
 
+def test_without_wires_keeps_units_and_bias():
+    text = gen_osc_bank.bank_netlist(wires=False)
+    assert "_wires" not in text and ".include" not in text
+    assert len(unit_lines(text)) == 127
+    assert unit_lines(text) == unit_lines(gen_osc_bank.bank_netlist())
+
+
+def test_no_wires_option_writes_file(tmp_path):
+    output = tmp_path / "osc_bank.spice"
+    gen_osc_bank.main(["--no-wires", "-o", str(output)])
+    assert output.read_text() == gen_osc_bank.bank_netlist(wires=False)
+
+
 def test_unwritable_output_fails(tmp_path):
     with pytest.raises(OSError):
         gen_osc_bank.main(["-o", str(tmp_path / "missing" / "osc_bank.spice")])
