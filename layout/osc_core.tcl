@@ -14,6 +14,16 @@ set switch_l     0.13
 set pull_w       0.15   ;# bank bias pull devices, weak DC hold only
 set pulldown_l   0.5
 set pullup_l     2.0
+set pair_w       160.0  ;# each pair device, loop gain above 2 at code 127 slow
+set pair_nf      80     ;# 2 um fingers
+set pair_l       0.13
+set pair_rows    4      ;# rows per pair device, interleaved with the other's
+set tail_w       275.0  ;# tail mirror output, 55 fingers of the reference
+set tail_nf      55
+set tail_l       0.26   ;# same L as the reference for the ratio
+set ref_w        5.0    ;# reference diode, 100 uA at 20 uA/um
+set ref_nf       1
+set ref_l        0.26
 
 # ------------------------------------------------------------------------------
 # Output
@@ -39,6 +49,14 @@ proc paint_stack {layers x1 y1 x2 y2} {
 proc place_device {type name x y args} {
     box values ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$type $name {*}$args
+}
+
+# Tap contacts: the diffusion is drawn 0.1 um past the contact row at its
+# ends, because Magic aligns the cuts to a grid and can leave an end short.
+proc paint_tap {contact x1 y1 x2 y2} {
+    set diffusion [dict get {ptapc ptap nsc nsd} $contact]
+    paint_box $diffusion [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] $y2
+    paint_box $contact $x1 $y1 $x2 $y2
 }
 
 proc add_port {name layer x1 y1 x2 y2} {
@@ -83,9 +101,9 @@ proc draw_rails {} {
     global unit_w
     paint_box nwell  0   0    $unit_w 2.4
     paint_box metal1 0   0.2  $unit_w 0.6
-    paint_box nsc    0.5 0.25 [expr {$unit_w - 0.5}] 0.55
+    paint_tap nsc    0.5 0.25 [expr {$unit_w - 0.5}] 0.55
     paint_box metal1 0   2.8  $unit_w 3.2
-    paint_box ptapc  0.5 2.85 [expr {$unit_w - 0.5}] 3.15
+    paint_tap ptapc  0.5 2.85 [expr {$unit_w - 0.5}] 3.15
 }
 
 proc draw_caps {} {
@@ -413,3 +431,492 @@ proc draw_tank_lines {bar_x1} {
         paint_box metal7 $bar_x1 $y1 $bar_x2 $y2
     }
 }
+
+# ------------------------------------------------------------------------------
+# Generator geometry
+# ------------------------------------------------------------------------------
+# A MOS from the kit's generator with its gates contacted along the top, as
+# offsets from the device centre: finger pitch, half width and half height of
+# the box it is placed by, source and drain strips, and the gate bar.
+proc finger_pitch {l} {return [expr {$l + 0.38}]}
+proc mos_half_w {nf l} {return [expr {$nf / 2.0 * [finger_pitch $l] + 0.15}]}
+proc mos_half_h {w} {return [expr {$w / 2.0 + 0.275}]}
+proc strip_x {k nf l} {return [expr {($k - $nf / 2.0) * [finger_pitch $l]}]}
+proc strip_y {w} {return [list [expr {-$w / 2.0 - 0.025}] [expr {$w / 2.0 - 0.165}]]}
+proc gate_y {w} {return [list [expr {$w / 2.0 + 0.045}] [expr {$w / 2.0 + 0.205}]]}
+
+# Places a MOS centred at x y with its gates joined along the top. The PMOS
+# box holds its NWell, 0.31 um wider at the sides and 0.13 um at the bottom.
+proc place_mos {type name x y w l nf} {
+    set well [expr {$type eq "sg13_lv_pmos" ? 1 : 0}]
+    set x1 [expr {$x - [mos_half_w $nf $l] - 0.31 * $well}]
+    set y1 [expr {$y - [mos_half_h $w] - 0.13 * $well}]
+    place_device $type $name $x1 $y1 \
+        w $w l $l nf $nf topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0
+}
+
+# Joins every strip of a MOS, its gate and a tap under one Metal1 sheet, so
+# the device is a shorted dummy tied to VSS.
+proc dummy_cover {x y w l nf} {
+    set hw [mos_half_w $nf $l]
+    set hh [mos_half_h $w]
+    lassign [strip_y $w] s1 s2
+    paint_box metal1 [expr {$x - $hw + 0.02}] [expr {$y + $s1}] [expr {$x + $hw - 0.02}] [expr {$y + $hh - 0.07}]
+}
+
+# ------------------------------------------------------------------------------
+# Cross-coupled pair
+# ------------------------------------------------------------------------------
+# Rows of M1 and M2 alternate, so the pair is its own image under a half turn
+# with M1 and M2 exchanged. Sources meet on Metal2 and rise to Metal4 TAIL
+# spines; drains meet on Metal3. M1 drains and M2 gates reach the LOP spine on
+# the left, M2 drains and M1 gates the LON spine on the right. Both spines
+# stack up to Metal7. A dummy row and a tap row close each end.
+proc draw_pair {} {
+    global pair_w pair_nf pair_l pair_rows pair_spine tail_spines pair_box pair_tap
+    load pair
+    set rows [expr {2 * $pair_rows}]
+    set nf [expr {$pair_nf / $pair_rows}]
+    set w [expr {$pair_w / $pair_nf}]
+    set l $pair_l
+    set hw [mos_half_w $nf $l]
+    set hh [mos_half_h $w]
+    set pitch [expr {2 * $hh + 0.65}]
+    lassign [strip_y $w] s1 s2
+    lassign [gate_y $w] g1 g2
+    set mid [expr {($s1 + $s2) / 2}]
+    set x0 [strip_x 0 $nf $l]
+    set xn [strip_x $nf $nf $l]
+    set spine_in [expr {$hw + 1.0}]
+    set spine_out [expr {$spine_in + 2.0}]
+    set tail_spines [list [expr {-$hw / 2}] 0.0 [expr {$hw / 2}]]
+
+    for {set row -1} {$row <= $rows} {incr row} {
+        set y [expr {$row * $pitch}]
+        place_mos sg13_lv_nmos pair$row 0 $y $w $l $nf
+        if {$row < 0 || $row == $rows} {
+            dummy_cover 0 $y $w $l $nf
+            continue
+        }
+
+        # sources to TAIL
+        set y1 [expr {$y + $s1 + 0.05}]
+        set y2 [expr {$y + $mid - 0.1}]
+        for {set k 0} {$k <= $nf} {incr k 2} {
+            set x [strip_x $k $nf $l]
+            paint_box via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        }
+        paint_box metal2 [expr {$x0 - 0.13}] $y1 [expr {$xn + 0.13}] $y2
+        foreach x $tail_spines {
+            paint_stack {via2 via3} [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+        }
+
+        # drains
+        set y3 [expr {$y + $mid + 0.15}]
+        set y4 [expr {$y + $s2 - 0.05}]
+        for {set k 1} {$k < $nf} {incr k 2} {
+            set x [strip_x $k $nf $l]
+            paint_stack {via1 via2} [expr {$x - 0.13}] $y3 [expr {$x + 0.13}] $y4
+        }
+
+        # M1 rows (even) drain to the left, M2 rows to the right
+        set side [expr {$row % 2 == 0 ? -1 : 1}]
+        if {$side < 0} {
+            paint_box metal3 [expr {-$spine_in - 0.5}] $y3 [expr {[strip_x [expr {$nf - 1}] $nf $l] + 0.13}] $y4
+        } else {
+            paint_box metal3 [expr {[strip_x 1 $nf $l] - 0.13}] $y3 [expr {$spine_in + 0.5}] $y4
+        }
+
+        # gates to the other spine
+        set gx [expr {-$side * ($spine_in + 1.0)}]
+        set gy1 [expr {$y + $g1 - 0.1}]
+        set gy2 [expr {$y + $g2 + 0.1}]
+        if {$side < 0} {
+            paint_box metal1 $xn [expr {$y + $g1}] [expr {$hw + 0.3}] [expr {$y + $g2}]
+            paint_box metal1 [expr {$hw + 0.3}] $gy1 [expr {$gx + 0.5}] $gy2
+            paint_stack {via1 via2} [expr {$gx - 0.5}] $gy1 [expr {$gx + 0.5}] $gy2
+        } else {
+            paint_box metal1 [expr {-$hw - 0.3}] [expr {$y + $g1}] $x0 [expr {$y + $g2}]
+            paint_box metal1 [expr {$gx - 0.5}] $gy1 [expr {-$hw - 0.3}] $gy2
+            paint_stack {via1 via2} [expr {$gx - 0.5}] $gy1 [expr {$gx + 0.5}] $gy2
+        }
+    }
+
+    # LOP and LON spines, Metal3 up to Metal7
+    set bottom [expr {-$hh}]
+    set top [expr {($rows - 1) * $pitch + $hh}]
+    foreach side {-1 1} {
+        set x1 [expr {$side < 0 ? -$spine_out : $spine_in}]
+        set x2 [expr {$x1 + 2.0}]
+        paint_box metal3 $x1 $bottom $x2 $top
+        paint_stack {via3 via4 via6} $x1 [expr {$bottom + 0.3}] $x2 [expr {$top - 0.3}]
+        paint_box via5 [expr {$x1 + 0.35}] [expr {$bottom + 0.65}] [expr {$x2 - 0.35}] [expr {$top - 0.65}]
+    }
+    set pair_spine [list $spine_in $spine_out $bottom $top]
+
+    # taps beyond the dummy rows, joined to the dummies' sheets
+    foreach row [list -1 $rows] dir {-1 1} {
+        set y [expr {$row * $pitch + $dir * ($hh + 0.6)}]
+        set pair_tap([expr {$dir < 0 ? "low" : "high"}]) $y
+        paint_tap ptapc [expr {-$hw}] [expr {$y - 0.15}] $hw [expr {$y + 0.15}]
+        paint_box metal1 [expr {-$hw}] [expr {$y - 0.2}] $hw [expr {$y + 0.2}]
+        set cover [expr {$row * $pitch + $dir * ($hh - 0.07)}]
+        paint_box metal1 [expr {-$hw + 0.02}] [expr {min($y, $cover)}] [expr {$hw - 0.02}] [expr {max($y, $cover)}]
+    }
+
+    # TAIL spines down past the lower tap, joined on Metal4
+    set tail_y [expr {-$pitch - $hh - 2.0}]
+    foreach x $tail_spines {
+        paint_box metal4 [expr {$x - 0.3}] $tail_y [expr {$x + 0.3}] [expr {$top - $hh}]
+    }
+    paint_box metal4 [expr {-$hw}] [expr {$tail_y - 0.6}] $hw $tail_y
+    set pair_box [list [expr {-$spine_out}] [expr {$tail_y - 0.6}] $spine_out [expr {$rows * $pitch + $hh + 1.0}]]
+}
+
+# ------------------------------------------------------------------------------
+# Tail mirror, enable switches and tail cap
+# ------------------------------------------------------------------------------
+# The output device is split in two halves about the reference diode, with a
+# dummy at each end of the row. Sources meet on a Metal2 bar to VSS, drains on
+# Metal3 bars that rise to a Metal4 TAIL bar above the row. The enable
+# switches sit in a row below, under Metal3 buses for IREF, BIAS, ENB and EN.
+# The tail cap sits to the left, its top plate to TAIL, its bottom to VSS.
+proc draw_tail {} {
+    global tail_w tail_nf tail_l ref_w ref_nf ref_l tail_cap tail_anchor
+    load tail
+    set w [expr {$tail_w / $tail_nf}]
+    set l $tail_l
+    set na [expr {$tail_nf / 2}]
+    set nb [expr {$tail_nf - $na}]
+    set hh [mos_half_h $w]
+    lassign [strip_y $w] s1 s2
+    lassign [gate_y $w] g1 g2
+    set mid [expr {($s1 + $s2) / 2}]
+    set gap 0.6
+
+    # row of dummy, half A, reference, half B, dummy
+    set parts [list [list dummy 1 $w $l] [list a $na $w $l] [list ref $ref_nf [expr {$ref_w / $ref_nf}] $ref_l] \
+                    [list b $nb $w $l] [list dummy 1 $w $l]]
+    set width [expr {-$gap}]
+    foreach part $parts {
+        lassign $part name nf pw pl
+        set width [expr {$width + 2 * [mos_half_w $nf $pl] + $gap}]
+    }
+    set x [expr {-$width / 2}]
+    set index 0
+    foreach part $parts {
+        lassign $part name nf pw pl
+        set hw [mos_half_w $nf $pl]
+        set centre($index) [expr {$x + $hw}]
+        place_mos sg13_lv_nmos tail$index $centre($index) 0 $pw $pl $nf
+        set x [expr {$x + 2 * $hw + $gap}]
+        incr index
+    }
+    set left [expr {-$width / 2}]
+    set right [expr {$width / 2}]
+
+    # sources and dummies to the VSS bar
+    set y1 [expr {$s1 + 0.05}]
+    set y2 [expr {$mid - 0.1}]
+    foreach index {0 1 2 3 4} {
+        lassign [lindex $parts $index] name nf pw pl
+        if {$name eq "dummy"} {
+            dummy_cover $centre($index) 0 $pw $pl $nf
+            paint_box via1 [expr {$centre($index) - 0.15}] $y1 [expr {$centre($index) + 0.15}] $y2
+            continue
+        }
+        for {set k 0} {$k <= $nf} {incr k 2} {
+            set xk [expr {$centre($index) + [strip_x $k $nf $pl]}]
+            paint_box via1 [expr {$xk - 0.13}] $y1 [expr {$xk + 0.13}] $y2
+        }
+    }
+    paint_box metal2 $left $y1 $right $y2
+
+    # tap strip under the row
+    set tap_y [expr {-$hh - 0.3}]
+    paint_tap ptapc $left [expr {$tap_y - 0.15}] $right [expr {$tap_y + 0.15}]
+    paint_box metal1 $left [expr {$tap_y - 0.2}] $right [expr {$tap_y + 0.2}]
+
+    # drains: TAIL bars for the halves, an IREF pad for the reference
+    set y3 [expr {$mid + 0.15}]
+    set y4 [expr {$s2 - 0.05}]
+    foreach index {1 2 3} {
+        lassign [lindex $parts $index] name nf pw pl
+        for {set k 1} {$k <= $nf} {incr k 2} {
+            set xk [expr {$centre($index) + [strip_x $k $nf $pl]}]
+            paint_stack {via1 via2} [expr {$xk - 0.13}] $y3 [expr {$xk + 0.13}] $y4
+        }
+        if {$name ne "ref"} {
+            paint_box metal3 [expr {$centre($index) + [strip_x 1 $nf $pl] - 0.13}] $y3 \
+                [expr {$centre($index) + [strip_x [expr {$nf - $nf % 2 - 1 + 2 * ($nf % 2)}] $nf $pl] + 0.13}] $y4
+        }
+    }
+
+    # reference: drain to gate on Metal1, and IREF down on Metal4
+    lassign [lindex $parts 2] name nf pw pl
+    lassign [strip_y $pw] r1 r2
+    lassign [gate_y $pw] rg1 rg2
+    set xr [expr {$centre(2) + [strip_x 1 $nf $pl]}]
+    paint_box metal1 [expr {$xr - 0.13}] [expr {$r2 - 0.1}] [expr {$xr + 0.13}] $rg2
+    paint_box via3 [expr {$xr - 0.15}] $y3 [expr {$xr + 0.15}] [expr {$y3 + 0.3}]
+    set bus_top [expr {-$hh - 0.6}]
+    paint_box metal4 [expr {$xr - 0.15}] [expr {$bus_top - 0.3 - 0.6 * 0}] [expr {$xr + 0.15}] [expr {$y3 + 0.3}]
+
+    # gate bars thickened, output gates to the BIAS bar
+    foreach index {1 2 3} {
+        lassign [lindex $parts $index] name nf pw pl
+        lassign [gate_y $pw] pg1 pg2
+        set x1 [expr {$centre($index) + [strip_x 0 $nf $pl]}]
+        set x2 [expr {$centre($index) + [strip_x $nf $nf $pl]}]
+        paint_box metal1 $x1 $pg1 $x2 [expr {$pg2 + 0.2}]
+        if {$name eq "ref"} continue
+        for {set k 0} {$k < $nf} {incr k 4} {
+            set xk [expr {$centre($index) + [strip_x $k $nf $pl] + [finger_pitch $pl] / 2}]
+            paint_box via1 [expr {$xk - 0.15}] [expr {$pg1 + 0.03}] [expr {$xk + 0.15}] [expr {$pg2 + 0.17}]
+        }
+    }
+    set bias_y1 [expr {$g1 + 0.03}]
+    set bias_y2 [expr {$g2 + 0.17}]
+    paint_box metal2 [expr {$centre(1) + [strip_x 0 $na $l]}] $bias_y1 [expr {$centre(3) + [strip_x $nb $nb $l]}] $bias_y2
+
+    # TAIL: drain bars up to a Metal4 bar above the row
+    set tail_y1 [expr {$g2 + 0.8}]
+    set tail_y2 [expr {$tail_y1 + 1.0}]
+    foreach index {1 3} {
+        lassign [lindex $parts $index] name nf pw pl
+        for {set k 1} {$k <= $nf} {incr k 4} {
+            set xk [expr {$centre($index) + [strip_x $k $nf $pl]}]
+            paint_box via3 [expr {$xk - 0.13}] $y3 [expr {$xk + 0.13}] [expr {$y3 + 0.5}]
+            paint_box metal4 [expr {$xk - 0.13}] $y3 [expr {$xk + 0.13}] $tail_y2
+        }
+    }
+    paint_box metal4 $left $tail_y1 $right $tail_y2
+
+    # enable switches: name type w l, strip 0, strip 1, gate (up nets on buses)
+    set switches {
+        {mpn sg13_lv_nmos 2.0 0.13 BIAS IREF EN}
+        {moff sg13_lv_nmos 1.0 0.13 VSS BIAS ENB}
+        {min sg13_lv_nmos 0.5 0.13 VSS ENB EN}
+        {mpp sg13_lv_pmos 4.0 0.13 IREF BIAS ENB}
+        {mip sg13_lv_pmos 1.0 0.13 VDD ENB EN}
+    }
+    set switch_hh 0.0
+    foreach device $switches {
+        set switch_hh [expr {max($switch_hh, [mos_half_h [lindex $device 2]])}]
+    }
+    set buses {IREF BIAS ENB EN}
+    set bus_y(IREF) $bus_top
+    set index 0
+    foreach net $buses {
+        set bus_y($net) [expr {$bus_top - 0.3 - $index * 0.6}]
+        incr index
+    }
+    set bus_y(IREF) [expr {$bus_top - 0.3}]
+    set ys [expr {$bus_y(EN) - 0.6 - $switch_hh}]
+    set rail_y [expr {$ys - $switch_hh - 0.8}]
+    set bus_left [expr {$left - 3.0}]
+    foreach net $buses {
+        paint_box metal3 $bus_left [expr {$bus_y($net) - 0.15}] [expr {$right - 1.0}] [expr {$bus_y($net) + 0.15}]
+    }
+    paint_box via3 [expr {$xr - 0.15}] [expr {$bus_y(IREF) - 0.15}] [expr {$xr + 0.15}] [expr {$bus_y(IREF) + 0.15}]
+
+    set x [expr {$left + 1.5}]
+    foreach device $switches {
+        lassign $device name type sw sl net0 net1 gnet
+        if {$type eq "sg13_lv_pmos" && ![info exists well_x]} {
+            set x [expr {$x + 1.5}]
+            set well_x [expr {$x - 1.6}]
+        }
+        place_mos $type $name $x $ys $sw $sl 1
+        lassign [strip_y $sw] d1 d2
+        lassign [gate_y $sw] e1 e2
+        foreach k {0 1} net [list $net0 $net1] {
+            set xk [expr {$x + [strip_x $k 1 $sl]}]
+            if {$net eq "VSS" || $net eq "VDD"} {
+                paint_box metal1 [expr {$xk - 0.13}] [expr {$rail_y}] [expr {$xk + 0.13}] [expr {$ys + $d1 + 0.1}]
+            } else {
+                set vy [expr {$ys + $d2 - 0.35}]
+                paint_box via1 [expr {$xk - 0.13}] $vy [expr {$xk + 0.13}] [expr {$vy + 0.3}]
+                paint_box metal2 [expr {$xk - 0.13}] $vy [expr {$xk + 0.13}] [expr {$bus_y($net) + 0.15}]
+                paint_box via2 [expr {$xk - 0.13}] [expr {$bus_y($net) - 0.15}] [expr {$xk + 0.13}] [expr {$bus_y($net) + 0.15}]
+            }
+        }
+        set gx [expr {$x - 0.8}]
+        paint_box metal1 [expr {$gx - 0.15}] [expr {$ys + $e1}] [expr {$x + [strip_x 0 1 $sl]}] [expr {$ys + $e2}]
+        paint_box via1 [expr {$gx - 0.15}] [expr {$ys + $e1 - 0.07}] [expr {$gx + 0.15}] [expr {$ys + $e2 + 0.07}]
+        paint_box metal2 [expr {$gx - 0.15}] [expr {$ys + $e1 - 0.07}] [expr {$gx + 0.15}] [expr {$bus_y($gnet) + 0.15}]
+        paint_box via2 [expr {$gx - 0.15}] [expr {$bus_y($gnet) - 0.15}] [expr {$gx + 0.15}] [expr {$bus_y($gnet) + 0.15}]
+        set x [expr {$x + 2.6}]
+    }
+    set well_x2 [expr {$x - 1.0}]
+
+    # rails: VSS with taps under the NMOS, VDD with taps in the PMOS well
+    paint_box metal1 [expr {$left - 1.0}] [expr {$rail_y - 0.4}] [expr {$well_x - 0.5}] $rail_y
+    paint_tap ptapc [expr {$left - 0.8}] [expr {$rail_y - 0.35}] [expr {$well_x - 0.7}] [expr {$rail_y - 0.05}]
+    paint_box nwell $well_x [expr {$rail_y - 0.9}] $well_x2 [expr {$bus_y(EN) - 0.2}]
+    paint_box metal1 [expr {$well_x + 0.2}] [expr {$rail_y - 0.4}] [expr {$well_x2 - 0.2}] $rail_y
+    paint_tap nsc [expr {$well_x + 0.4}] [expr {$rail_y - 0.35}] [expr {$well_x2 - 0.4}] [expr {$rail_y - 0.05}]
+
+    # BIAS bus up to the output gates at the left end of the row
+    set bx [expr {$left - 1.2}]
+    paint_box metal2 [expr {$bx - 0.15}] [expr {$bus_y(BIAS) - 0.15}] [expr {$bx + 0.15}] $bias_y2
+    paint_box via2 [expr {$bx - 0.15}] [expr {$bus_y(BIAS) - 0.15}] [expr {$bx + 0.15}] [expr {$bus_y(BIAS) + 0.15}]
+    paint_box metal2 $bx $bias_y1 [expr {$centre(1) + [strip_x 0 $na $l]}] $bias_y2
+
+    # tap strip down to the switches' VSS rail at the left end
+    set lx [expr {$left - 0.65}]
+    paint_box metal1 $lx [expr {$tap_y - 0.2}] $left [expr {$tap_y + 0.2}]
+    paint_box metal2 $lx [expr {$rail_y - 0.4}] [expr {$lx + 0.3}] [expr {$tap_y + 0.2}]
+    paint_box via1 $lx [expr {$tap_y - 0.2}] [expr {$lx + 0.3}] [expr {$tap_y + 0.2}]
+    paint_box via1 $lx [expr {$rail_y - 0.4}] [expr {$lx + 0.3}] $rail_y
+
+    # row sources to the tap strip at the right end
+    set vx [expr {$right - 0.3}]
+    paint_box metal2 $vx [expr {$tap_y - 0.2}] [expr {$vx + 0.3}] $y2
+    paint_box via1 $vx [expr {$tap_y - 0.2}] [expr {$vx + 0.3}] [expr {$tap_y + 0.2}]
+
+    set tail_anchor [dict create left $bus_left right $right top $tail_y2 tail [list $tail_y1 $tail_y2] \
+        vss [list [expr {$rail_y - 0.4}] $rail_y] vdd_x [list [expr {$well_x + 0.2}] [expr {$well_x2 - 0.2}]] \
+        vss_x [list [expr {$left - 1.0}] [expr {$well_x - 0.5}]] \
+        iref $bus_y(IREF) en $bus_y(EN) bottom [expr {$rail_y - 0.9}]]
+}
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+draw_unit
+draw_dummy
+draw_spare
+draw_pair
+draw_tail
+load osc_core
+
+# bank, with its supply trunks at x = -3.2 (VDD) and -1.8 (VSS)
+draw_bank
+draw_bank_wiring
+set centre_y [expr {$bank_top / 2}]
+
+# Right to left: LOP return strap, LON return strap over the fixed caps'
+# bottom-plate contacts, fixed caps above and below the pair, pair, tail.
+set lop_return [list -8.7 -6.2]
+set contact_x1 [expr {[lindex $lop_return 0] - 2.0 - 2.06}]
+set fixed_x    [expr {$contact_x1 - $fixed_cap - 2.04}]
+set lon_return [list $contact_x1 [expr {$contact_x1 + 2.06}]]
+lassign $pair_box pair_x1 pair_y1 pair_x2 pair_y2
+set pair_x     [expr {$contact_x1 - 2.0 - $pair_y2}]
+set strap_x    [list [expr {max($fixed_x + 1.0, $pair_x + [lindex $pair_spine 2])}] \
+                     [expr {min($fixed_x + $fixed_cap, $pair_x + [lindex $pair_spine 3])}]]
+draw_tank_lines [lindex $strap_x 0]
+
+# pair, turned so that its LOP spine faces up and TAIL faces left
+box values ${pair_x}um ${centre_y}um ${pair_x}um ${centre_y}um
+getcell pair child 0 0 90
+
+# fixed caps: xcfp above with its top plate on LOP, xcfn below on LON
+set fixed_side [expr {$fixed_cap + 1.2}]
+set fixed_y(p) [expr {$centre_y + [lindex $pair_spine 1] + 1.2}]
+set fixed_y(n) [expr {$centre_y - [lindex $pair_spine 1] - 1.2 - $fixed_side}]
+foreach name {p n} {
+    place_device cap_cmim xcf$name $fixed_x $fixed_y($name) w $fixed_cap l $fixed_cap upcontact 1
+    set y1 [expr {$fixed_y($name) + 0.28}]
+    set y2 [expr {$fixed_y($name) + $fixed_cap + 0.92}]
+    paint_box metal6 $contact_x1 $y1 [lindex $lon_return 1] $y2
+    set contact_y($name) [list $y1 $y2]
+}
+
+# main straps on Metal7 from the bars to the pair spines, through the plates
+lassign $strap_x sx1 sx2
+lassign $tank_bar(LOP) lop_y1 lop_y2
+lassign $tank_bar(LON) lon_y1 lon_y2
+set spine_in [lindex $pair_spine 0]
+set spine_out [lindex $pair_spine 1]
+paint_box metal7 $sx1 [expr {$centre_y + $spine_in}] $sx2 $lop_y2
+paint_box metal7 $sx1 $lon_y1 $sx2 [expr {$centre_y - $spine_in}]
+foreach name {p n} {
+    set y1 [expr {$fixed_y($name) + 1.0}]
+    set y2 [expr {$fixed_y($name) + $fixed_cap}]
+    paint_box via6 [expr {$sx1 + 0.2}] $y1 [expr {$sx2 - 0.2}] $y2
+}
+
+# return straps: xcfp's bottom plate to the LON bar, xcfn's to the LOP bar
+lassign $lon_return rx1 rx2
+paint_box metal7 $rx1 $lon_y1 $rx2 [lindex $contact_y(p) 1]
+paint_box via6 $rx1 [expr {[lindex $contact_y(p) 0] + 0.3}] $rx2 [expr {[lindex $contact_y(p) 1] - 0.3}]
+lassign $lop_return rx1 rx2
+lassign $contact_y(n) y1 y2
+paint_box metal6 [lindex $lon_return 1] $y1 $rx2 $y2
+paint_box metal7 $rx1 $y1 $rx2 $lop_y2
+paint_box via6 $rx1 [expr {$y1 + 0.3}] $rx2 [expr {$y2 - 0.3}]
+
+add_port LOP metal7 $sx1 [expr {$lop_y2 - 1.0}] $sx2 $lop_y2
+add_port LON metal7 $sx1 $lon_y1 $sx2 [expr {$lon_y1 + 1.0}]
+add_port VDD metal2 -3.2 0 -2.2 1.0
+add_port VSS metal2 -1.8 0 -0.8 1.0
+
+# tail block, its TAIL bar level with the pair's TAIL bar
+set tail_bar [dict get $tail_anchor tail]
+set tail_x [expr {$pair_x + $pair_y1 + 0.6 - [dict get $tail_anchor right]}]
+set tail_y [expr {$centre_y - ([lindex $tail_bar 0] + [lindex $tail_bar 1]) / 2}]
+box values ${tail_x}um ${tail_y}um ${tail_x}um ${tail_y}um
+getcell tail child 0 0 0
+set tail_bar_y1 [expr {$tail_y + [lindex $tail_bar 0]}]
+set tail_bar_y2 [expr {$tail_y + [lindex $tail_bar 1]}]
+paint_box metal4 [expr {$tail_x + [dict get $tail_anchor right] - 1.0}] $tail_bar_y1 \
+    [expr {$pair_x + $pair_y1 + 0.6}] $tail_bar_y2
+
+# tail cap left of the tail block: TM1 tab over a Metal5 island on TAIL,
+# bottom plate down to the tail block's VSS rail
+set tail_left [expr {$tail_x + [dict get $tail_anchor left]}]
+set tail_side [expr {$tail_cap + 1.2}]
+set ctail_x [expr {$tail_left - 5.0 - $tail_side}]
+set ctail_y [expr {$centre_y - $tail_side / 2}]
+place_device cap_cmim xctail $ctail_x $ctail_y w $tail_cap l $tail_cap
+set island_x1 [expr {$ctail_x + $tail_side + 0.6}]
+set island_x2 [expr {$island_x1 + 2.4}]
+paint_box metal6 [expr {$ctail_x + 0.8}] [expr {$centre_y - 1.5}] $island_x2 [expr {$centre_y + 1.5}]
+paint_box metal5 $island_x1 [expr {$centre_y - 1.2}] $island_x2 [expr {$centre_y + 1.2}]
+paint_box via5 [expr {$island_x1 + 0.45}] [expr {$centre_y - 1.0}] [expr {$island_x2 - 0.45}] [expr {$centre_y + 1.0}]
+paint_box via4 [expr {$island_x1 + 0.2}] $tail_bar_y1 [expr {$island_x2 - 0.2}] $tail_bar_y2
+paint_box metal4 [expr {$island_x1 + 0.2}] $tail_bar_y1 [expr {$tail_x + [dict get $tail_anchor right] - 1.0}] $tail_bar_y2
+
+lassign [dict get $tail_anchor vss] rail_y1 rail_y2
+set rail_y1 [expr {$tail_y + $rail_y1}]
+set rail_y2 [expr {$tail_y + $rail_y2}]
+set plate_x [expr {$ctail_x + 1.0}]
+paint_stack {via1 via2 via3 via4} $plate_x [expr {$ctail_y + 0.3}] [expr {$plate_x + 1.0}] [expr {$ctail_y + 1.3}]
+paint_box metal1 $plate_x $rail_y1 [expr {$plate_x + 1.0}] [expr {$ctail_y + 1.3}]
+paint_box metal1 $plate_x $rail_y1 [expr {$tail_x + [lindex [dict get $tail_anchor vss_x] 0] + 0.5}] $rail_y2
+
+# supplies of the tail block and the pair taps, on Metal3 to the bank trunks
+set vss_line [expr {$rail_y1 - 1.5}]
+set vss_x [expr {$tail_x + [lindex [dict get $tail_anchor vss_x] 1] - 1.0}]
+paint_box metal2 $vss_x [expr {$vss_line - 0.2}] [expr {$vss_x + 0.5}] $rail_y2
+paint_box via1 $vss_x $rail_y1 [expr {$vss_x + 0.5}] $rail_y2
+paint_box via2 $vss_x [expr {$vss_line - 0.2}] [expr {$vss_x + 0.5}] [expr {$vss_line + 0.2}]
+paint_box metal3 $vss_x [expr {$vss_line - 0.2}] -0.8 [expr {$vss_line + 0.2}]
+paint_box via2 -1.8 [expr {$vss_line - 0.2}] -0.8 [expr {$vss_line + 0.2}]
+
+set vdd_line [expr {$rail_y1 - 2.5}]
+set vdd_x [expr {$tail_x + [lindex [dict get $tail_anchor vdd_x] 0] + 0.2}]
+paint_box metal2 $vdd_x [expr {$vdd_line - 0.2}] [expr {$vdd_x + 0.5}] $rail_y2
+paint_box via1 $vdd_x $rail_y1 [expr {$vdd_x + 0.5}] $rail_y2
+paint_box via2 $vdd_x [expr {$vdd_line - 0.2}] [expr {$vdd_x + 0.5}] [expr {$vdd_line + 0.2}]
+paint_box metal3 $vdd_x [expr {$vdd_line - 0.2}] -2.2 [expr {$vdd_line + 0.2}]
+paint_box via2 -3.2 [expr {$vdd_line - 0.2}] -2.2 [expr {$vdd_line + 0.2}]
+
+# pair taps: Metal1 down from both tap rows to the VSS line
+set pair_hw [lindex $pair_spine 0]
+foreach x [list [expr {$pair_x + $pair_tap(low)}] [expr {$pair_x + $pair_tap(high)}]] {
+    paint_box metal1 [expr {$x - 0.2}] [expr {$vss_line - 0.2}] [expr {$x + 0.2}] [expr {$centre_y}]
+    paint_stack {via1 via2} [expr {$x - 0.2}] [expr {$vss_line - 0.2}] [expr {$x + 0.2}] [expr {$vss_line + 0.2}]
+}
+
+# IREF and EN on their buses at the block's left end
+set bus_x [expr {$tail_x + [dict get $tail_anchor left]}]
+foreach net {IREF EN} {
+    set y [expr {$tail_y + [dict get $tail_anchor [string tolower $net]]}]
+    add_port $net metal3 $bus_x [expr {$y - 0.15}] [expr {$bus_x + 0.3}] [expr {$y + 0.15}]
+}
+
+gds write osc_core
+quit -noprompt
