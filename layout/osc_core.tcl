@@ -6,7 +6,7 @@
 # Device sizes
 # ------------------------------------------------------------------------------
 set unit_cap     3.52   ;# bank unit cap_cmim side, one LSB with its switch
-set fixed_cap    20.78  ;# fixed tank cap_cmim side, centres the band
+set fixed_cap    15.0   ;# fixed tank cap_cmim side, centres the band
 set tail_cap     20.0   ;# tail cap_cmim side, shunts tail noise
 set switch_w     2.0    ;# bank switch finger width, on-resistance against Q
 set switch_nf    2
@@ -203,69 +203,78 @@ proc draw_spare {} {
 # ------------------------------------------------------------------------------
 # Bank array
 # ------------------------------------------------------------------------------
-# Rows of 16 units, one bit per row except the two centre rows, which share
+# Rows of 16 units, one bit per row except the two centre rows, which hold
 # bits 0 to 4. Every bit is symmetric about the array centre. Rows below the
 # centre are upside down, so each row's strip faces its own track channel.
-# Each channel holds the SW, A and B tracks on Metal3 of the bits of its row.
+# Each channel holds the A, SW and B tracks on Metal3 of the bits of its row.
 # S marks the spare slot, the image of the bit 0 unit.
+#
+# Node A or B of an off unit loads the tank through its cap, so every unit
+# must carry the same share of track. Each track spans exactly the columns of
+# its bit, which is one unit width per unit in every row, so bits 0 to 3 sit
+# next to each other about the centre instead of across the centre rows. Every
+# A and B leaf is as long as the mean leaf of the centre channel.
 set bank_rows {
     {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
     {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5}
     {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
-    {4 3 4 2 4 3 4 S 1 4 3 4 2 4 3 4}
-    {4 3 4 2 4 3 4 1 0 4 3 4 2 4 3 4}
+    {4 4 4 4 3 3 2 S 1 2 3 3 4 4 4 4}
+    {4 4 4 4 3 3 2 1 0 2 3 3 4 4 4 4}
     {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
     {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5}
     {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
 }
-set bank_cols    16
-set track_pitch  0.6
-set centre_bits  {1 2 3 4 0}
+set bank_cols     16
+set track_pitch   0.6
+set group_pitch   2.4
+set centre_groups {4 2 1 0 3}
+set centre_height [expr {0.9 + ([llength $centre_groups] - 1) * $group_pitch + 2 * $track_pitch}]
+set leaf_depth    [expr {$centre_height / 2}]
+set row_height    [expr {$leaf_depth + 0.3}]
 
-# Metal4 leaves of a unit, x within its slot
-array set leaf_x {SW 2.4 A 3.6 B 6.74}
-
-proc channel_height {tracks} {
-    global track_pitch
-    return [expr {$tracks * $track_pitch + 0.3}]
-}
+# Metal4 leaves of a unit, x within its slot; SW leaves both sides for balance
+array set leaf_x {A 3.6 B 6.74 SW 2.4 SWR 7.94}
 
 proc draw_track {y x1 x2} {
     paint_box metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
-# Drops one Metal4 leaf from a unit edge at y_edge onto its track at y_track.
-proc draw_leaf {x y_edge y_track} {
-    set y1 [expr {min($y_edge, $y_track - 0.15)}]
-    set y2 [expr {max($y_edge, $y_track + 0.15)}]
+# Drops one Metal4 leaf from a unit edge at y_edge onto its track at y_track,
+# carried on to y_end past the track where that lies further out.
+proc draw_leaf {x y_edge y_track {y_end ""}} {
+    if {$y_end eq ""} {set y_end $y_track}
+    set y1 [expr {min($y_edge, $y_track - 0.15, $y_end)}]
+    set y2 [expr {max($y_edge, $y_track + 0.15, $y_end)}]
     paint_box metal4 $x $y1 [expr {$x + 0.3}] $y2
     paint_box via3   $x [expr {$y_track - 0.15}] [expr {$x + 0.3}] [expr {$y_track + 0.15}]
 }
 
 proc draw_bank {} {
-    global bank_rows bank_cols unit_w unit_h centre_bits leaf_x track_pitch
-    global bank_top bank_right row_y track_y
+    global bank_rows bank_cols unit_w unit_h centre_groups leaf_x track_pitch group_pitch
+    global centre_height leaf_depth row_height bank_top bank_right row_y track_y bit_cols
     array unset track_y
+    array unset bit_cols
     set rows [llength $bank_rows]
     set half [expr {$rows / 2}]
 
+    # columns of every bit
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $bank_cols} {incr col} {
+            lappend bit_cols([lindex $bank_rows $row $col]) $col
+        }
+    }
+
     # band heights from the bottom: dummy row, rows and channels, dummy row
-    set y 0.0
-    set row_y(bottom) $y
-    set y [expr {$y + $unit_h}]
+    set y $unit_h
+    set row_y(bottom) 0.0
     for {set row 0} {$row < $rows} {incr row} {
         if {$row == $half} {
-            # centre channel, shared by the two centre rows
-            set row_y($row) [expr {$y + [channel_height [expr {3 * [llength $centre_bits]}]]}]
-        } else {
-            set row_y($row) $y
+            set y [expr {$y + $centre_height}]
+        } elseif {$row > 0 && $row != $half} {
+            set y [expr {$y + $row_height}]
         }
-        set y [expr {$row_y($row) + $unit_h}]
-        if {$row < $half - 1} {
-            set y [expr {$y + [channel_height 3]}]
-        } elseif {$row >= $half && $row < $rows - 1} {
-            set y [expr {$y + [channel_height 3]}]
-        }
+        set row_y($row) $y
+        set y [expr {$y + $unit_h}]
     }
     set row_y(top) $y
     set bank_top [expr {$y + $unit_h}]
@@ -293,71 +302,82 @@ proc draw_bank {} {
         }
     }
 
-    # tracks and leaves
+    # track heights: A, SW, B outward from the strip in the lower half and
+    # B, SW, A in the upper half, so that A and B leaves balance
     for {set row 0} {$row < $rows} {incr row} {
         set flip_y [expr {$row < $half}]
-        # strip edge of the row, and the side its channel lies on
-        if {$flip_y} {
-            set edge [expr {$row_y($row) + $unit_h}]
-            set side 1
-        } else {
-            set edge $row_y($row)
-            set side -1
-        }
-        if {$row == $half - 1 || $row == $half} {
-            set order $centre_bits
-            set base [expr {$row == $half ? $row_y($row) : $edge}]
-            set base [expr {$row == $half ? $base - [channel_height 15] : $base}]
-            set step 1
-        } else {
-            set order [list [lindex $bank_rows $row 0]]
-            set base $edge
-            set step $side
-        }
+        set edge($row) [expr {$flip_y ? $row_y($row) + $unit_h : $row_y($row)}]
+        set side($row) [expr {$flip_y ? 1 : -1}]
+        if {$row == $half - 1 || $row == $half} continue
+        set bit [lindex $bank_rows $row 0]
+        set nets [expr {$flip_y ? {A SW B} : {B SW A}}]
         set index 0
-        foreach bit $order {
-            foreach net {SW A B} {
-                if {$step == 1} {
-                    set tracky($bit,$net) [expr {$base + 0.45 + $index * $track_pitch}]
-                } else {
-                    set tracky($bit,$net) [expr {$base - 0.45 - $index * $track_pitch}]
-                }
-                incr index
-            }
+        foreach net $nets {
+            set y [expr {$edge($row) + $side($row) * (0.45 + $index * $track_pitch)}]
+            set tracky($row,$net) $y
+            lappend track_y(${net}$bit) $y
+            incr index
         }
-        # centre tracks are counted once, with the upper row
-        if {$row != $half - 1} {
-            foreach bit $order {
-                foreach net {SW A B} {
-                    lappend track_y(${net}$bit) $tracky($bit,$net)
-                }
-            }
+    }
+    set base $edge([expr {$half - 1}])
+    set group 0
+    foreach bit $centre_groups {
+        set index 0
+        foreach net {A SW B} {
+            set y [expr {$base + 0.45 + $group * $group_pitch + $index * $track_pitch}]
+            set tracky(centre,$bit,$net) $y
+            set track_y(${net}$bit) $y
+            incr index
         }
+        incr group
+    }
+
+    # leaves
+    for {set row 0} {$row < $rows} {incr row} {
+        set centre [expr {$row == $half - 1 || $row == $half}]
         for {set col 0} {$col < $bank_cols} {incr col} {
             set bit [lindex $bank_rows $row $col]
             if {$bit eq "S"} continue
             set x [expr {($col + 1) * $unit_w}]
-            foreach net {SW A B} {
-                draw_leaf [expr {$x + $leaf_x($net)}] $edge $tracky($bit,$net)
+            foreach leaf {A B SW SWR} {
+                set net [expr {$leaf eq "SWR" ? "SW" : $leaf}]
+                set y [expr {$centre ? $tracky(centre,$bit,$net) : $tracky($row,$net)}]
+                set y_end ""
+                if {!$centre && $net ne "SW"} {
+                    set y_end [expr {$edge($row) + $side($row) * $leaf_depth}]
+                }
+                draw_leaf [expr {$x + $leaf_x($leaf)}] $edge($row) $y $y_end
             }
         }
     }
 }
 
 # Tracks, bit trunks and CODE ports on the right, supply trunks on the left.
-# Bits 5 and 6 run in several channels and meet on Metal2 trunks; bits 0 to 4
-# share the centre channel.
+# Bits 5 and 6 run in several channels and meet on Metal2 trunks.
 proc draw_bank_wiring {} {
-    global track_y bank_right bank_top unit_w unit_h row_y bank_rows
-    set track_x1 [expr {$unit_w + 2.0}]
-    set trunk_x  [expr {$bank_right + 1.0}]
-    set port_x   [expr {$bank_right + 6.5}]
+    global track_y bank_right bank_top unit_w unit_h row_y bank_rows bit_cols
+    set trunk_x [expr {$bank_right + 1.0}]
+    set port_x  [expr {$bank_right + 6.5}]
 
+    # A and B tracks over the columns of their bit
+    foreach bit {0 1 2 3 4} {
+        set cols [lsort -integer $bit_cols($bit)]
+        set x1 [expr {([lindex $cols 0] + 1) * $unit_w + 0.3}]
+        set x2 [expr {([lindex $cols end] + 2) * $unit_w - 0.3}]
+        foreach net {A B} {
+            draw_track $track_y(${net}$bit) $x1 $x2
+        }
+        draw_track $track_y(SW$bit) $x1 $port_x
+        set y $track_y(SW$bit)
+        add_port CODE$bit metal3 [expr {$port_x - 0.3}] [expr {$y - 0.15}] $port_x [expr {$y + 0.15}]
+    }
+
+    set x1 [expr {$unit_w + 0.3}]
     foreach net {A6 B6 A5 B5 SW6 SW5} {
         set ys [lsort -real $track_y($net)]
         paint_box metal2 $trunk_x [expr {[lindex $ys 0] - 0.15}] [expr {$trunk_x + 0.3}] [expr {[lindex $ys end] + 0.15}]
         foreach y $ys {
-            draw_track $y $track_x1 [expr {$trunk_x + 0.3}]
+            draw_track $y $x1 [expr {$trunk_x + 0.3}]
             paint_box via2 $trunk_x [expr {$y - 0.15}] [expr {$trunk_x + 0.3}] [expr {$y + 0.15}]
         }
         set trunk($net) $trunk_x
@@ -367,14 +387,6 @@ proc draw_bank_wiring {} {
         set y [lindex $track_y(SW$bit) 0]
         draw_track $y $trunk(SW$bit) $port_x
         add_port CODE$bit metal3 [expr {$port_x - 0.3}] [expr {$y - 0.15}] $port_x [expr {$y + 0.15}]
-    }
-    foreach bit {0 1 2 3 4} {
-        set y [lindex $track_y(SW$bit) 0]
-        draw_track $y $track_x1 $port_x
-        add_port CODE$bit metal3 [expr {$port_x - 0.3}] [expr {$y - 0.15}] $port_x [expr {$y + 0.15}]
-        foreach net "A$bit B$bit" {
-            draw_track [lindex $track_y($net) 0] $track_x1 [expr {$bank_right - 1.0}]
-        }
     }
 
     # supply rails of every row to Metal2 trunks at the left edge
@@ -408,6 +420,8 @@ proc draw_bank_wiring {} {
 # the left plates and LON over the right plates of every slot, gathered by a
 # Metal7 (TopMetal2) bar at the top row for LOP and at the bottom row for LON.
 # The two combs are images of each other under a half turn about the centre.
+# Between the plates a stripe narrows to the 1.64 um minimum, because LOP and
+# LON stripes side by side add straight to the tank capacitance.
 proc draw_tank_lines {bar_x1} {
     global bank_cols bank_rows unit_w unit_h row_y tank_bar
     set rows [llength $bank_rows]
@@ -421,7 +435,7 @@ proc draw_tank_lines {bar_x1} {
         foreach net {LOP LON} offset {1.1 6.42} {
             set x1 [expr {$x + $offset}]
             set x2 [expr {$x1 + 3.12}]
-            paint_box metal6 $x1 $bottom $x2 $top
+            paint_box metal6 [expr {$x1 + 0.74}] $bottom [expr {$x2 - 0.74}] $top
             lassign $tank_bar($net) y1 y2
             paint_box via6 $x1 $y1 $x2 $y2
         }
