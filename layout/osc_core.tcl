@@ -44,6 +44,21 @@ proc paint_stack {layers x1 y1 x2 y2} {
     foreach layer $layers {paint_box $layer $x1 $y1 $x2 $y2}
 }
 
+# Vias up a source or drain strip centred at x. The metals cover y1 to y2 and
+# the cuts stop 0.06 um short of both ends, because Magic aligns cuts to a
+# grid and can otherwise leave an end under the endcap enclosure.
+proc paint_strip_vias {vias x y1 y2} {
+    set metals [dict create via1 {metal1 metal2} via2 {metal2 metal3}]
+    foreach via $vias {
+        foreach metal [dict get $metals $via] {
+            paint_box $metal [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        }
+    }
+    foreach via $vias {
+        paint_box $via [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
+    }
+}
+
 # Places a generated device with the lower left of its bounding box at x y.
 # Magic needs the box set before each gencell call in batch mode.
 proc place_device {type name x y args} {
@@ -518,7 +533,7 @@ proc draw_pair {} {
         set y2 [expr {$y + $mid - 0.1}]
         for {set k 0} {$k <= $nf} {incr k 2} {
             set x [strip_x $k $nf $l]
-            paint_box via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+            paint_strip_vias via1 $x $y1 $y2
         }
         paint_box metal2 [expr {$x0 - 0.13}] $y1 [expr {$xn + 0.13}] $y2
         foreach x $tail_spines {
@@ -530,7 +545,7 @@ proc draw_pair {} {
         set y4 [expr {$y + $s2 - 0.05}]
         for {set k 1} {$k < $nf} {incr k 2} {
             set x [strip_x $k $nf $l]
-            paint_stack {via1 via2} [expr {$x - 0.13}] $y3 [expr {$x + 0.13}] $y4
+            paint_strip_vias {via1 via2} $x $y3 $y4
         }
 
         # M1 rows (even) drain to the left, M2 rows to the right
@@ -641,7 +656,7 @@ proc draw_tail {} {
         }
         for {set k 0} {$k <= $nf} {incr k 2} {
             set xk [expr {$centre($index) + [strip_x $k $nf $pl]}]
-            paint_box via1 [expr {$xk - 0.13}] $y1 [expr {$xk + 0.13}] $y2
+            paint_strip_vias via1 $xk $y1 $y2
         }
     }
     paint_box metal2 $left $y1 $right $y2
@@ -658,7 +673,7 @@ proc draw_tail {} {
         lassign [lindex $parts $index] name nf pw pl
         for {set k 1} {$k <= $nf} {incr k 2} {
             set xk [expr {$centre($index) + [strip_x $k $nf $pl]}]
-            paint_stack {via1 via2} [expr {$xk - 0.13}] $y3 [expr {$xk + 0.13}] $y4
+            paint_strip_vias {via1 via2} $xk $y3 $y4
         }
         if {$name ne "ref"} {
             paint_box metal3 [expr {$centre($index) + [strip_x 1 $nf $pl] - 0.13}] $y3 \
