@@ -24,6 +24,12 @@ set tail_l       0.26   ;# same L as the reference for the ratio
 set ref_w        5.0    ;# reference diode, 100 uA at 20 uA/um
 set ref_nf       1
 set ref_l        0.26
+set enable_l     0.13   ;# enable switches and inverter, all minimum L
+set pass_n_w     2.0    ;# tail gate switch, settles the tail gate in ns
+set pass_p_w     4.0    ;# tail gate switch, PMOS half
+set off_w        1.0    ;# holds the tail gate at VSS when off
+set inverter_p_w 1.0    ;# enable inverter
+set inverter_n_w 0.5    ;# enable inverter
 
 # ------------------------------------------------------------------------------
 # Output
@@ -484,8 +490,8 @@ proc place_mos {type name x y w l nf} {
         w $w l $l nf $nf topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0
 }
 
-# Joins every strip of a MOS, its gate and a tap under one Metal1 sheet, so
-# the device is a shorted dummy tied to VSS.
+# Joins every strip of a MOS and its gate under one Metal1 sheet, so the
+# device is a shorted dummy once the sheet reaches VSS.
 proc dummy_cover {x y w l nf} {
     set hw [mos_half_w $nf $l]
     set hh [mos_half_h $w]
@@ -612,6 +618,7 @@ proc draw_pair {} {
 # The tail cap sits to the left, its top plate to TAIL, its bottom to VSS.
 proc draw_tail {} {
     global tail_w tail_nf tail_l ref_w ref_nf ref_l tail_cap tail_anchor
+    global enable_l pass_n_w pass_p_w off_w inverter_p_w inverter_n_w
     load tail
     set w [expr {$tail_w / $tail_nf}]
     set l $tail_l
@@ -666,7 +673,7 @@ proc draw_tail {} {
     paint_tap ptapc $left [expr {$tap_y - 0.15}] $right [expr {$tap_y + 0.15}]
     paint_box metal1 $left [expr {$tap_y - 0.2}] $right [expr {$tap_y + 0.2}]
 
-    # drains: TAIL bars for the halves, an IREF pad for the reference
+    # drains: TAIL bars for the halves, an IREF bar for the reference
     set y3 [expr {$mid + 0.15}]
     set y4 [expr {$s2 - 0.05}]
     foreach index {1 2 3} {
@@ -675,10 +682,9 @@ proc draw_tail {} {
             set xk [expr {$centre($index) + [strip_x $k $nf $pl]}]
             paint_strip_vias {via1 via2} $xk $y3 $y4
         }
-        if {$name ne "ref"} {
-            paint_box metal3 [expr {$centre($index) + [strip_x 1 $nf $pl] - 0.13}] $y3 \
-                [expr {$centre($index) + [strip_x [expr {$nf - $nf % 2 - 1 + 2 * ($nf % 2)}] $nf $pl] + 0.13}] $y4
-        }
+        set last [expr {$nf % 2 ? $nf : $nf - 1}]
+        paint_box metal3 [expr {$centre($index) + [strip_x 1 $nf $pl] - 0.13}] $y3 \
+            [expr {$centre($index) + [strip_x $last $nf $pl] + 0.13}] $y4
     }
 
     # reference: drain to gate on Metal1, and IREF down on Metal4
@@ -689,7 +695,7 @@ proc draw_tail {} {
     paint_box metal1 [expr {$xr - 0.13}] [expr {$r2 - 0.1}] [expr {$xr + 0.13}] $rg2
     paint_box via3 [expr {$xr - 0.15}] $y3 [expr {$xr + 0.15}] [expr {$y3 + 0.3}]
     set bus_top [expr {-$hh - 0.6}]
-    paint_box metal4 [expr {$xr - 0.15}] [expr {$bus_top - 0.3 - 0.6 * 0}] [expr {$xr + 0.15}] [expr {$y3 + 0.3}]
+    paint_box metal4 [expr {$xr - 0.15}] [expr {$bus_top - 0.3}] [expr {$xr + 0.15}] [expr {$y3 + 0.3}]
 
     # gate bars thickened, output gates to the BIAS bar
     foreach index {1 2 3} {
@@ -722,25 +728,23 @@ proc draw_tail {} {
     paint_box metal4 $left $tail_y1 $right $tail_y2
 
     # enable switches: name type w l, strip 0, strip 1, gate (up nets on buses)
-    set switches {
-        {mpn sg13_lv_nmos 2.0 0.13 BIAS IREF EN}
-        {moff sg13_lv_nmos 1.0 0.13 VSS BIAS ENB}
-        {min sg13_lv_nmos 0.5 0.13 VSS ENB EN}
-        {mpp sg13_lv_pmos 4.0 0.13 IREF BIAS ENB}
-        {mip sg13_lv_pmos 1.0 0.13 VDD ENB EN}
-    }
+    set switches [subst {
+        {mpn  sg13_lv_nmos $pass_n_w     $enable_l BIAS IREF EN}
+        {moff sg13_lv_nmos $off_w        $enable_l VSS  BIAS ENB}
+        {min  sg13_lv_nmos $inverter_n_w $enable_l VSS  ENB  EN}
+        {mpp  sg13_lv_pmos $pass_p_w     $enable_l IREF BIAS ENB}
+        {mip  sg13_lv_pmos $inverter_p_w $enable_l VDD  ENB  EN}
+    }]
     set switch_hh 0.0
     foreach device $switches {
         set switch_hh [expr {max($switch_hh, [mos_half_h [lindex $device 2]])}]
     }
     set buses {IREF BIAS ENB EN}
-    set bus_y(IREF) $bus_top
     set index 0
     foreach net $buses {
         set bus_y($net) [expr {$bus_top - 0.3 - $index * 0.6}]
         incr index
     }
-    set bus_y(IREF) [expr {$bus_top - 0.3}]
     set ys [expr {$bus_y(EN) - 0.6 - $switch_hh}]
     set rail_y [expr {$ys - $switch_hh - 0.8}]
     set bus_left [expr {$left - 3.0}]
