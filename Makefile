@@ -90,7 +90,7 @@ pytest:
 
 test: netlists rtl pytest rtltest signoff
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@start=$$(date +%s); status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
