@@ -862,7 +862,6 @@ lassign $strap_x sx1 sx2
 lassign $tank_bar(LOP) lop_y1 lop_y2
 lassign $tank_bar(LON) lon_y1 lon_y2
 set spine_in [lindex $pair_spine 0]
-set spine_out [lindex $pair_spine 1]
 paint_box metal7 $sx1 [expr {$centre_y + $spine_in}] $sx2 $lop_y2
 paint_box metal7 $sx1 $lon_y1 $sx2 [expr {$centre_y - $spine_in}]
 foreach name {p n} {
@@ -871,7 +870,8 @@ foreach name {p n} {
     paint_box via6 [expr {$sx1 + 0.2}] $y1 [expr {$sx2 - 0.2}] $y2
 }
 
-# return straps: xcfp's bottom plate to the LON bar, xcfn's to the LOP bar
+# return straps: xcfp's bottom plate to the LON bar, xcfn's to the LOP bar,
+# both of the same length
 lassign $lon_return rx1 rx2
 paint_box metal7 $rx1 $lon_y1 $rx2 [lindex $contact_y(p) 1]
 paint_box via6 $rx1 [expr {[lindex $contact_y(p) 0] + 0.3}] $rx2 [expr {[lindex $contact_y(p) 1] - 0.3}]
@@ -938,7 +938,6 @@ paint_box metal3 $vdd_x [expr {$vdd_line - 0.2}] -2.2 [expr {$vdd_line + 0.2}]
 paint_box via2 -3.2 [expr {$vdd_line - 0.2}] -2.2 [expr {$vdd_line + 0.2}]
 
 # pair taps: Metal1 down from both tap rows to the VSS line
-set pair_hw [lindex $pair_spine 0]
 foreach x [list [expr {$pair_x + $pair_tap(low)}] [expr {$pair_x + $pair_tap(high)}]] {
     paint_box metal1 [expr {$x - 0.2}] [expr {$vss_line - 0.2}] [expr {$x + 0.2}] [expr {$centre_y}]
     paint_stack {via1 via2} [expr {$x - 0.2}] [expr {$vss_line - 0.2}] [expr {$x + 0.2}] [expr {$vss_line + 0.2}]
