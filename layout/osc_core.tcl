@@ -811,7 +811,7 @@ proc draw_tail {} {
     set tail_anchor [dict create left $bus_left right $right top $tail_y2 tail [list $tail_y1 $tail_y2] \
         vss [list [expr {$rail_y - 0.4}] $rail_y] vdd_x [list [expr {$well_x + 0.2}] [expr {$well_x2 - 0.2}]] \
         vss_x [list [expr {$left - 1.0}] [expr {$well_x - 0.5}]] \
-        iref $bus_y(IREF) en $bus_y(EN) bottom [expr {$rail_y - 0.9}]]
+        iref $bus_y(IREF) en $bus_y(EN) bottom [expr {$rail_y - 0.9}] tap $tap_y]
 }
 
 # ------------------------------------------------------------------------------
@@ -831,7 +831,7 @@ set centre_y [expr {$bank_top / 2}]
 
 # Right to left: LOP return strap, LON return strap over the fixed caps'
 # bottom-plate contacts, fixed caps above and below the pair, pair, tail.
-set lop_return [list -8.7 -6.2]
+set lop_return [list -8.26 -6.2]
 set contact_x1 [expr {[lindex $lop_return 0] - 2.0 - 2.06}]
 set fixed_x    [expr {$contact_x1 - $fixed_cap - 2.04}]
 set lon_return [list $contact_x1 [expr {$contact_x1 + 2.06}]]
@@ -845,7 +845,9 @@ draw_tank_lines [lindex $strap_x 0]
 box values ${pair_x}um ${centre_y}um ${pair_x}um ${centre_y}um
 getcell pair child 0 0 90
 
-# fixed caps: xcfp above with its top plate on LOP, xcfn below on LON
+# fixed caps: xcfp above with its top plate on LOP, xcfn below on LON. Both
+# bottom-plate contacts reach under both return straps, so they load LOP and
+# LON alike.
 set fixed_side [expr {$fixed_cap + 1.2}]
 set fixed_y(p) [expr {$centre_y + [lindex $pair_spine 1] + 1.2}]
 set fixed_y(n) [expr {$centre_y - [lindex $pair_spine 1] - 1.2 - $fixed_side}]
@@ -853,7 +855,7 @@ foreach name {p n} {
     place_device cap_cmim xcf$name $fixed_x $fixed_y($name) w $fixed_cap l $fixed_cap upcontact 1
     set y1 [expr {$fixed_y($name) + 0.28}]
     set y2 [expr {$fixed_y($name) + $fixed_cap + 0.92}]
-    paint_box metal6 $contact_x1 $y1 [lindex $lon_return 1] $y2
+    paint_box metal6 $contact_x1 $y1 [lindex $lop_return 1] $y2
     set contact_y($name) [list $y1 $y2]
 }
 
@@ -877,7 +879,6 @@ paint_box metal7 $rx1 $lon_y1 $rx2 [lindex $contact_y(p) 1]
 paint_box via6 $rx1 [expr {[lindex $contact_y(p) 0] + 0.3}] $rx2 [expr {[lindex $contact_y(p) 1] - 0.3}]
 lassign $lop_return rx1 rx2
 lassign $contact_y(n) y1 y2
-paint_box metal6 [lindex $lon_return 1] $y1 $rx2 $y2
 paint_box metal7 $rx1 $y1 $rx2 $lop_y2
 paint_box via6 $rx1 [expr {$y1 + 0.3}] $rx2 [expr {$y2 - 0.3}]
 
@@ -920,8 +921,9 @@ paint_stack {via1 via2 via3 via4} $plate_x [expr {$ctail_y + 0.3}] [expr {$plate
 paint_box metal1 $plate_x $rail_y1 [expr {$plate_x + 1.0}] [expr {$ctail_y + 1.3}]
 paint_box metal1 $plate_x $rail_y1 [expr {$tail_x + [lindex [dict get $tail_anchor vss_x] 0] + 0.5}] $rail_y2
 
-# supplies of the tail block and the pair taps, on Metal3 to the bank trunks
-set vss_line [expr {$rail_y1 - 1.5}]
+# supplies of the tail block on Metal3 to the bank trunks, run below xcfn so
+# that they pass under neither fixed cap's bottom plate
+set vss_line [expr {min($rail_y1 - 1.5, $fixed_y(n) - 1.5)}]
 set vss_x [expr {$tail_x + [lindex [dict get $tail_anchor vss_x] 1] - 1.0}]
 paint_box metal2 $vss_x [expr {$vss_line - 0.2}] [expr {$vss_x + 0.5}] $rail_y2
 paint_box via1 $vss_x $rail_y1 [expr {$vss_x + 0.5}] $rail_y2
@@ -929,7 +931,7 @@ paint_box via2 $vss_x [expr {$vss_line - 0.2}] [expr {$vss_x + 0.5}] [expr {$vss
 paint_box metal3 $vss_x [expr {$vss_line - 0.2}] -0.8 [expr {$vss_line + 0.2}]
 paint_box via2 -1.8 [expr {$vss_line - 0.2}] -0.8 [expr {$vss_line + 0.2}]
 
-set vdd_line [expr {$rail_y1 - 2.5}]
+set vdd_line [expr {$vss_line - 1.0}]
 set vdd_x [expr {$tail_x + [lindex [dict get $tail_anchor vdd_x] 0] + 0.2}]
 paint_box metal2 $vdd_x [expr {$vdd_line - 0.2}] [expr {$vdd_x + 0.5}] $rail_y2
 paint_box via1 $vdd_x $rail_y1 [expr {$vdd_x + 0.5}] $rail_y2
@@ -937,11 +939,18 @@ paint_box via2 $vdd_x [expr {$vdd_line - 0.2}] [expr {$vdd_x + 0.5}] [expr {$vdd
 paint_box metal3 $vdd_x [expr {$vdd_line - 0.2}] -2.2 [expr {$vdd_line + 0.2}]
 paint_box via2 -3.2 [expr {$vdd_line - 0.2}] -2.2 [expr {$vdd_line + 0.2}]
 
-# pair taps: Metal1 down from both tap rows to the VSS line
-foreach x [list [expr {$pair_x + $pair_tap(low)}] [expr {$pair_x + $pair_tap(high)}]] {
-    paint_box metal1 [expr {$x - 0.2}] [expr {$vss_line - 0.2}] [expr {$x + 0.2}] [expr {$centre_y}]
-    paint_stack {via1 via2} [expr {$x - 0.2}] [expr {$vss_line - 0.2}] [expr {$x + 0.2}] [expr {$vss_line + 0.2}]
+# pair taps: the two tap rows joined on Metal5 across the pair, between two
+# TAIL spines, and the left one on Metal1 to the tail block's tap strip
+set tap_low [expr {$pair_x + $pair_tap(low)}]
+set tap_high [expr {$pair_x + $pair_tap(high)}]
+set tap_bar [expr {$centre_y + ([lindex $tail_spines 2] - 0.3) / 2}]
+foreach x [list $tap_low $tap_high] {
+    paint_stack {via1 via2 via3 via4} [expr {$x - 0.2}] [expr {$tap_bar - 0.5}] [expr {$x + 0.2}] [expr {$tap_bar + 0.5}]
 }
+paint_box metal5 [expr {$tap_low - 0.2}] [expr {$tap_bar - 0.5}] [expr {$tap_high + 0.2}] [expr {$tap_bar + 0.5}]
+set tap_y [expr {$tail_y + [dict get $tail_anchor tap]}]
+paint_box metal1 [expr {$tap_low - 0.2}] [expr {$tap_y - 0.2}] [expr {$tap_low + 0.2}] [expr {$centre_y}]
+paint_box metal1 [expr {$tail_x + [dict get $tail_anchor right] - 0.5}] [expr {$tap_y - 0.2}] [expr {$tap_low + 0.2}] [expr {$tap_y + 0.2}]
 
 # IREF and EN on their buses at the block's left end
 set bus_x [expr {$tail_x + [dict get $tail_anchor left]}]
