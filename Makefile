@@ -6,6 +6,7 @@ PDK_ROOT     ?= /opt/pdk
 export PDK_ROOT
 export PDK   := ihp-sg13g2
 PYTHON       ?= python3
+PYTHON_EXE   ?= $(PYTHON)
 SIGNOFF      ?= signoff
 CONFIG       := signoff/paswo.toml
 

@@ -106,7 +106,8 @@ proc place_cell {cell name x y {flip_x 0} {flip_y 0}} {
 # pull-up on each of A and B. Every bit's bias instance has m equal to its unit
 # count, so one set per unit merges back to the schematic in LVS.
 # Nodes leave on Metal4 at fixed x through the strip edge at y = 0:
-# SW at 2.55 and 8.09, A at 3.75, B at 6.89.
+# SW at 2.55 and 8.09, A at 3.75, B at 6.89. The strip is drawn for the
+# 3.52 um unit cap.
 set unit_w 10.64
 set unit_h 11.42
 set cap_y  6.4
@@ -190,7 +191,6 @@ proc draw_unit {} {
     paint_mirrored via3   3.45 6.4 4.05 7.0
     paint_mirrored via4   3.45 6.4 4.05 7.0
     paint_mirrored metal4 3.6  0   3.9  6.7
-
 }
 
 # Dummy unit: the same plates, shorted and tied to VSS, over the same rails.
@@ -207,7 +207,6 @@ proc draw_dummy {} {
     paint_mirrored via2   3.4  4.9  4.0  5.5
     paint_mirrored via1   3.4  4.9  4.0  5.5
     paint_mirrored metal1 3.4  3.2  4.0  5.5
-
 }
 
 # Spare slot: plates shorted to their own tank line, so LOP and LON keep
@@ -318,6 +317,8 @@ proc draw_bank {} {
             } elseif {[lindex $bank_rows $row $col] eq "S"} {
                 place_cell bank_spare $name $x $y 0 $flip_y
             } else {
+                # odd columns mirrored, so A is on the outer switch fingers
+                # in half of the units and on the middle one in the rest
                 place_cell bank_unit $name $x $y [expr {$col % 2}] $flip_y
             }
         }
