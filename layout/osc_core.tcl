@@ -1,0 +1,964 @@
+# ==============================================================================
+# osc_core.tcl : Magic layout of the PASWO oscillator core
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+set unit_cap     3.52   ;# bank unit cap_cmim side, one LSB with its switch
+set fixed_cap    15.0   ;# fixed tank cap_cmim side, centres the band
+set tail_cap     20.0   ;# tail cap_cmim side, shunts tail noise
+set switch_w     2.0    ;# bank switch finger width, on-resistance against Q
+set switch_nf    2
+set switch_l     0.13
+set pull_w       0.15   ;# bank bias pull devices, weak DC hold only
+set pulldown_l   0.5
+set pullup_l     2.0
+set pair_w       160.0  ;# each pair device, loop gain above 2 at code 127 slow
+set pair_nf      80     ;# 2 um fingers
+set pair_l       0.13
+set pair_rows    4      ;# rows per pair device, interleaved with the other's
+set tail_w       275.0  ;# tail mirror output, 55 fingers of the reference
+set tail_nf      55
+set tail_l       0.26   ;# same L as the reference for the ratio
+set ref_w        5.0    ;# reference diode, 100 uA at 20 uA/um
+set ref_nf       1
+set ref_l        0.26
+set enable_l     0.13   ;# enable switches and inverter, all minimum L
+set pass_n_w     2.0    ;# tail gate switch, settles the tail gate in ns
+set pass_p_w     4.0    ;# tail gate switch, PMOS half
+set off_w        1.0    ;# holds the tail gate at VSS when off
+set inverter_p_w 1.0    ;# enable inverter
+set inverter_n_w 0.5    ;# enable inverter
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+set out_dir [file normalize build/layout]
+file mkdir $out_dir
+cd $out_dir
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+proc paint_box {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc paint_stack {layers x1 y1 x2 y2} {
+    foreach layer $layers {paint_box $layer $x1 $y1 $x2 $y2}
+}
+
+# Vias up a source or drain strip centred at x. The metals cover y1 to y2 and
+# the cuts stop 0.06 um short of both ends, because Magic aligns cuts to a
+# grid and can otherwise leave an end under the endcap enclosure.
+proc paint_strip_vias {vias x y1 y2} {
+    set metals [dict create via1 {metal1 metal2} via2 {metal2 metal3}]
+    foreach via $vias {
+        foreach metal [dict get $metals $via] {
+            paint_box $metal [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        }
+    }
+    foreach via $vias {
+        paint_box $via [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
+    }
+}
+
+# Places a generated device with the lower left of its bounding box at x y.
+# Magic needs the box set before each gencell call in batch mode.
+proc place_device {type name x y args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$type $name {*}$args
+}
+
+# Tap contacts: the diffusion is drawn 0.1 um past the contact row at its
+# ends, because Magic aligns the cuts to a grid and can leave an end short.
+proc paint_tap {contact x1 y1 x2 y2} {
+    set diffusion [dict get {ptapc ptap nsc nsd} $contact]
+    paint_box $diffusion [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] $y2
+    paint_box $contact $x1 $y1 $x2 $y2
+}
+
+proc add_port {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# Places a cell in the slot whose lower left is x y, flipped left to right
+# and/or upside down within the slot.
+proc place_cell {cell name x y {flip_x 0} {flip_y 0}} {
+    global unit_w unit_h
+    set orient [lindex {0 h v 180} [expr {$flip_x + 2 * $flip_y}]]
+    set x [expr {$x + $flip_x * $unit_w}]
+    set y [expr {$y + $flip_y * $unit_h}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0 $orient
+    identify $name
+}
+
+# ------------------------------------------------------------------------------
+# Bank unit
+# ------------------------------------------------------------------------------
+# Two cap_cmim (CA over node A, CB over node B) above a strip that holds the
+# switch and the unit's own share of its bit's bias devices: a pull-down and a
+# pull-up on each of A and B. Every bit's bias instance has m equal to its unit
+# count, so one set per unit merges back to the schematic in LVS.
+# Nodes leave on Metal4 at fixed x through the strip edge at y = 0:
+# SW at 2.55 and 8.09, A at 3.75, B at 6.89. The strip is drawn for the
+# 3.52 um unit cap.
+set unit_w 10.64
+set unit_h 11.42
+set cap_y  6.4
+
+# Paints a rectangle and its mirror about the unit's vertical centre line.
+proc paint_mirrored {layer x1 y1 x2 y2} {
+    global unit_w
+    paint_box $layer $x1 $y1 $x2 $y2
+    paint_box $layer [expr {$unit_w - $x2}] $y1 [expr {$unit_w - $x1}] $y2
+}
+
+proc draw_rails {} {
+    global unit_w
+    paint_box nwell  0   0    $unit_w 2.4
+    paint_box metal1 0   0.2  $unit_w 0.6
+    paint_tap nsc    0.5 0.25 [expr {$unit_w - 0.5}] 0.55
+    paint_box metal1 0   2.8  $unit_w 3.2
+    paint_tap ptapc  0.5 2.85 [expr {$unit_w - 0.5}] 3.15
+}
+
+proc draw_caps {} {
+    global unit_w unit_cap cap_y
+    place_device cap_cmim ca 0.3 $cap_y w $unit_cap l $unit_cap
+    place_device cap_cmim cb [expr {$unit_w / 2 + 0.3}] $cap_y w $unit_cap l $unit_cap
+}
+
+proc draw_unit {} {
+    global unit_w switch_w switch_nf switch_l pull_w pulldown_l pullup_l
+    load bank_unit
+    draw_rails
+    draw_caps
+
+    # pull-ups, sources to VDD
+    place_device sg13_lv_pmos mua 0.32 1.0 w $pull_w l $pullup_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    place_device sg13_lv_pmos mub [expr {$unit_w - 3.68}] 1.0 w $pull_w l $pullup_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    paint_mirrored metal1 0.65 0.6 0.91 1.54
+
+    # pull-downs, sources to VSS
+    place_device sg13_lv_nmos mda 1.38 3.5 w $pull_w l $pulldown_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    place_device sg13_lv_nmos mdb [expr {$unit_w - 2.62}] 3.5 w $pull_w l $pulldown_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    paint_mirrored metal1 1.4 3.2 1.66 3.835
+
+    # pull drains to the A and B columns
+    paint_mirrored metal1 3.09 1.38 3.9 1.54
+    paint_mirrored via1   3.6  1.31 3.9 1.61
+    paint_mirrored metal1 2.34 3.675 3.9 3.835
+    paint_mirrored via1   3.6  3.6  3.9 3.9
+    paint_mirrored metal2 3.6  1.31 3.9 7.0
+
+    # switch, gate contacts at the bottom
+    place_device sg13_lv_nmos msw [expr {$unit_w / 2 - 0.66}] 3.5 w $switch_w l $switch_l nf $switch_nf topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+
+    # SW: gates of all five devices
+    paint_mirrored metal1 1.85 1.685 2.15 2.0
+    paint_mirrored via1   1.85 1.7   2.15 2.0
+    paint_mirrored metal1 1.85 3.98  2.15 4.28
+    paint_mirrored via1   1.85 3.98  2.15 4.28
+    paint_mirrored metal2 1.85 1.7   2.15 4.28
+    paint_mirrored via2   1.85 3.5   2.15 3.8
+    paint_box metal1 4.24 3.57 6.4 3.73
+    paint_mirrored via1   4.24 3.5 4.54 3.8
+    paint_mirrored via2   4.24 3.5 4.54 3.8
+    paint_mirrored metal2 4.24 3.3 4.54 3.8
+    paint_mirrored metal3 1.85 3.5 4.54 3.8
+    paint_mirrored via3   2.4  3.5 2.7  3.8
+    paint_mirrored metal4 2.4  0   2.7  3.8
+
+    # switch outer fingers to A
+    paint_box via1   4.68 4.0  4.94 5.7
+    paint_box via1   5.70 4.0  5.96 5.7
+    paint_box metal2 3.6  5.45 5.96 5.8
+
+    # switch middle finger to B
+    paint_box via1   5.19 4.1  5.45 5.1
+    paint_box via2   5.19 4.1  5.45 5.1
+    paint_box metal3 5.19 4.1  7.04 4.5
+    paint_box metal3 6.74 4.1  7.04 7.0
+
+    # A and B up to the plates and down to the channel
+    paint_mirrored via2   3.45 6.4 4.05 7.0
+    paint_mirrored via3   3.45 6.4 4.05 7.0
+    paint_mirrored via4   3.45 6.4 4.05 7.0
+    paint_mirrored metal4 3.6  0   3.9  6.7
+}
+
+# Dummy unit: the same plates, shorted and tied to VSS, over the same rails.
+proc draw_dummy {} {
+    global unit_w
+    load bank_dummy
+    draw_rails
+    draw_caps
+    paint_mirrored metal5 0.3  4.8  5.02 6.4
+    paint_mirrored metal6 1.1  4.68 4.22 7.3
+    paint_mirrored via5   2.35 5.1  2.97 5.72
+    paint_mirrored via4   3.4  4.9  4.0  5.5
+    paint_mirrored via3   3.4  4.9  4.0  5.5
+    paint_mirrored via2   3.4  4.9  4.0  5.5
+    paint_mirrored via1   3.4  4.9  4.0  5.5
+    paint_mirrored metal1 3.4  3.2  4.0  5.5
+}
+
+# Spare slot: plates shorted to their own tank line, so LOP and LON keep
+# equal loads where the array holds one slot more than it has units.
+proc draw_spare {} {
+    load bank_spare
+    draw_rails
+    draw_caps
+    paint_mirrored metal5 0.3  4.8  5.02 6.4
+    paint_mirrored metal6 1.1  4.68 4.22 7.3
+    paint_mirrored via5   2.35 5.1  2.97 5.72
+}
+
+# ------------------------------------------------------------------------------
+# Bank array
+# ------------------------------------------------------------------------------
+# Rows of 16 units, one bit per row except the two centre rows, which hold
+# bits 0 to 4. Every bit is symmetric about the array centre. Rows below the
+# centre are upside down, so each row's strip faces its own track channel.
+# Each channel holds the A, SW and B tracks on Metal3 of the bits of its row.
+# S marks the spare slot, the image of the bit 0 unit.
+#
+# Node A or B of an off unit loads the tank through its cap, so every unit
+# must carry the same share of track. Each track spans exactly the columns of
+# its bit, which is one unit width per unit in every row, so bits 0 to 3 sit
+# next to each other about the centre instead of across the centre rows. Every
+# A and B leaf is as long as the mean leaf of the centre channel.
+set bank_rows {
+    {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
+    {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5}
+    {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
+    {4 4 4 4 3 3 2 S 1 2 3 3 4 4 4 4}
+    {4 4 4 4 3 3 2 1 0 2 3 3 4 4 4 4}
+    {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
+    {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5}
+    {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
+}
+set bank_cols     16
+set track_pitch   0.6
+set group_pitch   2.4
+set centre_groups {4 2 1 0 3}
+set centre_height [expr {0.9 + ([llength $centre_groups] - 1) * $group_pitch + 2 * $track_pitch}]
+set leaf_depth    [expr {$centre_height / 2}]
+set row_height    [expr {$leaf_depth + 0.3}]
+
+# Metal4 leaves of a unit, x within its slot; SW leaves both sides for balance
+array set leaf_x {A 3.6 B 6.74 SW 2.4 SWR 7.94}
+
+proc draw_track {y x1 x2} {
+    paint_box metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# Drops one Metal4 leaf from a unit edge at y_edge onto its track at y_track,
+# carried on to y_end past the track where that lies further out.
+proc draw_leaf {x y_edge y_track {y_end ""}} {
+    if {$y_end eq ""} {set y_end $y_track}
+    set y1 [expr {min($y_edge, $y_track - 0.15, $y_end)}]
+    set y2 [expr {max($y_edge, $y_track + 0.15, $y_end)}]
+    paint_box metal4 $x $y1 [expr {$x + 0.3}] $y2
+    paint_box via3   $x [expr {$y_track - 0.15}] [expr {$x + 0.3}] [expr {$y_track + 0.15}]
+}
+
+proc draw_bank {} {
+    global bank_rows bank_cols unit_w unit_h centre_groups leaf_x track_pitch group_pitch
+    global centre_height leaf_depth row_height bank_top bank_right row_y track_y bit_cols
+    array unset track_y
+    array unset bit_cols
+    set rows [llength $bank_rows]
+    set half [expr {$rows / 2}]
+
+    # columns of every bit
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $bank_cols} {incr col} {
+            lappend bit_cols([lindex $bank_rows $row $col]) $col
+        }
+    }
+
+    # band heights from the bottom: dummy row, rows and channels, dummy row
+    set y $unit_h
+    set row_y(bottom) 0.0
+    for {set row 0} {$row < $rows} {incr row} {
+        if {$row == $half} {
+            set y [expr {$y + $centre_height}]
+        } elseif {$row > 0 && $row != $half} {
+            set y [expr {$y + $row_height}]
+        }
+        set row_y($row) $y
+        set y [expr {$y + $unit_h}]
+    }
+    set row_y(top) $y
+    set bank_top [expr {$y + $unit_h}]
+    set bank_right [expr {($bank_cols + 2) * $unit_w}]
+
+    # units, spare and dummy ring
+    for {set row -1} {$row <= $rows} {incr row} {
+        if {$row == -1} {
+            set y $row_y(bottom); set flip_y 1
+        } elseif {$row == $rows} {
+            set y $row_y(top); set flip_y 0
+        } else {
+            set y $row_y($row); set flip_y [expr {$row < $half}]
+        }
+        for {set col -1} {$col <= $bank_cols} {incr col} {
+            set x [expr {($col + 1) * $unit_w}]
+            set name r[expr {$row + 1}]c[expr {$col + 1}]
+            if {$row < 0 || $row >= $rows || $col < 0 || $col >= $bank_cols} {
+                place_cell bank_dummy $name $x $y 0 $flip_y
+            } elseif {[lindex $bank_rows $row $col] eq "S"} {
+                place_cell bank_spare $name $x $y 0 $flip_y
+            } else {
+                # odd columns mirrored, so A is on the outer switch fingers
+                # in half of the units and on the middle one in the rest
+                place_cell bank_unit $name $x $y [expr {$col % 2}] $flip_y
+            }
+        }
+    }
+
+    # track heights: A, SW, B outward from the strip in the lower half and
+    # B, SW, A in the upper half, so that A and B leaves balance
+    for {set row 0} {$row < $rows} {incr row} {
+        set flip_y [expr {$row < $half}]
+        set edge($row) [expr {$flip_y ? $row_y($row) + $unit_h : $row_y($row)}]
+        set side($row) [expr {$flip_y ? 1 : -1}]
+        if {$row == $half - 1 || $row == $half} continue
+        set bit [lindex $bank_rows $row 0]
+        set nets [expr {$flip_y ? {A SW B} : {B SW A}}]
+        set index 0
+        foreach net $nets {
+            set y [expr {$edge($row) + $side($row) * (0.45 + $index * $track_pitch)}]
+            set tracky($row,$net) $y
+            lappend track_y(${net}$bit) $y
+            incr index
+        }
+    }
+    set base $edge([expr {$half - 1}])
+    set group 0
+    foreach bit $centre_groups {
+        set index 0
+        foreach net {A SW B} {
+            set y [expr {$base + 0.45 + $group * $group_pitch + $index * $track_pitch}]
+            set tracky(centre,$bit,$net) $y
+            set track_y(${net}$bit) $y
+            incr index
+        }
+        incr group
+    }
+
+    # leaves
+    for {set row 0} {$row < $rows} {incr row} {
+        set centre [expr {$row == $half - 1 || $row == $half}]
+        for {set col 0} {$col < $bank_cols} {incr col} {
+            set bit [lindex $bank_rows $row $col]
+            if {$bit eq "S"} continue
+            set x [expr {($col + 1) * $unit_w}]
+            foreach leaf {A B SW SWR} {
+                set net [expr {$leaf eq "SWR" ? "SW" : $leaf}]
+                set y [expr {$centre ? $tracky(centre,$bit,$net) : $tracky($row,$net)}]
+                set y_end ""
+                if {!$centre && $net ne "SW"} {
+                    set y_end [expr {$edge($row) + $side($row) * $leaf_depth}]
+                }
+                draw_leaf [expr {$x + $leaf_x($leaf)}] $edge($row) $y $y_end
+            }
+        }
+    }
+}
+
+# Tracks, bit trunks and CODE ports on the right, supply trunks on the left.
+# Bits 5 and 6 run in several channels and meet on Metal2 trunks.
+proc draw_bank_wiring {} {
+    global track_y bank_right bank_top unit_w unit_h row_y bank_rows bit_cols
+    set trunk_x [expr {$bank_right + 1.0}]
+    set port_x  [expr {$bank_right + 6.5}]
+
+    # A and B tracks over the columns of their bit
+    foreach bit {0 1 2 3 4} {
+        set cols [lsort -integer $bit_cols($bit)]
+        set x1 [expr {([lindex $cols 0] + 1) * $unit_w + 0.3}]
+        set x2 [expr {([lindex $cols end] + 2) * $unit_w - 0.3}]
+        foreach net {A B} {
+            draw_track $track_y(${net}$bit) $x1 $x2
+        }
+        draw_track $track_y(SW$bit) $x1 $port_x
+        set y $track_y(SW$bit)
+        add_port CODE$bit metal3 [expr {$port_x - 0.3}] [expr {$y - 0.15}] $port_x [expr {$y + 0.15}]
+    }
+
+    set x1 [expr {$unit_w + 0.3}]
+    foreach net {A6 B6 A5 B5 SW6 SW5} {
+        set ys [lsort -real $track_y($net)]
+        paint_box metal2 $trunk_x [expr {[lindex $ys 0] - 0.15}] [expr {$trunk_x + 0.3}] [expr {[lindex $ys end] + 0.15}]
+        foreach y $ys {
+            draw_track $y $x1 [expr {$trunk_x + 0.3}]
+            paint_box via2 $trunk_x [expr {$y - 0.15}] [expr {$trunk_x + 0.3}] [expr {$y + 0.15}]
+        }
+        set trunk($net) $trunk_x
+        set trunk_x [expr {$trunk_x + 0.8}]
+    }
+    foreach bit {5 6} {
+        set y [lindex $track_y(SW$bit) 0]
+        draw_track $y $trunk(SW$bit) $port_x
+        add_port CODE$bit metal3 [expr {$port_x - 0.3}] [expr {$y - 0.15}] $port_x [expr {$y + 0.15}]
+    }
+
+    # supply rails of every row to Metal2 trunks at the left edge
+    set rails {}
+    set rows [llength $bank_rows]
+    set keys bottom
+    for {set row 0} {$row < $rows} {incr row} {lappend keys $row}
+    foreach key [concat $keys top] {
+        set y $row_y($key)
+        set flipped [expr {$key eq "bottom" || ($key ne "top" && $key < $rows / 2)}]
+        if {$flipped} {
+            lappend rails [list VDD [expr {$y + $unit_h - 0.6}] [expr {$y + $unit_h - 0.2}]]
+            lappend rails [list VSS [expr {$y + $unit_h - 3.2}] [expr {$y + $unit_h - 2.8}]]
+        } else {
+            lappend rails [list VDD [expr {$y + 0.2}] [expr {$y + 0.6}]]
+            lappend rails [list VSS [expr {$y + 2.8}] [expr {$y + 3.2}]]
+        }
+    }
+    array set supply_x {VDD -3.2 VSS -1.8}
+    foreach rail $rails {
+        lassign $rail net y1 y2
+        paint_box metal1 $supply_x($net) $y1 0 $y2
+        paint_box via1 $supply_x($net) $y1 [expr {$supply_x($net) + 1.0}] $y2
+    }
+    foreach net {VDD VSS} {
+        paint_box metal2 $supply_x($net) 0 [expr {$supply_x($net) + 1.0}] $bank_top
+    }
+}
+
+# Tank lines: a Metal6 (TopMetal1) stripe over each plate column, LOP over
+# the left plates and LON over the right plates of every slot, gathered by a
+# Metal7 (TopMetal2) bar at the top row for LOP and at the bottom row for LON.
+# The two combs are images of each other under a half turn about the centre.
+# Between the plates a stripe narrows to the 1.64 um minimum, because LOP and
+# LON stripes side by side add straight to the tank capacitance.
+proc draw_tank_lines {bar_x1} {
+    global bank_cols bank_rows unit_w unit_h row_y tank_bar
+    set rows [llength $bank_rows]
+    set bottom [expr {$row_y(0) + $unit_h - 10.32}]
+    set top    [expr {$row_y([expr {$rows - 1}]) + 10.32}]
+    set bar_x2 [expr {($bank_cols + 1) * $unit_w - 0.5}]
+    set tank_bar(LOP) [list [expr {$top - 3.12}] $top]
+    set tank_bar(LON) [list $bottom [expr {$bottom + 3.12}]]
+    for {set col 0} {$col < $bank_cols} {incr col} {
+        set x [expr {($col + 1) * $unit_w}]
+        foreach net {LOP LON} offset {1.1 6.42} {
+            set x1 [expr {$x + $offset}]
+            set x2 [expr {$x1 + 3.12}]
+            paint_box metal6 [expr {$x1 + 0.74}] $bottom [expr {$x2 - 0.74}] $top
+            lassign $tank_bar($net) y1 y2
+            paint_box via6 $x1 $y1 $x2 $y2
+        }
+    }
+    foreach net {LOP LON} {
+        lassign $tank_bar($net) y1 y2
+        paint_box metal7 $bar_x1 $y1 $bar_x2 $y2
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Generator geometry
+# ------------------------------------------------------------------------------
+# A MOS from the kit's generator with its gates contacted along the top, as
+# offsets from the device centre: finger pitch, half width and half height of
+# the box it is placed by, source and drain strips, and the gate bar.
+proc finger_pitch {l} {return [expr {$l + 0.38}]}
+proc mos_half_w {nf l} {return [expr {$nf / 2.0 * [finger_pitch $l] + 0.15}]}
+proc mos_half_h {w} {return [expr {$w / 2.0 + 0.275}]}
+proc strip_x {k nf l} {return [expr {($k - $nf / 2.0) * [finger_pitch $l]}]}
+proc strip_y {w} {return [list [expr {-$w / 2.0 - 0.025}] [expr {$w / 2.0 - 0.165}]]}
+proc gate_y {w} {return [list [expr {$w / 2.0 + 0.045}] [expr {$w / 2.0 + 0.205}]]}
+
+# Places a MOS centred at x y with its gates joined along the top. The PMOS
+# box holds its NWell, 0.31 um wider at the sides and 0.13 um at the bottom.
+proc place_mos {type name x y w l nf} {
+    set well [expr {$type eq "sg13_lv_pmos" ? 1 : 0}]
+    set x1 [expr {$x - [mos_half_w $nf $l] - 0.31 * $well}]
+    set y1 [expr {$y - [mos_half_h $w] - 0.13 * $well}]
+    place_device $type $name $x1 $y1 \
+        w $w l $l nf $nf topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0
+}
+
+# Joins every strip of a MOS and its gate under one Metal1 sheet, so the
+# device is a shorted dummy once the sheet reaches VSS.
+proc dummy_cover {x y w l nf} {
+    set hw [mos_half_w $nf $l]
+    set hh [mos_half_h $w]
+    lassign [strip_y $w] s1 s2
+    paint_box metal1 [expr {$x - $hw + 0.02}] [expr {$y + $s1}] [expr {$x + $hw - 0.02}] [expr {$y + $hh - 0.07}]
+}
+
+# ------------------------------------------------------------------------------
+# Cross-coupled pair
+# ------------------------------------------------------------------------------
+# Rows of M1 and M2 alternate, so the pair is its own image under a half turn
+# with M1 and M2 exchanged. Sources meet on Metal2 and rise to Metal4 TAIL
+# spines; drains meet on Metal3. M1 drains and M2 gates reach the LOP spine on
+# the left, M2 drains and M1 gates the LON spine on the right. Both spines
+# stack up to Metal7. A dummy row and a tap row close each end.
+proc draw_pair {} {
+    global pair_w pair_nf pair_l pair_rows pair_spine tail_spines pair_box pair_tap
+    load pair
+    set rows [expr {2 * $pair_rows}]
+    set nf [expr {$pair_nf / $pair_rows}]
+    set w [expr {$pair_w / $pair_nf}]
+    set l $pair_l
+    set hw [mos_half_w $nf $l]
+    set hh [mos_half_h $w]
+    set pitch [expr {2 * $hh + 0.65}]
+    lassign [strip_y $w] s1 s2
+    lassign [gate_y $w] g1 g2
+    set mid [expr {($s1 + $s2) / 2}]
+    set x0 [strip_x 0 $nf $l]
+    set xn [strip_x $nf $nf $l]
+    set spine_in [expr {$hw + 1.0}]
+    set spine_out [expr {$spine_in + 2.0}]
+    set tail_spines [list [expr {-$hw / 2}] 0.0 [expr {$hw / 2}]]
+
+    for {set row -1} {$row <= $rows} {incr row} {
+        set y [expr {$row * $pitch}]
+        place_mos sg13_lv_nmos pair$row 0 $y $w $l $nf
+        if {$row < 0 || $row == $rows} {
+            dummy_cover 0 $y $w $l $nf
+            continue
+        }
+
+        # sources to TAIL
+        set y1 [expr {$y + $s1 + 0.05}]
+        set y2 [expr {$y + $mid - 0.1}]
+        for {set k 0} {$k <= $nf} {incr k 2} {
+            set x [strip_x $k $nf $l]
+            paint_strip_vias via1 $x $y1 $y2
+        }
+        paint_box metal2 [expr {$x0 - 0.13}] $y1 [expr {$xn + 0.13}] $y2
+        foreach x $tail_spines {
+            paint_stack {via2 via3} [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+        }
+
+        # drains
+        set y3 [expr {$y + $mid + 0.15}]
+        set y4 [expr {$y + $s2 - 0.05}]
+        for {set k 1} {$k < $nf} {incr k 2} {
+            set x [strip_x $k $nf $l]
+            paint_strip_vias {via1 via2} $x $y3 $y4
+        }
+
+        # M1 rows (even) drain to the left, M2 rows to the right
+        set side [expr {$row % 2 == 0 ? -1 : 1}]
+        if {$side < 0} {
+            paint_box metal3 [expr {-$spine_in - 0.5}] $y3 [expr {[strip_x [expr {$nf - 1}] $nf $l] + 0.13}] $y4
+        } else {
+            paint_box metal3 [expr {[strip_x 1 $nf $l] - 0.13}] $y3 [expr {$spine_in + 0.5}] $y4
+        }
+
+        # gates to the other spine
+        set gx [expr {-$side * ($spine_in + 1.0)}]
+        set gy1 [expr {$y + $g1 - 0.1}]
+        set gy2 [expr {$y + $g2 + 0.1}]
+        if {$side < 0} {
+            paint_box metal1 $xn [expr {$y + $g1}] [expr {$hw + 0.3}] [expr {$y + $g2}]
+            paint_box metal1 [expr {$hw + 0.3}] $gy1 [expr {$gx + 0.5}] $gy2
+            paint_stack {via1 via2} [expr {$gx - 0.5}] $gy1 [expr {$gx + 0.5}] $gy2
+        } else {
+            paint_box metal1 [expr {-$hw - 0.3}] [expr {$y + $g1}] $x0 [expr {$y + $g2}]
+            paint_box metal1 [expr {$gx - 0.5}] $gy1 [expr {-$hw - 0.3}] $gy2
+            paint_stack {via1 via2} [expr {$gx - 0.5}] $gy1 [expr {$gx + 0.5}] $gy2
+        }
+    }
+
+    # LOP and LON spines, Metal3 up to Metal7
+    set bottom [expr {-$hh}]
+    set top [expr {($rows - 1) * $pitch + $hh}]
+    foreach side {-1 1} {
+        set x1 [expr {$side < 0 ? -$spine_out : $spine_in}]
+        set x2 [expr {$x1 + 2.0}]
+        paint_box metal3 $x1 $bottom $x2 $top
+        paint_stack {via3 via4 via6} $x1 [expr {$bottom + 0.3}] $x2 [expr {$top - 0.3}]
+        paint_box via5 [expr {$x1 + 0.35}] [expr {$bottom + 0.65}] [expr {$x2 - 0.35}] [expr {$top - 0.65}]
+    }
+    set pair_spine [list $spine_in $spine_out $bottom $top]
+
+    # taps beyond the dummy rows, joined to the dummies' sheets
+    foreach row [list -1 $rows] dir {-1 1} {
+        set y [expr {$row * $pitch + $dir * ($hh + 0.6)}]
+        set pair_tap([expr {$dir < 0 ? "low" : "high"}]) $y
+        paint_tap ptapc [expr {-$hw}] [expr {$y - 0.15}] $hw [expr {$y + 0.15}]
+        paint_box metal1 [expr {-$hw}] [expr {$y - 0.2}] $hw [expr {$y + 0.2}]
+        set cover [expr {$row * $pitch + $dir * ($hh - 0.07)}]
+        paint_box metal1 [expr {-$hw + 0.02}] [expr {min($y, $cover)}] [expr {$hw - 0.02}] [expr {max($y, $cover)}]
+    }
+
+    # TAIL spines down past the lower tap, joined on Metal4
+    set tail_y [expr {-$pitch - $hh - 2.0}]
+    foreach x $tail_spines {
+        paint_box metal4 [expr {$x - 0.3}] $tail_y [expr {$x + 0.3}] [expr {$top - $hh}]
+    }
+    paint_box metal4 [expr {-$hw}] [expr {$tail_y - 0.6}] $hw $tail_y
+    set pair_box [list [expr {-$spine_out}] [expr {$tail_y - 0.6}] $spine_out [expr {$rows * $pitch + $hh + 1.0}]]
+}
+
+# ------------------------------------------------------------------------------
+# Tail mirror, enable switches and tail cap
+# ------------------------------------------------------------------------------
+# The output device is split in two halves about the reference diode, with a
+# dummy at each end of the row. Sources meet on a Metal2 bar to VSS, drains on
+# Metal3 bars that rise to a Metal4 TAIL bar above the row. The enable
+# switches sit in a row below, under Metal3 buses for IREF, BIAS, ENB and EN.
+# The tail cap sits to the left, its top plate to TAIL, its bottom to VSS.
+proc draw_tail {} {
+    global tail_w tail_nf tail_l ref_w ref_nf ref_l tail_cap tail_anchor
+    global enable_l pass_n_w pass_p_w off_w inverter_p_w inverter_n_w
+    load tail
+    set w [expr {$tail_w / $tail_nf}]
+    set l $tail_l
+    set na [expr {$tail_nf / 2}]
+    set nb [expr {$tail_nf - $na}]
+    set hh [mos_half_h $w]
+    lassign [strip_y $w] s1 s2
+    lassign [gate_y $w] g1 g2
+    set mid [expr {($s1 + $s2) / 2}]
+    set gap 0.6
+
+    # row of dummy, half A, reference, half B, dummy
+    set parts [list [list dummy 1 $w $l] [list a $na $w $l] [list ref $ref_nf [expr {$ref_w / $ref_nf}] $ref_l] \
+                    [list b $nb $w $l] [list dummy 1 $w $l]]
+    set width [expr {-$gap}]
+    foreach part $parts {
+        lassign $part name nf pw pl
+        set width [expr {$width + 2 * [mos_half_w $nf $pl] + $gap}]
+    }
+    set x [expr {-$width / 2}]
+    set index 0
+    foreach part $parts {
+        lassign $part name nf pw pl
+        set hw [mos_half_w $nf $pl]
+        set centre($index) [expr {$x + $hw}]
+        place_mos sg13_lv_nmos tail$index $centre($index) 0 $pw $pl $nf
+        set x [expr {$x + 2 * $hw + $gap}]
+        incr index
+    }
+    set left [expr {-$width / 2}]
+    set right [expr {$width / 2}]
+
+    # sources and dummies to the VSS bar
+    set y1 [expr {$s1 + 0.05}]
+    set y2 [expr {$mid - 0.1}]
+    foreach index {0 1 2 3 4} {
+        lassign [lindex $parts $index] name nf pw pl
+        if {$name eq "dummy"} {
+            dummy_cover $centre($index) 0 $pw $pl $nf
+            paint_box via1 [expr {$centre($index) - 0.15}] $y1 [expr {$centre($index) + 0.15}] $y2
+            continue
+        }
+        for {set k 0} {$k <= $nf} {incr k 2} {
+            set xk [expr {$centre($index) + [strip_x $k $nf $pl]}]
+            paint_strip_vias via1 $xk $y1 $y2
+        }
+    }
+    paint_box metal2 $left $y1 $right $y2
+
+    # tap strip under the row
+    set tap_y [expr {-$hh - 0.3}]
+    paint_tap ptapc $left [expr {$tap_y - 0.15}] $right [expr {$tap_y + 0.15}]
+    paint_box metal1 $left [expr {$tap_y - 0.2}] $right [expr {$tap_y + 0.2}]
+
+    # drains: TAIL bars for the halves, an IREF bar for the reference
+    set y3 [expr {$mid + 0.15}]
+    set y4 [expr {$s2 - 0.05}]
+    foreach index {1 2 3} {
+        lassign [lindex $parts $index] name nf pw pl
+        for {set k 1} {$k <= $nf} {incr k 2} {
+            set xk [expr {$centre($index) + [strip_x $k $nf $pl]}]
+            paint_strip_vias {via1 via2} $xk $y3 $y4
+        }
+        set last [expr {$nf % 2 ? $nf : $nf - 1}]
+        paint_box metal3 [expr {$centre($index) + [strip_x 1 $nf $pl] - 0.13}] $y3 \
+            [expr {$centre($index) + [strip_x $last $nf $pl] + 0.13}] $y4
+    }
+
+    # reference: drain to gate on Metal1, and IREF down on Metal4
+    lassign [lindex $parts 2] name nf pw pl
+    lassign [strip_y $pw] r1 r2
+    lassign [gate_y $pw] rg1 rg2
+    set xr [expr {$centre(2) + [strip_x 1 $nf $pl]}]
+    paint_box metal1 [expr {$xr - 0.13}] [expr {$r2 - 0.1}] [expr {$xr + 0.13}] $rg2
+    paint_box via3 [expr {$xr - 0.15}] $y3 [expr {$xr + 0.15}] [expr {$y3 + 0.3}]
+    set bus_top [expr {-$hh - 0.6}]
+    paint_box metal4 [expr {$xr - 0.15}] [expr {$bus_top - 0.3}] [expr {$xr + 0.15}] [expr {$y3 + 0.3}]
+
+    # gate bars thickened, output gates to the BIAS bar
+    foreach index {1 2 3} {
+        lassign [lindex $parts $index] name nf pw pl
+        lassign [gate_y $pw] pg1 pg2
+        set x1 [expr {$centre($index) + [strip_x 0 $nf $pl]}]
+        set x2 [expr {$centre($index) + [strip_x $nf $nf $pl]}]
+        paint_box metal1 $x1 $pg1 $x2 [expr {$pg2 + 0.2}]
+        if {$name eq "ref"} continue
+        for {set k 0} {$k < $nf} {incr k 4} {
+            set xk [expr {$centre($index) + [strip_x $k $nf $pl] + [finger_pitch $pl] / 2}]
+            paint_box via1 [expr {$xk - 0.15}] [expr {$pg1 + 0.03}] [expr {$xk + 0.15}] [expr {$pg2 + 0.17}]
+        }
+    }
+    set bias_y1 [expr {$g1 + 0.03}]
+    set bias_y2 [expr {$g2 + 0.17}]
+    paint_box metal2 [expr {$centre(1) + [strip_x 0 $na $l]}] $bias_y1 [expr {$centre(3) + [strip_x $nb $nb $l]}] $bias_y2
+
+    # TAIL: drain bars up to a Metal4 bar above the row
+    set tail_y1 [expr {$g2 + 0.8}]
+    set tail_y2 [expr {$tail_y1 + 1.0}]
+    foreach index {1 3} {
+        lassign [lindex $parts $index] name nf pw pl
+        for {set k 1} {$k <= $nf} {incr k 4} {
+            set xk [expr {$centre($index) + [strip_x $k $nf $pl]}]
+            paint_box via3 [expr {$xk - 0.13}] $y3 [expr {$xk + 0.13}] [expr {$y3 + 0.5}]
+            paint_box metal4 [expr {$xk - 0.13}] $y3 [expr {$xk + 0.13}] $tail_y2
+        }
+    }
+    paint_box metal4 $left $tail_y1 $right $tail_y2
+
+    # enable switches: name type w l, strip 0, strip 1, gate (up nets on buses)
+    set switches [subst {
+        {mpn  sg13_lv_nmos $pass_n_w     $enable_l BIAS IREF EN}
+        {moff sg13_lv_nmos $off_w        $enable_l VSS  BIAS ENB}
+        {min  sg13_lv_nmos $inverter_n_w $enable_l VSS  ENB  EN}
+        {mpp  sg13_lv_pmos $pass_p_w     $enable_l IREF BIAS ENB}
+        {mip  sg13_lv_pmos $inverter_p_w $enable_l VDD  ENB  EN}
+    }]
+    set switch_hh 0.0
+    foreach device $switches {
+        set switch_hh [expr {max($switch_hh, [mos_half_h [lindex $device 2]])}]
+    }
+    set buses {IREF BIAS ENB EN}
+    set index 0
+    foreach net $buses {
+        set bus_y($net) [expr {$bus_top - 0.3 - $index * 0.6}]
+        incr index
+    }
+    set ys [expr {$bus_y(EN) - 0.6 - $switch_hh}]
+    set rail_y [expr {$ys - $switch_hh - 0.8}]
+    set bus_left [expr {$left - 3.0}]
+    foreach net $buses {
+        paint_box metal3 $bus_left [expr {$bus_y($net) - 0.15}] [expr {$right - 1.0}] [expr {$bus_y($net) + 0.15}]
+    }
+    paint_box via3 [expr {$xr - 0.15}] [expr {$bus_y(IREF) - 0.15}] [expr {$xr + 0.15}] [expr {$bus_y(IREF) + 0.15}]
+
+    set x [expr {$left + 1.5}]
+    foreach device $switches {
+        lassign $device name type sw sl net0 net1 gnet
+        if {$type eq "sg13_lv_pmos" && ![info exists well_x]} {
+            set x [expr {$x + 1.5}]
+            set well_x [expr {$x - 1.6}]
+        }
+        place_mos $type $name $x $ys $sw $sl 1
+        lassign [strip_y $sw] d1 d2
+        lassign [gate_y $sw] e1 e2
+        foreach k {0 1} net [list $net0 $net1] {
+            set xk [expr {$x + [strip_x $k 1 $sl]}]
+            if {$net eq "VSS" || $net eq "VDD"} {
+                paint_box metal1 [expr {$xk - 0.13}] [expr {$rail_y}] [expr {$xk + 0.13}] [expr {$ys + $d1 + 0.1}]
+            } else {
+                set vy [expr {$ys + $d2 - 0.35}]
+                paint_box via1 [expr {$xk - 0.13}] $vy [expr {$xk + 0.13}] [expr {$vy + 0.3}]
+                paint_box metal2 [expr {$xk - 0.13}] $vy [expr {$xk + 0.13}] [expr {$bus_y($net) + 0.15}]
+                paint_box via2 [expr {$xk - 0.13}] [expr {$bus_y($net) - 0.15}] [expr {$xk + 0.13}] [expr {$bus_y($net) + 0.15}]
+            }
+        }
+        set gx [expr {$x - 0.8}]
+        paint_box metal1 [expr {$gx - 0.15}] [expr {$ys + $e1}] [expr {$x + [strip_x 0 1 $sl]}] [expr {$ys + $e2}]
+        paint_box via1 [expr {$gx - 0.15}] [expr {$ys + $e1 - 0.07}] [expr {$gx + 0.15}] [expr {$ys + $e2 + 0.07}]
+        paint_box metal2 [expr {$gx - 0.15}] [expr {$ys + $e1 - 0.07}] [expr {$gx + 0.15}] [expr {$bus_y($gnet) + 0.15}]
+        paint_box via2 [expr {$gx - 0.15}] [expr {$bus_y($gnet) - 0.15}] [expr {$gx + 0.15}] [expr {$bus_y($gnet) + 0.15}]
+        set x [expr {$x + 2.6}]
+    }
+    set well_x2 [expr {$x - 1.0}]
+
+    # rails: VSS with taps under the NMOS, VDD with taps in the PMOS well
+    paint_box metal1 [expr {$left - 1.0}] [expr {$rail_y - 0.4}] [expr {$well_x - 0.5}] $rail_y
+    paint_tap ptapc [expr {$left - 0.8}] [expr {$rail_y - 0.35}] [expr {$well_x - 0.7}] [expr {$rail_y - 0.05}]
+    paint_box nwell $well_x [expr {$rail_y - 0.9}] $well_x2 [expr {$bus_y(EN) - 0.2}]
+    paint_box metal1 [expr {$well_x + 0.2}] [expr {$rail_y - 0.4}] [expr {$well_x2 - 0.2}] $rail_y
+    paint_tap nsc [expr {$well_x + 0.4}] [expr {$rail_y - 0.35}] [expr {$well_x2 - 0.4}] [expr {$rail_y - 0.05}]
+
+    # BIAS bus up to the output gates at the left end of the row
+    set bx [expr {$left - 1.2}]
+    paint_box metal2 [expr {$bx - 0.15}] [expr {$bus_y(BIAS) - 0.15}] [expr {$bx + 0.15}] $bias_y2
+    paint_box via2 [expr {$bx - 0.15}] [expr {$bus_y(BIAS) - 0.15}] [expr {$bx + 0.15}] [expr {$bus_y(BIAS) + 0.15}]
+    paint_box metal2 $bx $bias_y1 [expr {$centre(1) + [strip_x 0 $na $l]}] $bias_y2
+
+    # tap strip down to the switches' VSS rail at the left end
+    set lx [expr {$left - 0.65}]
+    paint_box metal1 $lx [expr {$tap_y - 0.2}] $left [expr {$tap_y + 0.2}]
+    paint_box metal2 $lx [expr {$rail_y - 0.4}] [expr {$lx + 0.3}] [expr {$tap_y + 0.2}]
+    paint_box via1 $lx [expr {$tap_y - 0.2}] [expr {$lx + 0.3}] [expr {$tap_y + 0.2}]
+    paint_box via1 $lx [expr {$rail_y - 0.4}] [expr {$lx + 0.3}] $rail_y
+
+    # row sources to the tap strip at the right end
+    set vx [expr {$right - 0.3}]
+    paint_box metal2 $vx [expr {$tap_y - 0.2}] [expr {$vx + 0.3}] $y2
+    paint_box via1 $vx [expr {$tap_y - 0.2}] [expr {$vx + 0.3}] [expr {$tap_y + 0.2}]
+
+    set tail_anchor [dict create left $bus_left right $right top $tail_y2 tail [list $tail_y1 $tail_y2] \
+        vss [list [expr {$rail_y - 0.4}] $rail_y] vdd_x [list [expr {$well_x + 0.2}] [expr {$well_x2 - 0.2}]] \
+        vss_x [list [expr {$left - 1.0}] [expr {$well_x - 0.5}]] \
+        iref $bus_y(IREF) en $bus_y(EN) bottom [expr {$rail_y - 0.9}] tap $tap_y]
+}
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+draw_unit
+draw_dummy
+draw_spare
+draw_pair
+draw_tail
+load osc_core
+
+# bank, with its supply trunks at x = -3.2 (VDD) and -1.8 (VSS)
+draw_bank
+draw_bank_wiring
+set centre_y [expr {$bank_top / 2}]
+
+# Right to left: LOP return strap, LON return strap over the fixed caps'
+# bottom-plate contacts, fixed caps above and below the pair, pair, tail.
+set lop_return [list -8.26 -6.2]
+set contact_x1 [expr {[lindex $lop_return 0] - 2.0 - 2.06}]
+set fixed_x    [expr {$contact_x1 - $fixed_cap - 2.04}]
+set lon_return [list $contact_x1 [expr {$contact_x1 + 2.06}]]
+lassign $pair_box pair_x1 pair_y1 pair_x2 pair_y2
+set pair_x     [expr {$contact_x1 - 2.0 - $pair_y2}]
+set strap_x    [list [expr {max($fixed_x + 1.0, $pair_x + [lindex $pair_spine 2])}] \
+                     [expr {min($fixed_x + $fixed_cap, $pair_x + [lindex $pair_spine 3])}]]
+draw_tank_lines [lindex $strap_x 0]
+
+# pair, turned so that its LOP spine faces up and TAIL faces left
+box values ${pair_x}um ${centre_y}um ${pair_x}um ${centre_y}um
+getcell pair child 0 0 90
+
+# fixed caps: xcfp above with its top plate on LOP, xcfn below on LON. Both
+# bottom-plate contacts reach under both return straps, so they load LOP and
+# LON alike.
+set fixed_side [expr {$fixed_cap + 1.2}]
+set fixed_y(p) [expr {$centre_y + [lindex $pair_spine 1] + 1.2}]
+set fixed_y(n) [expr {$centre_y - [lindex $pair_spine 1] - 1.2 - $fixed_side}]
+foreach name {p n} {
+    place_device cap_cmim xcf$name $fixed_x $fixed_y($name) w $fixed_cap l $fixed_cap upcontact 1
+    set y1 [expr {$fixed_y($name) + 0.28}]
+    set y2 [expr {$fixed_y($name) + $fixed_cap + 0.92}]
+    paint_box metal6 $contact_x1 $y1 [lindex $lop_return 1] $y2
+    set contact_y($name) [list $y1 $y2]
+}
+
+# main straps on Metal7 from the bars to the pair spines, through the plates
+lassign $strap_x sx1 sx2
+lassign $tank_bar(LOP) lop_y1 lop_y2
+lassign $tank_bar(LON) lon_y1 lon_y2
+set spine_in [lindex $pair_spine 0]
+paint_box metal7 $sx1 [expr {$centre_y + $spine_in}] $sx2 $lop_y2
+paint_box metal7 $sx1 $lon_y1 $sx2 [expr {$centre_y - $spine_in}]
+foreach name {p n} {
+    set y1 [expr {$fixed_y($name) + 1.0}]
+    set y2 [expr {$fixed_y($name) + $fixed_cap}]
+    paint_box via6 [expr {$sx1 + 0.2}] $y1 [expr {$sx2 - 0.2}] $y2
+}
+
+# return straps: xcfp's bottom plate to the LON bar, xcfn's to the LOP bar,
+# both of the same length
+lassign $lon_return rx1 rx2
+paint_box metal7 $rx1 $lon_y1 $rx2 [lindex $contact_y(p) 1]
+paint_box via6 $rx1 [expr {[lindex $contact_y(p) 0] + 0.3}] $rx2 [expr {[lindex $contact_y(p) 1] - 0.3}]
+lassign $lop_return rx1 rx2
+lassign $contact_y(n) y1 y2
+paint_box metal7 $rx1 $y1 $rx2 $lop_y2
+paint_box via6 $rx1 [expr {$y1 + 0.3}] $rx2 [expr {$y2 - 0.3}]
+
+add_port LOP metal7 $sx1 [expr {$lop_y2 - 1.0}] $sx2 $lop_y2
+add_port LON metal7 $sx1 $lon_y1 $sx2 [expr {$lon_y1 + 1.0}]
+add_port VDD metal2 -3.2 0 -2.2 1.0
+add_port VSS metal2 -1.8 0 -0.8 1.0
+
+# tail block, its TAIL bar level with the pair's TAIL bar
+set tail_bar [dict get $tail_anchor tail]
+set tail_x [expr {$pair_x + $pair_y1 + 0.6 - [dict get $tail_anchor right]}]
+set tail_y [expr {$centre_y - ([lindex $tail_bar 0] + [lindex $tail_bar 1]) / 2}]
+box values ${tail_x}um ${tail_y}um ${tail_x}um ${tail_y}um
+getcell tail child 0 0 0
+set tail_bar_y1 [expr {$tail_y + [lindex $tail_bar 0]}]
+set tail_bar_y2 [expr {$tail_y + [lindex $tail_bar 1]}]
+paint_box metal4 [expr {$tail_x + [dict get $tail_anchor right] - 1.0}] $tail_bar_y1 \
+    [expr {$pair_x + $pair_y1 + 0.6}] $tail_bar_y2
+
+# tail cap left of the tail block: TM1 tab over a Metal5 island on TAIL,
+# bottom plate down to the tail block's VSS rail
+set tail_left [expr {$tail_x + [dict get $tail_anchor left]}]
+set tail_side [expr {$tail_cap + 1.2}]
+set ctail_x [expr {$tail_left - 5.0 - $tail_side}]
+set ctail_y [expr {$centre_y - $tail_side / 2}]
+place_device cap_cmim xctail $ctail_x $ctail_y w $tail_cap l $tail_cap
+set island_x1 [expr {$ctail_x + $tail_side + 0.6}]
+set island_x2 [expr {$island_x1 + 2.4}]
+paint_box metal6 [expr {$ctail_x + 0.8}] [expr {$centre_y - 1.5}] $island_x2 [expr {$centre_y + 1.5}]
+paint_box metal5 $island_x1 [expr {$centre_y - 1.2}] $island_x2 [expr {$centre_y + 1.2}]
+paint_box via5 [expr {$island_x1 + 0.45}] [expr {$centre_y - 1.0}] [expr {$island_x2 - 0.45}] [expr {$centre_y + 1.0}]
+paint_box via4 [expr {$island_x1 + 0.2}] $tail_bar_y1 [expr {$island_x2 - 0.2}] $tail_bar_y2
+paint_box metal4 [expr {$island_x1 + 0.2}] $tail_bar_y1 [expr {$tail_x + [dict get $tail_anchor right] - 1.0}] $tail_bar_y2
+
+lassign [dict get $tail_anchor vss] rail_y1 rail_y2
+set rail_y1 [expr {$tail_y + $rail_y1}]
+set rail_y2 [expr {$tail_y + $rail_y2}]
+set plate_x [expr {$ctail_x + 1.0}]
+paint_stack {via1 via2 via3 via4} $plate_x [expr {$ctail_y + 0.3}] [expr {$plate_x + 1.0}] [expr {$ctail_y + 1.3}]
+paint_box metal1 $plate_x $rail_y1 [expr {$plate_x + 1.0}] [expr {$ctail_y + 1.3}]
+paint_box metal1 $plate_x $rail_y1 [expr {$tail_x + [lindex [dict get $tail_anchor vss_x] 0] + 0.5}] $rail_y2
+
+# supplies of the tail block on Metal3 to the bank trunks, run below xcfn so
+# that they pass under neither fixed cap's bottom plate
+set vss_line [expr {min($rail_y1 - 1.5, $fixed_y(n) - 1.5)}]
+set vss_x [expr {$tail_x + [lindex [dict get $tail_anchor vss_x] 1] - 1.0}]
+paint_box metal2 $vss_x [expr {$vss_line - 0.2}] [expr {$vss_x + 0.5}] $rail_y2
+paint_box via1 $vss_x $rail_y1 [expr {$vss_x + 0.5}] $rail_y2
+paint_box via2 $vss_x [expr {$vss_line - 0.2}] [expr {$vss_x + 0.5}] [expr {$vss_line + 0.2}]
+paint_box metal3 $vss_x [expr {$vss_line - 0.2}] -0.8 [expr {$vss_line + 0.2}]
+paint_box via2 -1.8 [expr {$vss_line - 0.2}] -0.8 [expr {$vss_line + 0.2}]
+
+set vdd_line [expr {$vss_line - 1.0}]
+set vdd_x [expr {$tail_x + [lindex [dict get $tail_anchor vdd_x] 0] + 0.2}]
+paint_box metal2 $vdd_x [expr {$vdd_line - 0.2}] [expr {$vdd_x + 0.5}] $rail_y2
+paint_box via1 $vdd_x $rail_y1 [expr {$vdd_x + 0.5}] $rail_y2
+paint_box via2 $vdd_x [expr {$vdd_line - 0.2}] [expr {$vdd_x + 0.5}] [expr {$vdd_line + 0.2}]
+paint_box metal3 $vdd_x [expr {$vdd_line - 0.2}] -2.2 [expr {$vdd_line + 0.2}]
+paint_box via2 -3.2 [expr {$vdd_line - 0.2}] -2.2 [expr {$vdd_line + 0.2}]
+
+# pair taps: the two tap rows joined on Metal5 across the pair, between two
+# TAIL spines, and the left one on Metal1 to the tail block's tap strip
+set tap_low [expr {$pair_x + $pair_tap(low)}]
+set tap_high [expr {$pair_x + $pair_tap(high)}]
+set tap_bar [expr {$centre_y + ([lindex $tail_spines 2] - 0.3) / 2}]
+foreach x [list $tap_low $tap_high] {
+    paint_stack {via1 via2 via3 via4} [expr {$x - 0.2}] [expr {$tap_bar - 0.5}] [expr {$x + 0.2}] [expr {$tap_bar + 0.5}]
+}
+paint_box metal5 [expr {$tap_low - 0.2}] [expr {$tap_bar - 0.5}] [expr {$tap_high + 0.2}] [expr {$tap_bar + 0.5}]
+set tap_y [expr {$tail_y + [dict get $tail_anchor tap]}]
+paint_box metal1 [expr {$tap_low - 0.2}] [expr {$tap_y - 0.2}] [expr {$tap_low + 0.2}] [expr {$centre_y}]
+paint_box metal1 [expr {$tail_x + [dict get $tail_anchor right] - 0.5}] [expr {$tap_y - 0.2}] [expr {$tap_low + 0.2}] [expr {$tap_y + 0.2}]
+
+# IREF and EN on their buses at the block's left end
+set bus_x [expr {$tail_x + [dict get $tail_anchor left]}]
+foreach net {IREF EN} {
+    set y [expr {$tail_y + [dict get $tail_anchor [string tolower $net]]}]
+    add_port $net metal3 $bus_x [expr {$y - 0.15}] [expr {$bus_x + 0.3}] [expr {$y + 0.15}]
+}
+
+gds write osc_core
+quit -noprompt
