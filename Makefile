@@ -17,7 +17,7 @@ RTL          := $(wildcard rtl/*.sv)
 CORE_LEAVES  := $(addprefix build/xschem/,$(addsuffix .spice,osc_pair osc_tail bank_unit bank_bias))
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl whole crossings test pytest rtltest signoff tools clean layout lvs-netlist layout-png
+.PHONY: all netlists rtl whole crossings test pytest rtltest signoff tools clean layout lvs-netlist pex layout-png
 
 all: netlists rtl whole
 
@@ -42,25 +42,33 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc Makefile | tools
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
-# Core without wire loads, for LVS of the drawn core
+# Core schematic in one file, for LVS of the drawn core
 # ------------------------------------------------------------------------------
 lvs-netlist: build/osc_core/osc_core.spice
 
-build/osc_core/osc_core.spice: $(CORE_LEAVES) spice/osc_core.spice tools/gen_osc_bank.py
+build/osc_core/osc_core.spice: $(CORE_LEAVES) spice/osc_bank.spice spice/osc_core.spice
 	@mkdir -p build/osc_core
-	$(PYTHON) tools/gen_osc_bank.py --no-wires -o build/osc_core/osc_bank.spice
-	{ cat $(CORE_LEAVES) build/osc_core/osc_bank.spice; \
-	  sed -e '/^\.include/d' -e '/^xw/d' spice/osc_core.spice; } > $@
+	{ cat $(CORE_LEAVES) spice/osc_bank.spice; sed -e '/^\.include/d' spice/osc_core.spice; } > $@
 
 # ------------------------------------------------------------------------------
 # Core layout
 # ------------------------------------------------------------------------------
-layout: build/layout/osc_core.gds lvs-netlist
+layout: build/layout/osc_core.gds lvs-netlist pex
 
 build/layout/osc_core.gds: layout/osc_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl
 	@test -s $@ || { echo "error: magic wrote no osc_core.gds" >&2; exit 1; }
+
+# Parallel devices merged, for the benches of the whole circuit
+pex: build/pex/osc_core.spice
+
+# The kit's MOS models add estimated fringe and overlap capacitance unless
+# pre_layout=0, which Magic leaves out of its netlist.
+build/pex/osc_core.spice: build/layout/osc_core.gds layout/extract.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1
+	sed -i -E '/^X.* sg13_lv_(n|p)mos /s/$$/ pre_layout=0/' $@
+	@grep -q '^\.subckt osc_core LOP LON CODE0' $@ || { echo "error: magic wrote no osc_core netlist in port order" >&2; exit 1; }
 
 layout-png: doc/osc_core_layout.png
 

@@ -3,7 +3,6 @@ PASWO tank frequency against code
 * ac.sp : impedance peak of the biased tank at all 128 codes
 * ==============================================================================
 
-.include ../spice/osc_core.spice
 .include ../spice/wires/cml_buffer.spice
 .include ../spice/prescaler.spice
 .include ../spice/wires/cml2cmos.spice

@@ -3,7 +3,6 @@ PASWO tank phase noise estimate
 * noise.sp : phase noise at 1 MHz offset, code 64, from .noise
 * ==============================================================================
 
-.include ../spice/osc_core.spice
 .include ../spice/wires/cml_buffer.spice
 .include ../spice/prescaler.spice
 .include ../spice/wires/cml2cmos.spice

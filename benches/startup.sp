@@ -3,7 +3,6 @@ PASWO oscillator start-up from enable
 * startup.sp : enable to 90% amplitude at codes 0 and 127
 * ==============================================================================
 
-.include ../spice/osc_core.spice
 .include ../spice/wires/cml_buffer.spice
 .include ../spice/prescaler.spice
 .include ../spice/wires/cml2cmos.spice

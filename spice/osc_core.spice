@@ -2,19 +2,15 @@
 * osc_core.spice : tank core with pair, tail, bank and fixed cap
 * ==============================================================================
 
-.include wires/osc_pair.spice
-.include wires/osc_tail.spice
 .include osc_bank.spice
 
 .subckt osc_core LOP LON CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 EN IREF VDD VSS
 
 * negative resistance
 xpair   LOP LON TAIL VSS            osc_pair
-xwpair  LOP LON TAIL VSS            osc_pair_wires
 
 * tail mirror and enable
 xtail   TAIL IREF EN VDD VSS        osc_tail
-xwtail  TAIL IREF EN VDD VSS        osc_tail_wires
 
 * switched bank
 xbank   LOP LON CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 VDD VSS  osc_bank

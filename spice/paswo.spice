@@ -1,7 +1,6 @@
 * ==============================================================================
 * paswo.spice : PASWO analog top level
 * ==============================================================================
-.include osc_core.spice
 .include prescaler.spice
 .include wires/cml_buffer.spice
 .include wires/cml2cmos.spice

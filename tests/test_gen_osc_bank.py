@@ -31,10 +31,9 @@ def test_separate_instances_without_m():
     assert not any(re.search(r"\bm=", line) for line in units)
 
 
-def test_each_unit_has_its_wire_load():
+def test_drawn_bank_has_no_wire_load():
     text = gen_osc_bank.bank_netlist()
-    loads = [line for line in text.splitlines() if line.endswith("bank_unit_wires")]
-    assert len(loads) == 127
+    assert "_wires" not in text and ".include" not in text
 
 
 def test_units_share_their_bit_nodes():
@@ -56,17 +55,10 @@ def test_committed_netlist_is_current():
     assert committed == gen_osc_bank.bank_netlist()
 
 
-def test_without_wires_keeps_units_and_bias():
-    text = gen_osc_bank.bank_netlist(wires=False)
-    assert "_wires" not in text and ".include" not in text
-    assert len(unit_lines(text)) == 127
-    assert unit_lines(text) == unit_lines(gen_osc_bank.bank_netlist())
-
-
-def test_no_wires_option_writes_file(tmp_path):
+def test_output_option_writes_file(tmp_path):
     output = tmp_path / "osc_bank.spice"
-    gen_osc_bank.main(["--no-wires", "-o", str(output)])
-    assert output.read_text() == gen_osc_bank.bank_netlist(wires=False)
+    gen_osc_bank.main(["-o", str(output)])
+    assert output.read_text() == gen_osc_bank.bank_netlist()
 
 
 def test_unwritable_output_fails(tmp_path):

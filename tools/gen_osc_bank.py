@@ -17,7 +17,7 @@ def units_per_bit(bits=BITS):
     return [2 ** bit for bit in range(bits)]
 
 
-def bank_netlist(bits=BITS, wires=True):
+def bank_netlist(bits=BITS):
     # Every unit is its own instance, because copies made with m share one
     # mismatch draw and would hide the bank's differential nonlinearity. The
     # units of a bit share their switch nodes A and B, which one bank_bias
@@ -30,22 +30,16 @@ def bank_netlist(bits=BITS, wires=True):
         RULE,
         "",
     ]
-    if wires:
-        lines += [".include wires/bank_unit.spice", ".include wires/bank_bias.spice", ""]
     lines.append(f".subckt osc_bank {' '.join(PORTS)}")
     for bit, count in enumerate(units_per_bit(bits)):
         lines.append("")
         lines.append(f"* bit {bit}, {count} unit{'s' if count > 1 else ''}")
         bias = f"A{bit} B{bit} CODE{bit} VDD VSS"
         lines.append(f"xbias{bit}  {bias}  bank_bias m={count}")
-        if wires:
-            lines.append(f"xwbias{bit} {bias}  bank_bias_wires m={count}")
         for unit in range(count):
             name = f"b{bit}u{unit}"
             nets = f"LOP LON A{bit} B{bit} CODE{bit} VSS"
             lines.append(f"x{name}  {nets}  bank_unit")
-            if wires:
-                lines.append(f"xw{name} {nets}  bank_unit_wires")
     lines.append("")
     lines.append(".ends osc_bank")
     return "\n".join(lines) + "\n"
@@ -55,10 +49,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-o", "--output", type=Path,
                         default=Path(__file__).resolve().parent.parent / "spice" / "osc_bank.spice")
-    parser.add_argument("--no-wires", action="store_true",
-                        help="leave out the estimated wire loads, as for LVS of the drawn bank")
     args = parser.parse_args(argv)
-    args.output.write_text(bank_netlist(wires=not args.no_wires))
+    args.output.write_text(bank_netlist())
     return 0
 
 
