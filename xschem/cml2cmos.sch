@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 170 170 3 0 {name=p9 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 130 200 0 0 {name=p10 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 170 230 1 0 {name=p11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 170 200 2 0 {name=p12 sig_type=std_logic lab=VSS}
-T {M9: tail, 100 uA, 1:1 copy of the IREF diode} 110 245 0 0 0.15 0.15 {}
+T {M9: tail, 100 uA, 5 x the local diode M23} 110 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M3
 l=0.13u
 w=3u
@@ -188,31 +188,83 @@ C {devices/lab_pin.sym} 1520 30 1 0 {name=p55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 0 2 0 {name=p56 sig_type=std_logic lab=VSS}
 T {M19: drives the flip-flop clock pin and its wire} 1460 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M10
-l=0.13u
-w=2u
+l=0.26u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 470 3 0 {name=p57 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} -20 500 0 0 {name=p58 sig_type=std_logic lab=DIV_EN}
-C {devices/lab_pin.sym} 20 530 1 0 {name=p59 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 20 500 2 0 {name=p60 sig_type=std_logic lab=VSS}
-T {M10: bias switch, wide so the tail gate settles at slow and cold} -40 545 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=M11
+C {devices/lab_pin.sym} 20 470 3 0 {name=p249 sig_type=std_logic lab=REFD}
+C {devices/lab_pin.sym} -20 500 0 0 {name=p250 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 20 530 1 0 {name=p251 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 500 2 0 {name=p252 sig_type=std_logic lab=VSS}
+T {M10: reference copy, 20 uA, a fifth of the IREF diode, gate never switched} -40 545 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=M11
 l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 470 3 0 {name=p253 sig_type=std_logic lab=REFP}
+C {devices/lab_pin.sym} 280 500 0 0 {name=p254 sig_type=std_logic lab=DIV_EN}
+C {devices/lab_pin.sym} 320 530 1 0 {name=p255 sig_type=std_logic lab=REFD}
+C {devices/lab_pin.sym} 320 500 2 0 {name=p256 sig_type=std_logic lab=VSS}
+T {M11: reference switch, in the drain so that DIV_EN moves no charge on IREF} 260 545 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M20
+l=0.5u
 w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 530 1 0 {name=p61 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 280 500 0 0 {name=p62 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 320 470 3 0 {name=p63 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 320 500 2 0 {name=p64 sig_type=std_logic lab=VDD}
-T {M11: bias switch, wide so the tail gate settles at slow and cold} 260 545 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 770 3 0 {name=p257 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 800 0 0 {name=p258 sig_type=std_logic lab=REFP}
+C {devices/lab_pin.sym} 20 830 1 0 {name=p259 sig_type=std_logic lab=REFP}
+C {devices/lab_pin.sym} 20 800 2 0 {name=p260 sig_type=std_logic lab=VDD}
+T {M20: PMOS diode, long for a close copy} -40 845 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=M21
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 770 3 0 {name=p261 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 800 0 0 {name=p262 sig_type=std_logic lab=REFP}
+C {devices/lab_pin.sym} 320 830 1 0 {name=p263 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 320 800 2 0 {name=p264 sig_type=std_logic lab=VDD}
+T {M21: PMOS mirror, 1:1 into the local diode} 260 845 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M22
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 770 3 0 {name=p265 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 800 0 0 {name=p266 sig_type=std_logic lab=DIV_EN}
+C {devices/lab_pin.sym} 620 830 1 0 {name=p267 sig_type=std_logic lab=REFP}
+C {devices/lab_pin.sym} 620 800 2 0 {name=p268 sig_type=std_logic lab=VDD}
+T {M22: holds the PMOS mirror off when disabled} 560 845 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=M23
+l=0.26u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 770 3 0 {name=p269 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 880 800 0 0 {name=p270 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 920 830 1 0 {name=p271 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 800 2 0 {name=p272 sig_type=std_logic lab=VSS}
+T {M23: local diode, 20 uA at the IREF diode density} 860 845 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M12
 l=0.13u
 w=0.3u

@@ -17,7 +17,7 @@ C {devices/iopin.sym} -200 40 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -200 70 0 0 {name=p9 lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R1
 w=1e-6
-l=3.21e-6
+l=3.6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -25,10 +25,10 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l0 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l1 sig_type=std_logic lab=Q}
-T {load, 900 ohm, hold gain well above 1 at slow, hot} 140 60 0 0 0.2 0.2 {}
+T {load, 1 k, clock swing for stage 2 at ff, 1.08 V, 85 C} 140 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R2
 w=1e-6
-l=3.21e-6
+l=3.6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -173,30 +173,30 @@ C {devices/lab_pin.sym} 480 520 0 1 {name=l41 sig_type=std_logic lab=DIV_EN}
 C {devices/lab_pin.sym} 520 550 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 520 0 0 {name=l43 sig_type=std_logic lab=VSS}
 T {enable inverter} 440 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=MGN
-l=0.13u
-w=8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=MRM
+l=0.26u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 820 490 0 0 {name=l44 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 780 520 0 1 {name=l45 sig_type=std_logic lab=DIV_EN}
-C {devices/lab_pin.sym} 820 550 0 0 {name=l46 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 820 520 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {IREF pass gate, wide: it conducts near threshold at slow, cold} 740 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 520 0 0 {name=MGP
+C {devices/lab_pin.sym} 820 490 0 0 {name=l201 sig_type=std_logic lab=REFD}
+C {devices/lab_pin.sym} 780 520 0 1 {name=l202 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 820 550 0 0 {name=l203 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 520 0 0 {name=l204 sig_type=std_logic lab=VSS}
+T {reference copy, 20 uA, a fifth of the IREF diode, gate never switched} 740 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MRS
 l=0.13u
-w=8u
+w=1u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 490 0 0 {name=l48 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 1080 520 0 1 {name=l49 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1120 550 0 0 {name=l50 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1120 520 0 0 {name=l51 sig_type=std_logic lab=VDD}
-T {IREF pass gate} 1040 580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1120 490 0 0 {name=l205 sig_type=std_logic lab=REFP}
+C {devices/lab_pin.sym} 1080 520 0 1 {name=l206 sig_type=std_logic lab=DIV_EN}
+C {devices/lab_pin.sym} 1120 550 0 0 {name=l207 sig_type=std_logic lab=REFD}
+C {devices/lab_pin.sym} 1120 520 0 0 {name=l208 sig_type=std_logic lab=VSS}
+T {reference switch, in the drain so that DIV_EN moves no charge on IREF} 1040 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=MPD
 l=0.13u
 w=1u
@@ -254,8 +254,58 @@ C {devices/lab_pin.sym} 780 780 0 1 {name=l67 sig_type=std_logic lab=ENS}
 C {devices/lab_pin.sym} 820 810 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l69 sig_type=std_logic lab=VSS}
 T {start state, a few mV on QB} 740 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 780 0 0 {name=MPR
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 750 0 0 {name=l209 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 780 0 1 {name=l210 sig_type=std_logic lab=REFP}
+C {devices/lab_pin.sym} 1120 810 0 0 {name=l211 sig_type=std_logic lab=REFP}
+C {devices/lab_pin.sym} 1120 780 0 0 {name=l212 sig_type=std_logic lab=VDD}
+T {PMOS diode, long for a close copy} 1040 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 780 0 0 {name=MPM
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 750 0 0 {name=l213 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 780 0 1 {name=l214 sig_type=std_logic lab=REFP}
+C {devices/lab_pin.sym} 1420 810 0 0 {name=l215 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1420 780 0 0 {name=l216 sig_type=std_logic lab=VDD}
+T {PMOS mirror, 1:1 into the local diode} 1340 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 780 0 0 {name=MPU
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1720 750 0 0 {name=l217 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1680 780 0 1 {name=l218 sig_type=std_logic lab=DIV_EN}
+C {devices/lab_pin.sym} 1720 810 0 0 {name=l219 sig_type=std_logic lab=REFP}
+C {devices/lab_pin.sym} 1720 780 0 0 {name=l220 sig_type=std_logic lab=VDD}
+T {holds the PMOS mirror off when disabled} 1640 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1040 0 0 {name=MND
+l=0.26u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 1010 0 0 {name=l221 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 180 1040 0 1 {name=l222 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 220 1070 0 0 {name=l223 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1040 0 0 {name=l224 sig_type=std_logic lab=VSS}
+T {local diode at the IREF diode density, 20 uA} 140 1100 0 0 0.2 0.2 {}
 T {The clocked tails MC1 and MC2 are the clock switching pair, since there is no stacked tail.
 They leave saturation at the clock peaks like any switching pair, so the 50 mV headroom rule
-for tail and mirror devices does not apply to them. No other device here mirrors IREF.} 0 1100 0 0 0.25 0.25 {}
+for tail and mirror devices does not apply to them. The tails mirror the local diode MND, whose 20 uA comes from
+IREF through MRM and the PMOS mirror. Only the gate of MRM sits on IREF, so enabling the latch
+draws no charge from the reference of the oscillator tail.} 0 1300 0 0 0.25 0.25 {}
 T {MS unbalances the latch while DIV_EN is low, so every divider leaves the balanced point in the
-same phase. ENS stays high until the tails are biased, then MSN drains it and MS turns off.} 0 1200 0 0 0.25 0.25 {}
+same phase. ENS stays high until the tails are biased, then MSN drains it and MS turns off.} 0 1400 0 0 0.25 0.25 {}
