@@ -59,9 +59,10 @@ xflop   q qn div4 qn vdrv vdrv vss  sg13g2_dfrbp_1
 * ------------------------------------------------------------------------------
 * The tail current is averaged over 2 ns windows (about five periods of its
 * second-harmonic ripple) stepped by 1 ns. Every measured vector is reset
-* before its measure, because a failed measure keeps its old value.
+* before its measure, because a failed measure keeps its old value, and a
+* settling time that cannot be measured reads as one second.
 .control
-save v(vdd) v(iref) v(div_en) v(lop) v(lon) @n.xdut.xcore.xtail.xmtail.nsg13_lv_nmos[ids]
+save v(vdd) v(iref) v(div_en) @n.xdut.xcore.xtail.xmtail.nsg13_lv_nmos[ids]
 + v(xdut.xdiv.xm1.nb) v(xdut.xdiv.xm2.nb) v(xdut.xconv.nbias)
 tran 5p 180n 0 20p
 
@@ -115,7 +116,7 @@ let half = 0.5*mean(v(vdd))
 meas tran enabled when v(div_en)=half rise=1
 foreach stage 1 2
   let final = 0
-  let settled = 0
+  let settled = 1
   meas tran final avg v(xdut.xdiv.xm{$stage}.nb) from=170n to=180n
   let target = final - 5e-3
   meas tran settled when v(xdut.xdiv.xm{$stage}.nb)=target rise=1 td=120n
@@ -123,7 +124,7 @@ foreach stage 1 2
   echo "settle_stage{$stage}_ns = $&settle_ns"
 end
 let final = 0
-let settled = 0
+let settled = 1
 meas tran final avg v(xdut.xconv.nbias) from=170n to=180n
 let target = final - 5e-3
 meas tran settled when v(xdut.xconv.nbias)=target rise=1 td=120n
