@@ -64,11 +64,14 @@ build/layout/osc_core.gds: layout/osc_core.tcl
 pex: build/pex/osc_core.spice
 
 # The kit's MOS models add estimated fringe and overlap capacitance unless
-# pre_layout=0, which Magic leaves out of its netlist.
+# pre_layout=0, which Magic leaves out of its netlist. The tail and its gate
+# take their schematic names, because the benches probe them.
 build/pex/osc_core.spice: build/layout/osc_core.gds layout/extract.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1
-	sed -i -E '/^X.* sg13_lv_(n|p)mos /s/$$/ pre_layout=0/' $@
+	sed -i -E -e '/^X.* sg13_lv_(n|p)mos /s/$$/ pre_layout=0/' \
+	  -e 's# tail_0/tail3\.S1 # TAIL #g; s# tail_0/tail3\.G # xtail.bias #g' $@
 	@grep -q '^\.subckt osc_core LOP LON CODE0' $@ || { echo "error: magic wrote no osc_core netlist in port order" >&2; exit 1; }
+	@grep -q ' xtail\.bias ' $@ && grep -q ' TAIL ' $@ || { echo "error: the extracted core lacks its tail nets" >&2; exit 1; }
 
 layout-png: doc/osc_core_layout.png
 

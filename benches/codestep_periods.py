@@ -39,21 +39,30 @@ def bad_periods(tank, edges):
     return np.abs(np.diff(tank_periods(tank, edges)) - 4) > 0.5
 
 
+def divider_edges(tank, divided, start, stop):
+    """DIV4 edges from start to stop that tank edges enclose on both sides.
+
+    The divider's delay puts its last edges after the tank's last edge of the
+    record, where the tank count cannot be interpolated.
+    """
+    return divided[(divided >= max(start, tank[0])) & (divided < min(stop, tank[-1]))]
+
+
 def judge_step(tank, divided, start, stop):
     """Wrong DIV4 periods between start and stop, and the periods checked."""
-    edges = divided[(divided >= start) & (divided < stop)]
+    edges = divider_edges(tank, divided, start, stop)
     if len(edges) < LEAST_PERIODS + 1:
         raise BenchError(f"only {len(edges)} DIV4 edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     wrong = int(np.count_nonzero(bad_periods(tank, edges)))
     # A record cut short by a stopped divider holds too few periods
-    expected = int(np.diff(tank_periods(tank, [edges[0], stop]))[0] // 4)
+    expected = int(np.diff(tank_periods(tank, [edges[0], min(stop, tank[-1])]))[0] // 4)
     missing = max(0, expected - (len(edges) - 1) - 1)
     return wrong + missing, len(edges) - 1
 
 
 def recovery(tank, divided, change, stop):
     """Time from the code change to the start of the last run of good periods."""
-    edges = divided[(divided >= change) & (divided < stop)]
+    edges = divider_edges(tank, divided, change, stop)
     bad = np.nonzero(bad_periods(tank, edges))[0]
     return 0.0 if len(bad) == 0 else edges[bad[-1] + 1] - change
 

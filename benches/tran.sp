@@ -70,6 +70,16 @@ vmix    mix_s   0       0.4
 rmix    mix_s   mixcm   100
 xflop   q qn div4 qn vdrv vdrv vss  sg13g2_dfrbp_1
 
+* ------------------------------------------------------------------------------
+* Tail headroom sense
+* ------------------------------------------------------------------------------
+* A copy of the oscillator's tail device sees its gate and drain voltages
+* through sources that load nothing, so its Vdsat is the tail's own, also in
+* the extracted core, whose devices have no schematic names to probe.
+btailg  tail_g  0       v=v(xdut.xcore.xtail.bias)
+btaild  tail_d  0       v=v(xdut.xcore.tail)
+xtailc  tail_d  tail_g  0 0  sg13_lv_nmos w=275u l=0.26u ng=55
+
 * Trapezoidal integration at 5 ps keeps the frequency error near 0.07%, where
 * gear at the same step reads 0.25% low. A 6 ps step adds about 0.03% and runs
 * the bench within its time on the slowest corner, and KLU takes 12% off.
@@ -84,7 +94,7 @@ xflop   q qn div4 qn vdrv vdrv vss  sg13g2_dfrbp_1
 * code before.
 .control
 save v(lop) v(lon) v(xdut.bufp) v(xdut.bufn) i(vsup)
-+ @n.xdut.xcore.xtail.xmtail.nsg13_lv_nmos[vds] @n.xdut.xcore.xtail.xmtail.nsg13_lv_nmos[vdss]
++ @n.xtailc.nsg13_lv_nmos[vds] @n.xtailc.nsg13_lv_nmos[vdss]
 + @n.xdut.xbuf.xmt.nsg13_lv_nmos[vds] @n.xdut.xbuf.xmt.nsg13_lv_nmos[vdss]
 + @n.xdut.xconv.xm9.nsg13_lv_nmos[vds] @n.xdut.xconv.xm9.nsg13_lv_nmos[vdss]
 tran 1p 390n 0 6p
@@ -143,7 +153,7 @@ foreach code 0 64 127
   end
 end
 
-let core_room = @n.xdut.xcore.xtail.xmtail.nsg13_lv_nmos[vds] - @n.xdut.xcore.xtail.xmtail.nsg13_lv_nmos[vdss]
+let core_room = @n.xtailc.nsg13_lv_nmos[vds] - @n.xtailc.nsg13_lv_nmos[vdss]
 let buffer_room = @n.xdut.xbuf.xmt.nsg13_lv_nmos[vds] - @n.xdut.xbuf.xmt.nsg13_lv_nmos[vdss]
 let converter_room = @n.xdut.xconv.xm9.nsg13_lv_nmos[vds] - @n.xdut.xconv.xm9.nsg13_lv_nmos[vdss]
 meas tran core_low min core_room from=90n to=108n

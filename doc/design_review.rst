@@ -71,3 +71,53 @@ A second reading of the plan and the specification raised the case below. It was
      - serious
      - The shift when DIV_EN falls is held to 0.5 MHz at every corner by a project row on ``tran``, so a larger shift fails sign-off whatever the model says. The model must take its use-state frequencies from transients of the whole chain with the prescaler and converter running and stopped at its fitting codes.
      - ``div_en_shift`` row on ``tran.div_en_shift_mhz``. The model's part stays on the open list until the model is built.
+
+3. Review of the first landing
+==============================
+
+The first landing was reviewed by reading its netlists and benches and by running its own benches, unchanged or with one parameter moved, at the corners and crossings named. Each case below was reproduced with the shortest run before it was mended. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The prescaler bench at fast with its source at 2.0 and 2.1 GHz, 300 mV peak, gave DIV4 at RF/2, with 22 of 22 periods wrong at 1.95 GHz. The second divide-by-2 free-ran near 1.7 GHz because its clocked tails never cut off fully, and locked 1:1 to a 1.0 GHz clock.
+     - serious
+     - Second stage with 1.9 kohm loads, a 10 um hold pair and larger clock coupling capacitors, first stage with 1 kohm loads for more clock swing into the second.
+     - Project row ``prescaler_low`` (1.95 GHz, every corner) beside the specification's ``prescaler`` row, both from one run of ``prescaler``.
+   * - V2
+     - ``tran`` at ss, 1.08 V, 85 C with passives at wcs gave 261 mV peak at the prescaler input at code 127. The loop gain at slow, code 127, was 1.57 against the plan's 2, because the L = 0.26 um tail mirror gave 3.43 mA there.
+     - serious
+     - Pair widened to 160 um in 2 um fingers and the tail raised to 5.5 mA (275 um), the band re-centred with the fixed capacitor.
+     - ``swing`` at every corner on the extracted core, ``ac.loop_gain_code127`` printed at every corner, and the ``ss_hot`` crossing of ``make crossings``.
+   * - V3
+     - After a step of 63 or 64 units the amplitude was reported to collapse for up to 100 ns at slow, against a settle of 50 ns before the window opens.
+     - serious
+     - Measured with the new ``codestep`` bench, which steps the code 63 to 64 and back with the prescaler running. At slow on the first landing's circuit no DIV4 period was wrong after the settle, and none was wrong from the code change on, so the settle stays at two clk cycles. The collapse seen in ``tran`` came from V4, which that bench raised with every code change.
+     - Project row ``codestep_periods`` (zero wrong periods at every corner).
+   * - V4
+     - Raising DIV_EN with the tank running dumped the latch tail gates' charge onto IREF through 8 um pass gates. At slow IREF fell from 0.58 V to 0.15 V, and ``codestep`` on the first landing's cells read the tail current 87% below its settled value at typical.
+     - moderate
+     - Each latch and the converter take a mirrored reference of their own. Only the gate of a 1 um by 0.26 um copy device hangs on IREF, and DIV_EN switches its drain side. IREF now moves by 13 mV at most.
+     - Project row ``tail_at_div_en`` on ``codestep``, the tail current within 5% over every two tank periods after DIV_EN rises.
+   * - V5
+     - No deck or configuration set ``num_threads=1``.
+     - moderate
+     - ``[spice] init`` sets it for every run.
+     - Every run's ``.spiceinit`` in the sign-off folders.
+   * - V6
+     - A failed measure inside the ``tran`` loop kept the previous code's value.
+     - minor
+     - Every measure in a loop starts from -1 and a window that fails prints no figure, so the row fails.
+     - ``tran``, ``codestep``.
+   * - V7
+     - ``whole`` took 37 minutes at fast and the sign-off run 39 minutes. ``tran`` took 22 minutes at typical once it followed the search's sequence, and the extracted core with every finger as its own device made the transient benches about three times slower.
+     - moderate
+     - ``whole`` runs at a 20 ps step with reltol 1e-3 and KLU, its counts being judged on its own tank edges. ``tran`` runs at 6 ps with KLU over a shorter sequence. The benches simulate the core from a Magic extraction with parallel devices merged, which sign-off matches against the schematic.
+     - CI prints the sign-off wall time, and each run's time is in its log.

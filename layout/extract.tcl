@@ -43,6 +43,7 @@ extract do local
 extract no resistance
 extract do aliases
 extract all
+
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on

@@ -114,3 +114,15 @@ def test_skew_between_bit_lines_is_one_change():
     results = codestep_periods.judge(table, 50e-9)
     assert [(before, after) for before, after, *_ in results] == [(63, 64), (64, 63)]
     assert results[0][4] == 0.0
+
+
+def test_divider_edge_after_the_last_tank_edge_is_not_judged():
+    table = synthetic()
+    # DIV4 lags the tank by about 1.9 tank periods, as the divider chain can
+    lag = 180
+    table["divided"] = np.concatenate((np.zeros(lag), table["divided"][:-lag]))
+    edges = codestep_periods.rising_crossings(table["time"], table["divided"], 0.5)
+    cut = np.searchsorted(table["time"], edges[-1]) + 2
+    table = {name: column[:cut] for name, column in table.items()}
+    results = codestep_periods.judge(table, 50e-9)
+    assert all(wrong == 0 for _, _, wrong, _, _ in results)
