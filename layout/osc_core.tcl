@@ -5,8 +5,9 @@
 # ------------------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------------------
-set unit_cap     3.52   ;# bank unit cap_cmim side, one LSB with its switch
-set fixed_cap    15.0   ;# fixed tank cap_cmim side, centres the band
+set unit_cap_w   3.52   ;# bank unit cap_cmim width, fixed by the unit strip
+set unit_cap_l   3.84   ;# bank unit cap_cmim length, sets the LSB
+set fixed_cap    14.5   ;# fixed tank cap_cmim side, centres the band
 set tail_cap     20.0   ;# tail cap_cmim side, shunts tail noise
 set switch_w     2.0    ;# bank switch finger width, on-resistance against Q
 set switch_nf    2
@@ -106,11 +107,11 @@ proc place_cell {cell name x y {flip_x 0} {flip_y 0}} {
 # pull-up on each of A and B. Every bit's bias instance has m equal to its unit
 # count, so one set per unit merges back to the schematic in LVS.
 # Nodes leave on Metal4 at fixed x through the strip edge at y = 0:
-# SW at 2.55 and 8.09, A at 3.75, B at 6.89. The strip is drawn for the
-# 3.52 um unit cap.
+# SW at 2.55 and 8.09, A at 3.75, B at 6.89. The strip is drawn for a unit
+# cap 3.52 um wide, while its length sets the unit's height.
 set unit_w 10.64
-set unit_h 11.42
 set cap_y  6.4
+set unit_h [expr {$cap_y + $unit_cap_l + 1.5}]
 
 # Paints a rectangle and its mirror about the unit's vertical centre line.
 proc paint_mirrored {layer x1 y1 x2 y2} {
@@ -129,9 +130,9 @@ proc draw_rails {} {
 }
 
 proc draw_caps {} {
-    global unit_w unit_cap cap_y
-    place_device cap_cmim ca 0.3 $cap_y w $unit_cap l $unit_cap
-    place_device cap_cmim cb [expr {$unit_w / 2 + 0.3}] $cap_y w $unit_cap l $unit_cap
+    global unit_w unit_cap_w unit_cap_l cap_y
+    place_device cap_cmim ca 0.3 $cap_y w $unit_cap_w l $unit_cap_l
+    place_device cap_cmim cb [expr {$unit_w / 2 + 0.3}] $cap_y w $unit_cap_w l $unit_cap_l
 }
 
 proc draw_unit {} {
@@ -175,14 +176,15 @@ proc draw_unit {} {
     paint_mirrored via3   2.4  3.5 2.7  3.8
     paint_mirrored metal4 2.4  0   2.7  3.8
 
-    # switch outer fingers to A
-    paint_box via1   4.68 4.0  4.94 5.7
-    paint_box via1   5.70 4.0  5.96 5.7
+    # switch outer fingers to A, with vias at the far ends only so that A and B
+    # Metal2 never run side by side
+    paint_box via1   4.68 5.0  4.94 5.7
+    paint_box via1   5.70 5.0  5.96 5.7
     paint_box metal2 3.6  5.45 5.96 5.8
 
     # switch middle finger to B
-    paint_box via1   5.19 4.1  5.45 5.1
-    paint_box via2   5.19 4.1  5.45 5.1
+    paint_box via1   5.19 4.1  5.45 4.8
+    paint_box via2   5.19 4.1  5.45 4.8
     paint_box metal3 5.19 4.1  7.04 4.5
     paint_box metal3 6.74 4.1  7.04 7.0
 
@@ -233,7 +235,9 @@ proc draw_spare {} {
 # must carry the same share of track. Each track spans exactly the columns of
 # its bit, which is one unit width per unit in every row, so bits 0 to 3 sit
 # next to each other about the centre instead of across the centre rows. Every
-# A and B leaf is as long as the mean leaf of the centre channel.
+# A and B leaf is as long as the mean leaf of the centre channel. Tracks sit
+# at 1 um pitch rather than the minimum, because the coupling of A and B to SW
+# and to each other adds to an off unit's capacitance and shrinks the span.
 set bank_rows {
     {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
     {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5}
@@ -245,8 +249,8 @@ set bank_rows {
     {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
 }
 set bank_cols     16
-set track_pitch   0.6
-set group_pitch   2.4
+set track_pitch   1.0
+set group_pitch   3.0
 set centre_groups {4 2 1 0 3}
 set centre_height [expr {0.9 + ([llength $centre_groups] - 1) * $group_pitch + 2 * $track_pitch}]
 set leaf_depth    [expr {$centre_height / 2}]
@@ -445,10 +449,11 @@ proc draw_bank_wiring {} {
 # Between the plates a stripe narrows to the 1.64 um minimum, because LOP and
 # LON stripes side by side add straight to the tank capacitance.
 proc draw_tank_lines {bar_x1} {
-    global bank_cols bank_rows unit_w unit_h row_y tank_bar
+    global bank_cols bank_rows unit_w unit_h row_y tank_bar cap_y unit_cap_l
     set rows [llength $bank_rows]
-    set bottom [expr {$row_y(0) + $unit_h - 10.32}]
-    set top    [expr {$row_y([expr {$rows - 1}]) + 10.32}]
+    set reach  [expr {$cap_y + $unit_cap_l + 0.4}]
+    set bottom [expr {$row_y(0) + $unit_h - $reach}]
+    set top    [expr {$row_y([expr {$rows - 1}]) + $reach}]
     set bar_x2 [expr {($bank_cols + 1) * $unit_w - 0.5}]
     set tank_bar(LOP) [list [expr {$top - 3.12}] $top]
     set tank_bar(LON) [list $bottom [expr {$bottom + 3.12}]]
