@@ -1,6 +1,6 @@
 PASWO tank frequency against code
 * ==============================================================================
-* ac.sp : impedance peak of the biased tank at all 128 codes
+* ac.sp : impedance peak at every code, loop gain at code 127
 * ==============================================================================
 
 .include ../spice/osc_core.spice
@@ -20,6 +20,8 @@ vss    vss    0      0
 iref   vdd    iref   100u
 ven    en_s   0      {vdd}
 ren    en_s   en     1k
+vcore  core_s 0      {vdd}
+rcore  core_s core_en 1k
 vdiv   div_s  0      {vdd}
 rdiv   div_s  div_en 1k
 
@@ -44,7 +46,9 @@ rcode6  c6  code6  1k
 * ------------------------------------------------------------------------------
 * Tank, coil and loads
 * ------------------------------------------------------------------------------
-xcore   lop lon code0 code1 code2 code3 code4 code5 code6 en iref vdd vss  osc_core
+* The core has an enable of its own here, so the loop gain can turn the pair
+* off while the buffer still loads the tank.
+xcore   lop lon code0 code1 code2 code3 code4 code5 code6 core_en iref vdd vss  osc_core
 xcoil   lop lon vdd  coil
 
 xbuf    lop lon outp outn en iref vdd vss  cml_buffer
@@ -110,6 +114,39 @@ if vecmin(freq) > 0
   echo "f_code127_ghz = $&f_code127"
 else
   echo "error: a code found no impedance peak"
+end
+
+* ------------------------------------------------------------------------------
+* Loop gain at code 127
+* ------------------------------------------------------------------------------
+* Re(Y) at the impedance peak is G_tank - gm/2 with the core on and G_tank
+* with the core's enable low, so 1 - G_on/G_off is the small-signal loop gain
+* gm Rp / 2 less the pair's own output conductance.
+let bit = 0
+while bit < 7
+  alter vcode$&bit dc = $&supply
+  let bit = bit + 1
+end
+let conductance = vector(2)*0
+let state = 0
+while state < 2
+  ac lin 81 1.8g 2.6g
+  let admittance = 1/(v(lop) - v(lon))
+  let yimag = imag(admittance)*frequency
+  let yreal = real(admittance)
+  meas ac fpeak when yimag=0
+  meas ac gpeak find yreal at=$&fpeak
+  let conductance[state] = gpeak
+  destroy
+  alter vcore dc = 0
+  let state = state + 1
+end
+setplot const
+if conductance[1] > 0
+  let loop_gain = 1 - conductance[0]/conductance[1]
+  echo "loop_gain_code127 = $&loop_gain"
+else
+  echo "error: no tank loss found with the core off"
 end
 .endc
 

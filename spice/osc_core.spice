@@ -21,7 +21,7 @@ xbank   LOP LON CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 VDD VSS  osc_bank
 
 * fixed tank capacitance
 * Two plates in opposite orientation keep the tank symmetric.
-xcfp    LOP LON  cap_cmim w=20.78e-6 l=20.78e-6 m=1
-xcfn    LON LOP  cap_cmim w=20.78e-6 l=20.78e-6 m=1
+xcfp    LOP LON  cap_cmim w=19.58e-6 l=19.58e-6 m=1
+xcfn    LON LOP  cap_cmim w=19.58e-6 l=19.58e-6 m=1
 
 .ends osc_core

@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 50 0 0 {name=l0S sig_type=std_logic lab=VSS}
 N 20 0 40 0 {lab=VSS}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l0B sig_type=std_logic lab=VSS}
 T {reference diode, 100 uA at 20 uA/um} 40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MTAIL w=200u l=0.26u ng=40 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MTAIL w=275u l=0.26u ng=55 model=sg13_lv_nmos spiceprefix=X}
 N 220 -30 220 -50 {lab=TAIL}
 C {devices/lab_pin.sym} 220 -50 0 0 {name=l1D sig_type=std_logic lab=TAIL}
 N 180 0 160 0 {lab=BIAS}
@@ -29,7 +29,7 @@ N 220 30 220 50 {lab=VSS}
 C {devices/lab_pin.sym} 220 50 0 0 {name=l1S sig_type=std_logic lab=VSS}
 N 220 0 240 0 {lab=VSS}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l1B sig_type=std_logic lab=VSS}
-T {4.0 mA tail, 40 x MREF} 240 45 0 0 0.2 0.2 {}
+T {5.5 mA tail, 55 fingers of MREF} 240 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MPN w=2u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 N 420 -30 420 -50 {lab=IREF}
 C {devices/lab_pin.sym} 420 -50 0 0 {name=l2D sig_type=std_logic lab=IREF}

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt osc_pair_wires LOP LON TAIL VSS
-XC1  LOP   VSS  cparasitic c=12f
-XC2  LON   VSS  cparasitic c=12f
-XC3  TAIL  VSS  cparasitic c=8f
+XC1  LOP   VSS  cparasitic c=30f
+XC2  LON   VSS  cparasitic c=30f
+XC3  TAIL  VSS  cparasitic c=20f
 .ends osc_pair_wires
