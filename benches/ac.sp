@@ -133,15 +133,19 @@ while state < 2
   let admittance = 1/(v(lop) - v(lon))
   let yimag = imag(admittance)*frequency
   let yreal = real(admittance)
+  let fpeak = -1
+  let gpeak = 1e9
   meas ac fpeak when yimag=0
-  meas ac gpeak find yreal at=$&fpeak
+  if fpeak > 0
+    meas ac gpeak find yreal at=$&fpeak
+  end
   let conductance[state] = gpeak
   destroy
   alter vcore dc = 0
   let state = state + 1
 end
 setplot const
-if conductance[1] > 0
+if conductance[0] < 1e9 and conductance[1] > 0 and conductance[1] < 1e9
   let loop_gain = 1 - conductance[0]/conductance[1]
   echo "loop_gain_code127 = $&loop_gain"
 else

@@ -93,22 +93,29 @@ foreach code 0 127
   alter vcode4 dc = $&level
   alter vcode5 dc = $&level
   alter vcode6 dc = $&level
-  tran 5p 255n 0 10p
+  tran 5p 175n 0 10p
   let diff = v(lop) - v(lon)
   let half = supply/2
+  let t_enable = -1
+  let final = -1
+  let t_reach = -1
   meas tran t_enable when v(en)=half rise=1
-  meas tran final max diff from=235n to=255n
+  meas tran final max diff from=155n to=175n
   let level90 = 0.9*final
   meas tran t_reach when diff=level90 rise=1
-  let t90 = (t_reach - t_enable)*1e9
-  echo "t90_code{$code}_ns = $&t90"
-  if t90 > worst
-    let worst = t90
-  end
-  if $code = 0
-    let amp0 = final*1e3
+  if t_enable > 0 and final > 0 and t_reach > t_enable
+    let t90 = (t_reach - t_enable)*1e9
+    echo "t90_code{$code}_ns = $&t90"
+    if t90 > worst
+      let worst = t90
+    end
+    if $code = 0
+      let amp0 = final*1e3
+    else
+      let amp127 = final*1e3
+    end
   else
-    let amp127 = final*1e3
+    echo "error: no start-up found at code $code"
   end
   destroy
 end

@@ -77,6 +77,51 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - Closing 63 bank switches while the tank swings shares charge between the switch nodes, so the oscillation loses most of its amplitude and regrows at the slow corner's low loop gain. Started at code 127, the same corner swings 342 mV.
      - ``tran`` gives the tank 100 ns after each code change. The search logic allows 2 clk cycles (50 ns) after a trial bit is set, so the recovery time at slow stays on the open list until the whole-circuit bench or the model shows its effect on the count.
 
+   * - F16
+     - The prescaler divided by 2 instead of 4 at fast from 2.0 to 2.1 GHz, 300 mV peak, 22 of 22 periods wrong at 1.95 GHz.
+     - The second divide-by-2 never cut its clocked tails off fully, so without a clock its latch loop free-ran near 1.7 GHz at fast, and with a 1.0 GHz clock it locked 1:1 instead of dividing.
+     - Second stage with 1.9 kohm loads, a 10 um hold pair and 75 fF clock coupling capacitors. At ff, 1.08 V and 85 C it still failed at 1.8 GHz until the first stage got 1 kohm loads for more clock swing into the second.
+   * - F17
+     - Raising DIV_EN with the tank running pulled IREF from 0.58 V to 0.15 V at slow and the oscillator tail current 87% low at typical (``codestep``).
+     - The 8 um pass gates of F11 connected each latch's tail gates and clock capacitors, held at 0 V while disabled, straight to the IREF diode.
+     - Each latch and the converter take a mirrored reference of their own, and DIV_EN switches the drain side of a 1 um copy device whose gate alone is on IREF. IREF moves by 13 mV at most and the tail by 0.7%.
+   * - F18
+     - With a 160 um pair and the 20.78 um fixed capacitors, the extracted core had no impedance peak in the ``ac`` sweep at typical and slow.
+     - The wider pair and the drawn wiring lowered code 0 to 2.234 GHz, and high codes fell below the sweep's 2.0 GHz floor.
+     - Fixed capacitors cut to 15 um plates, to be re-centred on the extracted core.
+   * - F19
+     - The first drawn bank gave an 11.27 MHz step from code 15 to 16 at fast (extracted).
+     - Each bit's switch nodes ran on tracks across the whole array, so a small bit spread over the array carried far more track per unit than bit 6, and bit 0 came out at 0.37 of a step.
+     - Every track spans only its own bit's columns, so each unit carries the same track. Bits 0 to 3 are grouped about the centre and bits 4 to 6 spread symmetrically.
+   * - F20
+     - LVS of the drawn core failed on the tail row.
+     - The tail devices' sources and tap reached VSS only through the substrate.
+     - A metal tie from the tail row to VSS.
+   * - F21
+     - The Magic generators drew broken PMOS cells in the layout script.
+     - A helper procedure named ``port`` replaced Magic's own ``port`` command, which the kit's generators call.
+     - The procedure was renamed ``add_port``.
+   * - F22
+     - The code-step judge saw six code changes where the bench made two.
+     - The bit 6 line, loading 64 switch gates, settled 2.8 ns after bits 0 to 5 and crossed mid-rail twice on the way.
+     - A code counts as a change only when it is held for 5 ns.
+   * - F23
+     - ``tran`` took 22 minutes of CPU at typical once it followed the search's sequence, over the 20-minute limit.
+     - The run had grown to 518 ns at a 5 ps step, and reltol 1e-3 gave no speed because the step limit sets the time points.
+     - The run is 390 ns at a 6 ps step with KLU, the tail check moved to ``codestep``. Frequencies moved by 0.03%.
+   * - F24
+     - The transient benches ran about three times slower on the extracted core.
+     - Magic's netlist holds every finger and every bank unit's share of bias as a device of its own, 769 in all against about 165 in the schematic.
+     - The benches simulate a Magic extraction with parallel devices merged into one with M (47 devices). Mismatch in the kit's models scales with M.
+   * - F25
+     - The merged extraction read code 0 at 2.590 GHz where sign-off's own extraction of the same layout read 2.643 GHz (``ac``, typical).
+     - The kit's MOS models add estimated fringe and overlap capacitance unless ``pre_layout=0``, which Magic leaves out of its netlist.
+     - The make rule adds ``pre_layout=0`` to every device of the merged netlist. Both extractions then read 2.643 GHz and 4.53 MHz for the largest step.
+   * - F26
+     - ``codestep`` counted one wrong DIV4 period 175 ns after the step back to code 63, at the end of the record.
+     - The divider's delay put the last DIV4 edge after the last tank edge of the record, where the tank count was clamped.
+     - Only DIV4 periods that tank edges enclose on both sides are judged.
+
 2. Design points not yet met
 ============================
 
