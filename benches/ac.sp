@@ -91,6 +91,7 @@ while code < 128
   end
   ac lin 48 2.0g 2.95g
   let yimag = imag(1/(v(lop) - v(lon)))*frequency
+  let fpeak = -1
   meas ac fpeak when yimag=0
   let freq[code] = fpeak
   destroy
@@ -133,11 +134,11 @@ while state < 2
   let admittance = 1/(v(lop) - v(lon))
   let yimag = imag(admittance)*frequency
   let yreal = real(admittance)
-  let fpeak = -1
+  let floop = -1
   let gpeak = 1e9
-  meas ac fpeak when yimag=0
-  if fpeak > 0
-    meas ac gpeak find yreal at=$&fpeak
+  meas ac floop when yimag=0
+  if floop > 0
+    meas ac gpeak find yreal at=$&floop
   end
   let conductance[state] = gpeak
   destroy

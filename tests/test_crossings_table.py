@@ -11,6 +11,13 @@ sys.path.insert(0, str(ROOT / "tools"))
 import crossings_table  # noqa: E402
 
 CONFIG = """
+[library]
+cells = ["core", "buffer"]
+
+[[cell]]
+name = "core"
+layout = "build/core.gds"
+
 [[corner]]
 name = "hot"
 process = "ss"
@@ -61,7 +68,8 @@ def test_worst_of_a_max_row_is_the_largest(tmp_path, order):
     assert crossings_table.main(arguments) == 0
     text = (tmp_path / "crossings.rst").read_text()
     assert cells(text, "step_max") == ["at most 7 MHz", "6.9"]
-    assert "extracted view" in text and "a test run" in text
+    assert "names the netlist of every run extracted" in text and "a test run" in text
+    assert "core is simulated from its extracted layout and buffer from schematics" in text
 
 
 def test_unmeasured_and_stretch_rows_are_left_out(tmp_path):
