@@ -26,7 +26,7 @@ all: netlists rtl whole
 # ------------------------------------------------------------------------------
 tools:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" || { echo "error: PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit" >&2; exit 1; }
-	@for tool in xschem ngspice iverilog vvp verilator $(SIGNOFF); do \
+	@for tool in xschem ngspice magic iverilog vvp verilator $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
 	@mkdir -p $(HOME)/.xschem
 
