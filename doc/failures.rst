@@ -122,18 +122,21 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - The divider's delay put the last DIV4 edge after the last tank edge of the record, where the tank count was clamped.
      - Only DIV4 periods that tank edges enclose on both sides are judged.
 
-2. Design points not yet met
-============================
+2. Design points
+================
 
-These misses concern the plan's design points, not rows of the specification, and stay on the open list.
+The table gives the plan's design points that were missed once, or that no row covers, with their state.
 
 .. list-table::
    :header-rows: 1
    :widths: 5 45 50
 
    * - Item
-     - Miss
+     - Point
      - Cause and state
    * - D1
-     - Small-signal loop gain gm Rp / 2 is 1.57 at slow, code 127, against the plan's 2 (schematic, by hand from the pair's gm of 14.0 mS and the coil's 224 ohm).
-     - The tail mirror gives 3.43 mA at slow instead of 4.0 mA, because its Vds (0.29 V) is far below that of the reference diode (0.58 V) at L = 0.26 um. A wider pair or a cascoded reference would restore it. Start-up at slow still meets its row.
+     - Small-signal loop gain at code 127 of at least 2. It was 1.57 at slow in the first landing (schematic, by hand from the pair's gm of 14.0 mS and the coil's 224 ohm).
+     - The tail mirror gave 3.43 mA at slow instead of 4.0 mA, because its Vds (0.29 V) sat far below that of the reference diode (0.58 V) at L = 0.26 um. The 160 um pair and 5.5 mA tail give 2.47 at the ss_hot crossing and more elsewhere (``ac``, extracted core, ``make crossings``). Met, and held by the project row ``loop_gain``.
+   * - D2
+     - Gate and junction voltages of the pair within the kit's rating for sg13_lv devices.
+     - With the larger loop gain the tank swings 1.15 V differential peak at code 0 at slow and up to 1.35 V at ff with -40 C (``startup``, ``make crossings``), so each tank node peaks well above VDD. No bench compares the pair's Vgs and Vgd with the kit's rating, and sign-off does not check voltages across devices. It stays on the open list.
