@@ -86,19 +86,20 @@ xflop   q qn div4 qn vdd vdd vss  sg13g2_dfrbp_1
 * ------------------------------------------------------------------------------
 * Run and table for the step judge
 * ------------------------------------------------------------------------------
-* Trapezoidal integration at a 20 ps step with reltol 1e-3 and the KLU solver
-* runs in less than half the time of 10 ps and 1e-4. Trial frequencies read
-* about 0.45% low against 10 ps. The judge compares the counter with the tank edges of
-* this same run, so their agreement does not rest on the step, and a trial's
+* The XSPICE bridges hold trtol at 1, so the local error sets most time points
+* below the 20 ps limit, and reltol 2e-3 with the KLU solver keeps the run
+* within its time. Trial frequencies read about 0.65% low against a 10 ps run
+* at reltol 1e-4. The judge compares the counter with the tank edges of this
+* same run, so their agreement does not rest on the step, and a trial's
 * frequency moves by far more than the integration error between trials.
-.options method=trap reltol=1e-3 klu
+.options method=trap reltol=2e-3 klu
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(lop) v(lon) v(en) v(gate_a) v(d0_a) v(d1_a) v(d2_a) v(d3_a) v(d4_a) v(d5_a) v(d6_a)
 + v(n0_a) v(n1_a) v(n2_a) v(n3_a) v(n4_a) v(n5_a) v(n6_a) v(n7_a) v(n8_a) v(n9_a) v(n10_a) v(n11_a) v(n12_a)
-tran 5p 700n 0 20p
+tran 5p 680n 0 20p
 
 meas tran t_enable when v(en)=half rise=1
 meas tran t_gate when v(gate_a)=half rise=2

@@ -94,8 +94,8 @@ The first landing was reviewed by reading its netlists and benches and by runnin
    * - V2
      - ``tran`` at ss, 1.08 V, 85 C with passives at wcs gave 261 mV peak at the prescaler input at code 127. The loop gain at slow, code 127, was 1.57 against the plan's 2, because the L = 0.26 um tail mirror gave 3.43 mA there.
      - serious
-     - Pair widened to 160 um in 2 um fingers and the tail raised to 5.5 mA (275 um), the band re-centred with the fixed capacitor.
-     - ``swing`` at every corner on the extracted core, ``ac.loop_gain_code127`` printed at every corner, and the ``ss_hot`` crossing of ``make crossings``.
+     - Pair widened to 160 um in 2 um fingers and the tail raised to 5.5 mA (275 um), the bank unit lengthened to 3.84 um and the band re-centred on the extracted core with 14.5 um fixed capacitors. The swing is now 455.8 mV at slow and 398.7 mV at the worst crossing, and the loop gain 2.91 at slow and 2.47 at ss_hot (extracted core).
+     - ``swing`` at every corner, the project row ``loop_gain`` (at least 2) at every corner, and ``make crossings``.
    * - V3
      - After a step of 63 or 64 units the amplitude was reported to collapse for up to 100 ns at slow, against a settle of 50 ns before the window opens.
      - serious
@@ -119,5 +119,5 @@ The first landing was reviewed by reading its netlists and benches and by runnin
    * - V7
      - ``whole`` took 37 minutes at fast and the sign-off run 39 minutes. ``tran`` took 22 minutes at typical once it followed the search's sequence, and the extracted core with every finger as its own device made the transient benches about three times slower.
      - moderate
-     - ``whole`` runs at a 20 ps step with reltol 1e-3 and KLU, its counts being judged on its own tank edges. ``tran`` runs at 6 ps with KLU over a shorter sequence. The benches simulate the core from a Magic extraction with parallel devices merged, which sign-off matches against the schematic.
+     - ``whole`` runs at a 20 ps step with reltol 2e-3 and KLU over 680 ns, its counts being judged on its own tank edges. ``tran`` runs at 6 ps with KLU over a shorter sequence. The benches simulate the core from a Magic extraction with parallel devices merged, which sign-off matches against the schematic.
      - CI prints the sign-off wall time, and each run's time is in its log.

@@ -122,6 +122,11 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - The divider's delay put the last DIV4 edge after the last tank edge of the record, where the tank count was clamped.
      - Only DIV4 periods that tank edges enclose on both sides are judged.
 
+   * - F27
+     - ``whole`` took 21.3 minutes at fast in a sign-off run of eight parallel runs, over the 20-minute limit.
+     - The XSPICE bridges hold trtol at 1, so the local error, not the 20 ps step limit, set the time points (74,000 in 700 ns, 9.5 ps on average).
+     - reltol 2e-3 cut the time points by 22% on the first 300 ns at fast, with the tank frequency 0.19% lower and the start-up time unchanged, and the run ends at 680 ns, 25 ns after the last code change.
+
 2. Design points
 ================
 

@@ -14,72 +14,90 @@ PASWO is a 2.4 GHz event-calibrated LC oscillator for the uncertain-IF front end
 
 ## 1. Results
 
-The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` on a clean clone of commit b9e60fa printed them (2,332 s on 8 cores, verdict SIGNOFF OPEN). Every figure comes from the schematic with estimated wire loads, because no block is drawn yet, so rows that the specification sets on an extracted layout are met on the schematic only. Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` in CI1 (a clean clone of commit a1620dc, 1,562 s on 8 cores, verdict SIGNOFF OPEN) printed them. The oscillator core (pair, tail, bank and fixed capacitor) is simulated from its extracted layout, capacitance only, and the buffer, prescaler and converter from their schematics with estimated wire loads, because they are not drawn yet. Sign-off reports such mixed runs as "on the schematic". Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | View | State |
 |---|---|---|---|---|---|---|
-| span_high: transient frequency at code 0 | at least 2.58 GHz | 2.7352 | 2.6297 | 2.8557 | schematic | met |
-| span_low: transient frequency at code 127 | at most 2.30 GHz | 2.1707 | 2.0729 | 2.2815 | schematic | met |
-| step_max: largest code step | at most 7 MHz | 6.317 | 6.215 | 6.435 | schematic | met |
-| monotonic: smallest code step | at least 0.05 MHz | 3.170 | 3.080 | 3.261 | schematic | met |
-| step_max_mismatch: 10 samples at tt | at most 7 MHz | 6.313 to 6.450 | | | schematic | met |
-| monotonic_mismatch: 10 samples at tt | at least 0.05 MHz | 3.164 to 3.185 | | | schematic | met |
-| startup: enable to 90% amplitude from 1 mV | at most 200 ns | | 107.4 | | schematic | met |
-| swing: differential peak at the prescaler input | at least 300 mV | 384.5 | 335.4 | 404.6 | schematic | met |
+| span_high: transient frequency at code 0 | at least 2.58 GHz | 2.6671 | 2.6149 | 2.7213 | extracted core | met |
+| span_low: transient frequency at code 127 | at most 2.30 GHz | 2.1948 | 2.1239 | 2.2713 | extracted core | met |
+| step_max: largest code step | at most 7 MHz | 5.654 | 5.877 | 5.402 | extracted core | met |
+| monotonic: smallest code step | at least 0.05 MHz | 1.691 | 1.890 | 1.463 | extracted core | met |
+| step_max_mismatch: 10 samples at tt | at most 7 MHz | 5.541 to 5.735 | | | extracted core | met |
+| monotonic_mismatch: 10 samples at tt | at least 0.05 MHz | 1.431 to 1.985 | | | extracted core | met |
+| startup: enable to 90% amplitude from 1 mV | at most 200 ns | | 59.55 | | extracted core | met |
+| swing: differential peak at the prescaler input | at least 300 mV | 467.8 | 455.8 | 466.2 | extracted core | met |
 | prescaler: wrong output periods at 3.0 GHz, 300 mV peak | 0 | | 0 (at 85 C) | | schematic | met |
-| supply_current: core, buffer, prescaler, converter | at most 11 mA | 7.918 | | | schematic | met |
-| search_tt: wrong search steps, whole circuit | 0 | 0 | | | schematic | met |
-| search: wrong search steps, whole circuit | 0 | 0 | 0 | 0 | schematic | met |
+| supply_current: core, buffer, prescaler, converter | at most 11 mA | 9.784 | | | extracted core | met |
+| search_tt: wrong search steps, whole circuit | 0 | 0 | | | extracted core | met |
+| search: wrong search steps, whole circuit | 0 | 0 | 0 | 0 | extracted core | met |
 | calibration: distance from target after calibration | at most 5 MHz | | | | model | pending (model not built) |
 | model_agreement: model against transient frequency | at most 0.2% | | | | model | pending (model not built) |
 | logic_bench: self-checking bench around the model | 0 failures | | | | RTL | pending (needs the model) |
 | logic_reset: outputs unknown after reset in Icarus | 0 | 0 | | | RTL | met |
 | setup_slack, hold_slack, derate, route_violations | OpenROAD flow | | | | netlist | pending (flow not built) |
-| phase_noise (stretch): at 1 MHz offset, estimate from .noise | at most -110 dBc/Hz | -124.3 | -124.4 | -123.9 | schematic | met, gates nothing |
+| phase_noise (stretch): at 1 MHz offset, estimate from .noise | at most -110 dBc/Hz | -124.9 | -126.0 | -124.3 | extracted core | met, gates nothing |
 
-The project holds two more rows of its own, from the design review of the plan. Their figures come from the same run.
+The drawn core has a configuration of its own, `signoff/paswo_core.toml`, which CI1 signed off (SIGNOFF PASS). Its DRC in the kit's KLayout deck has no error, LVS matches, the planted open bank switch is caught by LVS, and its one row holds the largest code step of the drawn core from the same `ac` bench.
 
-| Row | Limit | tt | slow | fast | View | State |
-|---|---|---|---|---|---|---|
-| div_en_shift: frequency shift when DIV_EN falls, worst of codes 0, 64, 127 | at most 0.5 MHz | 0.027 | 0.094 | 0.042 | schematic | met |
-| tail_headroom: lowest Vds - Vdsat of every tail and mirror device at code 0 | at least 50 mV | 200.0 | 80.6 | 332.6 | schematic | met |
+| Row | Limit | tt | slow | fast | View |
+|---|---|---|---|---|---|
+| core_step_max: largest code step of the drawn core | at most 7 MHz | 5.654 | 5.876 | 5.401 | extracted core |
 
-Start-up is judged by two benches. The same 1 mV differential kick is applied at the rising edge of EN in both, and their times agree as the table below shows.
+The project holds rows of its own from the two design reviews. Their figures come from CI1 as well.
+
+| Row | Limit | tt | slow | fast | View |
+|---|---|---|---|---|---|
+| div_en_shift: frequency shift when DIV_EN falls, worst of codes 0, 64, 127 | at most 0.5 MHz | 0.080 | 0.065 | 0.056 | extracted core |
+| tail_headroom: lowest Vds - Vdsat of every tail and mirror device at code 0 | at least 50 mV | 183.4 | 98.3 | 277.2 | extracted core |
+| loop_gain: small-signal loop gain at code 127 | at least 2 | 3.077 | 2.906 | 3.275 | extracted core |
+| prescaler_low: wrong output periods at 1.95 GHz, 300 mV peak | 0 | 0 | 0 | 0 | schematic |
+| tail_at_div_en: tail current change when DIV_EN rises with the tank running | at most 5% | 0.73 | 1.90 | 0.88 | extracted core |
+| codestep_periods: wrong DIV4 periods after the settle, code 63 to 64 and back | 0 | 0 | 0 | 0 | extracted core |
+
+Every block's shortest bench also ran once at the crossings of the supply, temperature and passive ranges (`make crossings`, table in `doc/crossings.rst`), and every row met its limit there. The span margins there are 0.75% at code 0 (ff at 1.32 V and 85 C with passives at wcs) and 0.50% at code 127 (ss at 1.08 V and -40 C with passives at bcs).
+
+Start-up is judged by two benches. The same 1 mV differential kick is applied at the rising edge of EN in both, and at slow their times agree within 2 ns.
 
 | Bench | Code during start-up | tt | slow | fast |
 |---|---|---|---|---|
-| `startup` (row `startup`) | 0 | | 52.6 ns | |
-| `startup` (row `startup`) | 127 | | 107.4 ns | |
-| `whole` (start-up before the first trial) | 0 | 22 ns | 50 ns | 18 ns |
+| `startup` (row `startup`) | 0 | | 59.6 ns | |
+| `startup` (row `startup`) | 127 | | 53.2 ns | |
+| `whole` (start-up before the first trial) | 0 | 12 ns | 58 ns | 10 ns |
 
-The whole-circuit run at typical calibrates as follows, with the 4-cycle window (100 ns) and a target of 31 counts (2.48 GHz). The logic's count and the bench's own count of tank edges agree in every window, and each decision moves the next trial's frequency the way it should.
+The whole-circuit run at typical calibrates as follows, with the 4-cycle window (100 ns) and a target of 31 counts (2.48 GHz). The logic's count and the bench's own count of tank edges agree in every window, and each decision moves the next trial's frequency the way it should. The bench integrates at a 20 ps step, so its trial frequencies read about 0.45% below those of a 10 ps run.
 
 | Step | Trial code | Count | Tank edges / 8 | Decision (target 31) | Trial frequency (bench) |
 |---|---|---|---|---|---|
-| 1 | 64 | 30 | 30.00 | bit 6 cleared | 2.4101 GHz |
-| 2 | 32 | 32 | 32.00 | bit 5 kept | 2.5612 GHz |
-| third trial | 48 | | | | 2.4825 GHz |
+| 1 | 64 | 30 | 30.00 | bit 6 cleared | 2.3936 GHz |
+| 2 | 32 | 31 | 31.00 | bit 5 cleared | 2.5207 GHz |
+| third trial | 16 | | | | 2.5908 GHz |
 
-The tuning curves below come from the `ac` runs of that sign-off run (schematic), drawn by `tools/plot_tuning.py`.
+The tuning curves below come from the `ac` runs of CI1 (extracted core), drawn by `tools/plot_tuning.py`, and the layout picture of the drawn core from `tools/draw_layout.py`.
 
 ![Frequency and code step against code](doc/tuning.png)
 
+![Layout of osc_core](doc/osc_core_layout.png)
+
 ## 2. Use
 
-Two commands cover the project. Both need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Icarus Verilog, Verilator and the sign-off command `signoff`.
+The commands below cover the project. They need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Icarus Verilog, Verilator and the sign-off command `signoff`.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem cell, builds the logic, and runs the whole circuit at the typical corner, printing each search step (trial code, count, decision) with the bench's own frequency for the window |
+| `make layout` | draws osc_core with Magic (`layout/osc_core.tcl`), writes its schematic for LVS and its merged extraction for the benches (`layout/extract.tcl`) |
+| `make crossings` | runs `ac`, `startup`, `prescaler` and `tran` once at each crossing of the ranges and rewrites `doc/crossings.rst`, failures too |
 | `make test` | runs the project's short tests (pytest and Icarus), then `signoff run` on each configuration in `signoff/` |
 
-The sign-off run took 2,332 s on 8 cores, over the aim of 30 minutes. The three `whole` runs dominate it (26, 23 and 37 minutes on one core at typical, slow and fast).
+In CI1 the sign-off runs took 1,562 s on 8 cores. The longest single runs were `whole` at 21.3, 19.4 and 18.7 minutes at fast, slow and typical, `tran` at about 11 minutes and `startup` at 6.7 minutes at slow, each on one core while eight ran at once.
 
-`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds the rows whose model, logic bench and flow are not built yet, the layout of osc_core, and the planted faults that come with those parts.
+`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds the rows whose model, logic bench and flow are not built yet, the datasheet, the redrawn schematics, the planted faults that come with those parts, the planted bank fault that must be redrawn for the drawn core, and the pair's voltage stress, which no bench checks yet.
+
+The benches simulate the drawn core from a Magic extraction of its own in which parallel fingers and bias devices are merged into one device with M, because Magic's netlist of single fingers (769 devices) made the transient benches about three times slower. It is extracted from the same GDS that `signoff/paswo_core.toml` checks with DRC and LVS. The two extractions were compared once by running `ac` at typical on each, on the layout before its last retune, and gave the same figures (2.643 GHz at code 0 and 4.53 MHz for the largest step).
 
 ## 3. Design records
 
-The design review of the plan, with the failing case of each finding, its fix and the test that covers it, is in `doc/design_review.rst`. Every design failure met while building, with its cause and fix, is in `doc/failures.rst`.
+The design review of the plan and of the first landing, with the failing case of each finding, its fix and the test that covers it, is in `doc/design_review.rst`. Every design failure met while building, with its cause and fix, is in `doc/failures.rst`, and the table of the crossings is in `doc/crossings.rst`.
 
 ## 4. Repository
 
@@ -88,10 +106,12 @@ The repository is laid out as the table shows.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics and symbols |
-| `spice/` | hand-written levels above the leaf cells, the lumped coil, and one wire-load file per cell in `spice/wires/` |
+| `spice/` | hand-written levels above the leaf cells, the lumped coil, and one wire-load file per schematic cell in `spice/wires/` |
+| `layout/` | the Magic script of the drawn core and its extraction script |
 | `rtl/` | paswo_cal and its Makefile |
-| `benches/` | ngspice testbenches, the co-simulation wrapper, and the step judge of the whole-circuit testbench |
-| `signoff/` | the sign-off configuration, the locked limits and the open list |
+| `benches/` | ngspice testbenches, the co-simulation wrapper, and the judges of the whole-circuit and code-step testbenches |
+| `signoff/` | the sign-off configurations, the locked limits and the open list |
+| `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `tests/` | pytest and Icarus tests, and planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures and the plots |
-| `tools/` | the generator of the bank netlist and the plot script |
+| `doc/` | the design review table, the design failures, the crossings table and the plots |
+| `tools/` | the generator of the bank netlist, the crossings table writer and the plot scripts |
