@@ -104,7 +104,7 @@ The first landing was reviewed by reading its netlists and benches and by runnin
    * - V4
      - Raising DIV_EN with the tank running dumped the latch tail gates' charge onto IREF through 8 um pass gates. At slow IREF fell from 0.58 V to 0.15 V, and ``codestep`` on the first landing's cells read the tail current 87% below its settled value at typical.
      - moderate
-     - Each latch and the converter take a mirrored reference of their own. Only the gate of a 1 um by 0.26 um copy device hangs on IREF, and DIV_EN switches its drain side. IREF now moves by 13 mV at most.
+     - Each latch and the converter take a mirrored reference of their own. Only the gate of a 1 um by 0.26 um copy device hangs on IREF, and DIV_EN switches its drain side. In ``codestep`` the tail current now moves by 1.9% at most (slow, CI1).
      - Project row ``tail_at_div_en`` on ``codestep``, the tail current within 5% over every two tank periods after DIV_EN rises.
    * - V5
      - No deck or configuration set ``num_threads=1``.
@@ -117,7 +117,7 @@ The first landing was reviewed by reading its netlists and benches and by runnin
      - Every measure in a loop starts from -1 and a window that fails prints no figure, so the row fails.
      - ``tran``, ``codestep``.
    * - V7
-     - ``whole`` took 37 minutes at fast and the sign-off run 39 minutes. ``tran`` took 22 minutes at typical once it followed the search's sequence, and the extracted core with every finger as its own device made the transient benches about three times slower.
+     - ``whole`` took 37 minutes at fast and the sign-off run 39 minutes. ``tran`` took 22 minutes at typical once it followed the search's sequence, and the extracted core with every finger as its own device holds 769 devices against about 165 in the schematic, which would have made the transient benches several times slower (estimated from the device count, not run).
      - moderate
      - ``whole`` runs at a 20 ps step with reltol 2e-3 and KLU over 680 ns, its counts being judged on its own tank edges. ``tran`` runs at 6 ps with KLU over a shorter sequence. The benches simulate the core from a Magic extraction with parallel devices merged, which sign-off matches against the schematic.
      - CI prints the sign-off wall time, and each run's time is in its log.

@@ -84,7 +84,7 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
    * - F17
      - Raising DIV_EN with the tank running pulled IREF from 0.58 V to 0.15 V at slow and the oscillator tail current 87% low at typical (``codestep``).
      - The 8 um pass gates of F11 connected each latch's tail gates and clock capacitors, held at 0 V while disabled, straight to the IREF diode.
-     - Each latch and the converter take a mirrored reference of their own, and DIV_EN switches the drain side of a 1 um copy device whose gate alone is on IREF. IREF moves by 13 mV at most and the tail by 0.7%.
+     - Each latch and the converter take a mirrored reference of their own, and DIV_EN switches the drain side of a 1 um copy device whose gate alone is on IREF. The tail current now moves by 1.9% at most (``codestep``, slow, extracted core).
    * - F18
      - With a 160 um pair and the 20.78 um fixed capacitors, the extracted core had no impedance peak in the ``ac`` sweep at typical and slow.
      - The wider pair and the drawn wiring lowered code 0 to 2.234 GHz, and high codes fell below the sweep's 2.0 GHz floor.
@@ -110,7 +110,7 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - The run had grown to 518 ns at a 5 ps step, and reltol 1e-3 gave no speed because the step limit sets the time points.
      - The run is 390 ns at a 6 ps step with KLU, the tail check moved to ``codestep``. Frequencies moved by 0.03%.
    * - F24
-     - The transient benches ran about three times slower on the extracted core.
+     - The extracted core would have made the transient benches several times slower (estimated from its device count, not run).
      - Magic's netlist holds every finger and every bank unit's share of bias as a device of its own, 769 in all against about 165 in the schematic.
      - The benches simulate a Magic extraction with parallel devices merged into one with M (47 devices). Mismatch in the kit's models scales with M.
    * - F25

@@ -2,9 +2,8 @@
 # extract.tcl : capacitance extraction of osc_core with parallel devices merged
 # ==============================================================================
 # Magic extracts every finger and every bank unit's share of bias as a device
-# of its own, about 770 in all, which made the transient benches three times
-# slower than the schematic. Merging parallel devices of equal size into one
-# with M leaves 47. Mismatch scales with M in the kit's models, so a merged
+# of its own, 769 in all, and device evaluation sets the time of the transient
+# benches. Merging parallel devices of equal size into one with M leaves 47. Mismatch scales with M in the kit's models, so a merged
 # bit keeps the spread of its units taken together.
 crashbackups stop
 drc off

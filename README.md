@@ -93,7 +93,7 @@ In CI1 the sign-off runs took 1,562 s on 8 cores. The longest single runs were `
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds the rows whose model, logic bench and flow are not built yet, the datasheet, the redrawn schematics, the planted faults that come with those parts, the planted bank fault that must be redrawn for the drawn core, and the pair's voltage stress, which no bench checks yet.
 
-The benches simulate the drawn core from a Magic extraction of its own in which parallel fingers and bias devices are merged into one device with M, because Magic's netlist of single fingers (769 devices) made the transient benches about three times slower. It is extracted from the same GDS that `signoff/paswo_core.toml` checks with DRC and LVS. The two extractions were compared once by running `ac` at typical on each, on the layout before its last retune, and gave the same figures (2.643 GHz at code 0 and 4.53 MHz for the largest step).
+The benches simulate the drawn core from a Magic extraction of its own in which parallel fingers and bias devices are merged into one device with M, because Magic's netlist of single fingers holds 769 devices against about 165 in the schematic, which would have made the transient benches several times slower (an estimate from the device count, not a run). It is extracted from the same GDS that `signoff/paswo_core.toml` checks with DRC and LVS. The two extractions were compared once by running `ac` at typical on each, on the layout before its last retune, and gave the same figures (2.643 GHz at code 0 and 4.53 MHz for the largest step).
 
 ## 3. Design records
 
