@@ -127,6 +127,11 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - The XSPICE bridges hold trtol at 1, so the local error, not the 20 ps step limit, set the time points (74,000 in 700 ns, 9.5 ps on average).
      - reltol 2e-3 cut the time points by 22% on the first 300 ns at fast, with the tank frequency 0.19% lower and the start-up time unchanged, and the run ends at 680 ns, 25 ns after the last code change.
 
+   * - F28
+     - The planted fault of a bit 5 built from 33 units no longer reached any figure.
+     - It patched the schematic bank, and the benches now simulate the drawn core. Drawing the spare slot as a unit shorted two code tracks, and three single-value slips in the prescaler cells (second-stage loads, hold pair, start device gate) all still divided correctly at 1.95 and 3.0 GHz.
+     - The fault labels the second bit 5 row as bit 6 in the layout script and the bank netlist alike, which gives a largest step of 121.5 MHz at typical. Patched in the layout alone, sign-off refused the extraction as no extraction of the schematic.
+
 2. Design points
 ================
 

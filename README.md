@@ -91,9 +91,9 @@ The commands below cover the project. They need the IHP SG13G2 kit under `PDK_RO
 
 In CI1 the sign-off runs took 1,562 s on 8 cores. The longest single runs were `whole` at 21.3, 19.4 and 18.7 minutes at fast, slow and typical, `tran` at about 11 minutes and `startup` at 6.7 minutes at slow, each on one core while eight ran at once.
 
-`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds the rows whose model, logic bench and flow are not built yet, the datasheet, the redrawn schematics, the planted faults that come with those parts, the planted bank fault that must be redrawn for the drawn core, and the pair's voltage stress, which no bench checks yet.
+`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds the rows whose model, logic bench and flow are not built yet, the datasheet, the redrawn schematics, the planted faults that come with those parts, and the pair's voltage stress, which no bench checks yet. Two planted faults run now: a bit 5 bank row drawn and netlisted as bit 6 must fail `step_max`, and an unconnected bank switch in the layout must fail LVS.
 
-The benches simulate the drawn core from a Magic extraction of its own in which parallel fingers and bias devices are merged into one device with M, because Magic's netlist of single fingers holds 769 devices against about 165 in the schematic, which would have made the transient benches several times slower (an estimate from the device count, not a run). It is extracted from the same GDS that `signoff/paswo_core.toml` checks with DRC and LVS. The two extractions were compared once by running `ac` at typical on each, on the layout before its last retune, and gave the same figures (2.643 GHz at code 0 and 4.53 MHz for the largest step).
+The benches simulate the drawn core from a Magic extraction of its own in which parallel fingers and bias devices are merged into one device with M, because Magic's netlist of single fingers holds 769 devices against about 165 in the schematic, which would have made the transient benches several times slower (an estimate from the device count, not a run). It is extracted from the same GDS that `signoff/paswo_core.toml` checks with DRC and LVS, and sign-off refuses it when it is not an extraction of the schematic (seen while the bank fault was built with the layout patched alone). The two extractions were compared once by running `ac` at typical on each, on the layout before its last retune, and gave the same figures (2.643 GHz at code 0 and 4.53 MHz for the largest step).
 
 ## 3. Design records
 
