@@ -104,7 +104,7 @@ The first landing was reviewed by reading its netlists and benches and by runnin
    * - V4
      - Raising DIV_EN with the tank running dumped the latch tail gates' charge onto IREF through 8 um pass gates. At slow IREF fell from 0.58 V to 0.15 V, and ``codestep`` on the first landing's cells read the tail current 87% below its settled value at typical.
      - moderate
-     - Each latch and the converter take a mirrored reference of their own. Only the gate of a 1 um by 0.26 um copy device hangs on IREF, and DIV_EN switches its drain side. In ``codestep`` the tail current now moves by 1.9% at most (slow, CI1).
+     - Each latch and the converter take a mirrored reference of their own. Only the gate of a 1 um by 0.26 um copy device hangs on IREF, and DIV_EN switches its drain side. In ``codestep`` the tail current now moves by 1.9% at most (slow, sign-off run on commit 91f7f43).
      - Project row ``tail_at_div_en`` on ``codestep``, the tail current within 5% over every two tank periods after DIV_EN rises.
    * - V5
      - No deck or configuration set ``num_threads=1``.

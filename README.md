@@ -14,7 +14,7 @@ PASWO is a 2.4 GHz event-calibrated LC oscillator for the uncertain-IF front end
 
 ## 1. Results
 
-The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` in CI1 (a clean clone of commit a1620dc, 1,562 s on 8 cores, verdict SIGNOFF OPEN) printed them. The oscillator core (pair, tail, bank and fixed capacitor) is simulated from its extracted layout, capacitance only, and the buffer, prescaler and converter from their schematics with estimated wire loads, because they are not drawn yet. Sign-off reports such mixed runs as "on the schematic". Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` on a clean clone of commit 91f7f43 printed them (1,184 s on 8 cores, verdict SIGNOFF OPEN). That run is called the CI run below. The oscillator core (pair, tail, bank and fixed capacitor) is simulated from its extracted layout, capacitance only, and the buffer, prescaler and converter from their schematics with estimated wire loads, because they are not drawn yet. Sign-off reports such mixed runs as "on the schematic". Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | View | State |
 |---|---|---|---|---|---|---|
@@ -37,17 +37,17 @@ The table gives every row of the specification with its worst figure at each cor
 | setup_slack, hold_slack, derate, route_violations | OpenROAD flow | | | | netlist | pending (flow not built) |
 | phase_noise (stretch): at 1 MHz offset, estimate from .noise | at most -110 dBc/Hz | -124.9 | -126.0 | -124.3 | extracted core | met, gates nothing |
 
-The drawn core has a configuration of its own, `signoff/paswo_core.toml`, which CI1 signed off (SIGNOFF PASS). Its DRC in the kit's KLayout deck has no error, LVS matches, the planted open bank switch is caught by LVS, and its one row holds the largest code step of the drawn core from the same `ac` bench.
+The drawn core has a configuration of its own, `signoff/paswo_core.toml`, which the CI run signed off (SIGNOFF PASS). Its DRC in the kit's KLayout deck has no error, LVS matches, the planted open bank switch is caught by LVS, and its one row holds the largest code step of the drawn core from the same `ac` bench.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
 | core_step_max: largest code step of the drawn core | at most 7 MHz | 5.654 | 5.876 | 5.401 | extracted core |
 
-The project holds rows of its own from the two design reviews. Their figures come from CI1 as well.
+The project holds rows of its own from the two design reviews. Their figures come from the CI run as well.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| div_en_shift: frequency shift when DIV_EN falls, worst of codes 0, 64, 127 | at most 0.5 MHz | 0.080 | 0.065 | 0.056 | extracted core |
+| div_en_shift: frequency shift when DIV_EN falls, worst of codes 0, 64, 127 | at most 0.5 MHz | 0.080 | 0.065 | 0.058 | extracted core |
 | tail_headroom: lowest Vds - Vdsat of every tail and mirror device at code 0 | at least 50 mV | 183.4 | 98.3 | 277.2 | extracted core |
 | loop_gain: small-signal loop gain at code 127 | at least 2 | 3.077 | 2.906 | 3.275 | extracted core |
 | prescaler_low: wrong output periods at 1.95 GHz, 300 mV peak | 0 | 0 | 0 | 0 | schematic |
@@ -56,23 +56,23 @@ The project holds rows of its own from the two design reviews. Their figures com
 
 Every block's shortest bench also ran once at the crossings of the supply, temperature and passive ranges (`make crossings`, table in `doc/crossings.rst`), and every row met its limit there. The span margins there are 0.75% at code 0 (ff at 1.32 V and 85 C with passives at wcs) and 0.50% at code 127 (ss at 1.08 V and -40 C with passives at bcs).
 
-Start-up is judged by two benches. The same 1 mV differential kick is applied at the rising edge of EN in both, and at slow their times agree within 2 ns.
+Start-up is judged by two benches. The same 1 mV differential kick is applied at the rising edge of EN in both, and at slow their times agree within 1 ns.
 
 | Bench | Code during start-up | tt | slow | fast |
 |---|---|---|---|---|
 | `startup` (row `startup`) | 0 | | 59.6 ns | |
 | `startup` (row `startup`) | 127 | | 53.2 ns | |
-| `whole` (start-up before the first trial) | 0 | 12 ns | 58 ns | 10 ns |
+| `whole` (start-up before the first trial) | 0 | 12 ns | 60 ns | 10 ns |
 
-The whole-circuit run at typical calibrates as follows, with the 4-cycle window (100 ns) and a target of 31 counts (2.48 GHz). The logic's count and the bench's own count of tank edges agree in every window, and each decision moves the next trial's frequency the way it should. The bench integrates at a 20 ps step, so its trial frequencies read about 0.45% below those of a 10 ps run.
+The whole-circuit run at typical calibrates as follows, with the 4-cycle window (100 ns) and a target of 31 counts (2.48 GHz). The logic's count and the bench's own count of tank edges agree in every window, and each decision moves the next trial's frequency the way it should. The bench integrates at a 20 ps step with reltol 2e-3, so its trial frequencies read about 0.65% below those of a 10 ps run.
 
 | Step | Trial code | Count | Tank edges / 8 | Decision (target 31) | Trial frequency (bench) |
 |---|---|---|---|---|---|
-| 1 | 64 | 30 | 30.00 | bit 6 cleared | 2.3936 GHz |
-| 2 | 32 | 31 | 31.00 | bit 5 cleared | 2.5207 GHz |
-| third trial | 16 | | | | 2.5908 GHz |
+| 1 | 64 | 30 | 30.00 | bit 6 cleared | 2.3897 GHz |
+| 2 | 32 | 31 | 31.00 | bit 5 cleared | 2.5162 GHz |
+| third trial | 16 | | | | 2.5852 GHz |
 
-The tuning curves below come from the `ac` runs of CI1 (extracted core), drawn by `tools/plot_tuning.py`, and the layout picture of the drawn core from `tools/draw_layout.py`.
+The tuning curves below come from the `ac` runs of the CI run (extracted core), drawn by `tools/plot_tuning.py`, and the layout picture of the drawn core from `tools/draw_layout.py`.
 
 ![Frequency and code step against code](doc/tuning.png)
 
@@ -89,7 +89,7 @@ The commands below cover the project. They need the IHP SG13G2 kit under `PDK_RO
 | `make crossings` | runs `ac`, `startup`, `prescaler` and `tran` once at each crossing of the ranges and rewrites `doc/crossings.rst`, failures too |
 | `make test` | runs the project's short tests (pytest and Icarus), then `signoff run` on each configuration in `signoff/` |
 
-In CI1 the sign-off runs took 1,562 s on 8 cores. The longest single runs were `whole` at 21.3, 19.4 and 18.7 minutes at fast, slow and typical, `tran` at about 11 minutes and `startup` at 6.7 minutes at slow, each on one core while eight ran at once.
+In the CI run the sign-off runs took 1,184 s on 8 cores. The longest single runs were `whole` at 15.1, 14.7 and 13.8 minutes at slow, fast and typical, `tran` at 11.6 to 12.7 minutes and `startup` at 8.1 minutes at slow, each on one core while up to eight ran at once.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds the rows whose model, logic bench and flow are not built yet, the datasheet, the redrawn schematics, the planted faults that come with those parts, and the pair's voltage stress, which no bench checks yet. Two planted faults run now: a bit 5 bank row drawn and netlisted as bit 6 must fail `step_max`, and an unconnected bank switch in the layout must fail LVS.
 
