@@ -8,48 +8,35 @@ prescaler at 3.0 GHz and 1.95 GHz from the buffer's output resistance
 .include ../spice/wires/cml2cmos.spice
 
 * ------------------------------------------------------------------------------
-* Supply and enable
+* One divider chain
+* ------------------------------------------------------------------------------
+* Each chain has its own reference diode, enable buffer and source at the
+* buffer's output common mode and resistance, so the two copies share nothing
+* but the supply and the enable edge.
+.subckt divider_chain div4 en_in vdd fin=3.0e9
+IREF   0       iref    100u
+XMREF  iref    iref    0 0  sg13_lv_nmos w=5u l=0.26u ng=1
+XEN    en      en_in   vdd 0  sg13g2_buf_1
+
+VCM    vcm     0       {vdd-0.25}
+VSP    sp      vcm     sin(0 {amp} {fin})
+VSN    sn      vcm     sin(0 {-amp} {fin})
+RSP    sp      inp     {rsource}
+RSN    sn      inn     {rsource}
+
+XPRE   inp inn outp outn en iref vdd 0  prescaler
+XCONV  outp outn div4 en iref vdd 0     cml2cmos
+XWCON  outp outn div4 en iref 0         cml2cmos_wires
+XFF    q qn div4 qn vdd vdd 0           sg13g2_dfrbp_1
+.ends divider_chain
+
+* ------------------------------------------------------------------------------
+* Supply, enable and both chains
 * ------------------------------------------------------------------------------
 VDD    vdd     0       {vdd}
 VENIN  en_in   0       pulse(0 {vdd} 1n 100p 100p 1 2)
-
-* ------------------------------------------------------------------------------
-* Divider chain at 3.0 GHz
-* ------------------------------------------------------------------------------
-* Each chain has its own reference diode and enable buffer, so the two
-* copies share nothing but the supply.
-IREFH  0       irefh   100u
-XMREFH irefh   irefh   0 0  sg13_lv_nmos w=5u l=0.26u ng=1
-XENH   enh     en_in   vdd 0  sg13g2_buf_1
-
-VCMH   vcmh    0       {vdd-0.25}
-VSPH   sph     vcmh    sin(0 {amp} {fhigh})
-VSNH   snh     vcmh    sin(0 {-amp} {fhigh})
-RSPH   sph     inph    {rsource}
-RSNH   snh     innh    {rsource}
-
-XPREH  inph innh outph outnh enh irefh vdd 0  prescaler
-XCONVH outph outnh div4_3000 enh irefh vdd 0  cml2cmos
-XWCONH outph outnh div4_3000 enh irefh 0      cml2cmos_wires
-XFFH   qh qnh div4_3000 qnh vdd vdd 0          sg13g2_dfrbp_1
-
-* ------------------------------------------------------------------------------
-* Divider chain at 1.95 GHz
-* ------------------------------------------------------------------------------
-IREFL  0       irefl   100u
-XMREFL irefl   irefl   0 0  sg13_lv_nmos w=5u l=0.26u ng=1
-XENL   enl     en_in   vdd 0  sg13g2_buf_1
-
-VCML   vcml    0       {vdd-0.25}
-VSPL   spl     vcml    sin(0 {amp} {flow})
-VSNL   snl     vcml    sin(0 {-amp} {flow})
-RSPL   spl     inpl    {rsource}
-RSNL   snl     innl    {rsource}
-
-XPREL  inpl innl outpl outnl enl irefl vdd 0  prescaler
-XCONVL outpl outnl div4_1950 enl irefl vdd 0   cml2cmos
-XWCONL outpl outnl div4_1950 enl irefl 0       cml2cmos_wires
-XFFL   ql qnl div4_1950 qnl vdd vdd 0           sg13g2_dfrbp_1
+XHIGH  div4_3000 en_in vdd  divider_chain fin={fhigh}
+XLOW   div4_1950 en_in vdd  divider_chain fin={flow}
 
 .save v(div4_3000) v(div4_1950) v(vdd)
 .tran 5p 52n
