@@ -1,0 +1,141 @@
+// =============================================================================
+// paswo_osc_model.sv : real-number model of the oscillator and dividers
+// =============================================================================
+`timescale 1ns / 1fs
+
+module paswo_osc_model (
+    input  logic [6:0] code,
+    input  logic       en,
+    input  logic       div_en,
+    output logic       div4
+);
+
+    localparam real Pi = 3.141592653589793;
+
+    // -------------------------------------------------------------------------
+    // Corner parameters
+    // -------------------------------------------------------------------------
+    // The values below are the typical corner's, from the model bench. A
+    // corner's own set is loaded from the file named by +paswo_model=FILE.
+    // Index 1 is the calibration state (DIV_EN high), index 0 the use state.
+    real inductance = 2.0e-9;
+    real fixed_cap  [0:1];
+    real bit_cap_use[0:6];
+    real bit_cap_cal[0:6];
+    real shift_at_0 [0:1];
+    real shift_slope[0:1];
+    real startup_ns = 60.0;
+
+    initial begin
+        fixed_cap[0]   = 1.693e-12;
+        fixed_cap[1]   = 1.693e-12;
+        for (int b = 0; b < 7; b++) begin
+            bit_cap_use[b] = (0.997e-12 / 127.0) * (1 << b);
+            bit_cap_cal[b] = bit_cap_use[b];
+        end
+        shift_at_0[0]  = 0.0;
+        shift_at_0[1]  = 0.0;
+        shift_slope[0] = 0.0;
+        shift_slope[1] = 0.0;
+    end
+
+    // -------------------------------------------------------------------------
+    // Tank law
+    // -------------------------------------------------------------------------
+    //   C(code) = C_fixed + sum of the set bits' C_bit        (ac, impedance peak)
+    //   d(code) = d_0 + d_slope * code                        (transient, codes 16, 112)
+    //   f(code) = (1 - d(code)) / (2 pi sqrt(L C(code)))
+    function automatic real bank_cap(input logic [6:0] bank, input logic cal);
+        real capacitance;
+        capacitance = fixed_cap[cal];
+        for (int b = 0; b < 7; b++)
+            if (bank[b]) capacitance += cal ? bit_cap_cal[b] : bit_cap_use[b];
+        return capacitance;
+    endfunction
+
+    function automatic real tank_hz(input logic [6:0] bank, input logic cal);
+        return 1.0 / (2.0 * Pi * $sqrt(inductance * bank_cap(bank, cal)));
+    endfunction
+
+    function automatic real large_signal_shift(input logic [6:0] bank, input logic cal);
+        return shift_at_0[cal] + shift_slope[cal] * bank;
+    endfunction
+
+    function automatic real rf_hz(input logic [6:0] bank, input logic cal);
+        return tank_hz(bank, cal) * (1.0 - large_signal_shift(bank, cal));
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Parameter file
+    // -------------------------------------------------------------------------
+    // One "name value" pair a line, bit capacitances as "bit_cap_cal 3 value".
+    // Every name must appear exactly once, so a short file stops the run.
+    initial begin
+        string           path;
+        logic [8*24-1:0] name;
+        int              file;
+        int              index;
+        int              slot;
+        logic [21:0] seen;
+        real             value;
+
+        if ($value$plusargs("paswo_model=%s", path)) begin
+            file = $fopen(path, "r");
+            if (file == 0) $fatal(1, "paswo_osc_model: cannot open %s", path);
+            seen = '0;
+            while ($fscanf(file, "%s", name) == 1) begin
+                index = 0;
+                if (name == "bit_cap_use" || name == "bit_cap_cal")
+                    if ($fscanf(file, "%d", index) != 1 || index < 0 || index > 6)
+                        $fatal(1, "paswo_osc_model: bad bit index after %s in %s", name, path);
+                if ($fscanf(file, "%f", value) != 1)
+                    $fatal(1, "paswo_osc_model: no value for %s in %s", name, path);
+                case (name)
+                    "inductance":      begin inductance         = value; slot = 0;          end
+                    "fixed_cap_use":   begin fixed_cap[0]       = value; slot = 1;          end
+                    "fixed_cap_cal":   begin fixed_cap[1]       = value; slot = 2;          end
+                    "bit_cap_use":     begin bit_cap_use[index] = value; slot = 3 + index;  end
+                    "bit_cap_cal":     begin bit_cap_cal[index] = value; slot = 10 + index; end
+                    "shift_at_0_use":  begin shift_at_0[0]      = value; slot = 17;         end
+                    "shift_at_0_cal":  begin shift_at_0[1]      = value; slot = 18;         end
+                    "shift_slope_use": begin shift_slope[0]     = value; slot = 19;         end
+                    "shift_slope_cal": begin shift_slope[1]     = value; slot = 20;         end
+                    "startup_ns":      begin startup_ns         = value; slot = 21;         end
+                    default: $fatal(1, "paswo_osc_model: unknown parameter %0s in %0s", name, path);
+                endcase
+                if (seen[slot]) $fatal(1, "paswo_osc_model: %0s given twice in %0s", name, path);
+                seen[slot] = 1'b1;
+            end
+            $fclose(file);
+            if (!(&seen)) $fatal(1, "paswo_osc_model: %0s lacks a parameter (found %b)", path, seen);
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // RF/4 output
+    // -------------------------------------------------------------------------
+    // DIV4 toggles every two tank periods of the calibration state, once the
+    // tank has started. The converter holds it low while DIV_EN is low, and
+    // the tank gives no edges while EN is low. A code change takes effect at
+    // the next edge, well inside the logic's settle.
+    realtime enabled_at = 0.0;
+
+    always @(posedge en) enabled_at = $realtime;
+
+    initial begin
+        div4 = 1'b0;
+        #0;
+        forever begin
+            if (!(en && div_en)) begin
+                div4 = 1'b0;
+                @(en or div_en);
+            end else if ($realtime < enabled_at + startup_ns) begin
+                #(enabled_at + startup_ns - $realtime);
+            end else begin
+                #(2.0e9 / rf_hz(code, 1'b1));
+                if (en && div_en) div4 = ~div4;
+            end
+        end
+    end
+
+endmodule
