@@ -233,19 +233,21 @@ module paswo_cal (
     // -------------------------------------------------------------------------
     // The synchronised gate comes back to clk through two flip-flops. A window
     // that the div8 domain never opened reads as zero counts, so a stopped
-    // divider cannot pass off the last window's total as a new one.
-    logic [1:0] seen_pipe;
+    // divider cannot pass off the last window's total as a new one. Only a
+    // rising edge counts as opened, because a divider that stops inside a
+    // window leaves gate_sync high for good.
+    logic [2:0] seen_pipe;
     logic       seen;
 
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) seen_pipe <= 2'b00;
-        else          seen_pipe <= {seen_pipe[0], gate_sync};
+        if (!reset_n) seen_pipe <= 3'b000;
+        else          seen_pipe <= {seen_pipe[1:0], gate_sync};
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n)             seen <= 1'b0;
-        else if (state == Settle) seen <= 1'b0;
-        else if (seen_pipe[1])    seen <= 1'b1;
+        if (!reset_n)                            seen <= 1'b0;
+        else if (state == Settle)                seen <= 1'b0;
+        else if (seen_pipe[1] && !seen_pipe[2])  seen <= 1'b1;
     end
 
     assign measured = seen ? edges : '0;

@@ -15,9 +15,9 @@ module paswo_osc_model (
     // -------------------------------------------------------------------------
     // Corner parameters
     // -------------------------------------------------------------------------
-    // The values below are the typical corner's, from the model bench. A
-    // corner's own set is loaded from the file named by +paswo_model=FILE.
-    // Index 1 is the calibration state (DIV_EN high), index 0 the use state.
+    // The defaults are the typical corner's, from the model bench. A corner's
+    // own set is loaded from the file named by +paswo_model=FILE. Index 1 is
+    // the calibration state (DIV_EN high), index 0 the use state.
     real inductance = 2.0e-9;
     real fixed_cap  [0:1];
     real bit_cap_use[0:6];
@@ -25,19 +25,6 @@ module paswo_osc_model (
     real shift_at_0 [0:1];
     real shift_slope[0:1];
     real startup_ns = 60.0;
-
-    initial begin
-        fixed_cap[0]   = 1.693e-12;
-        fixed_cap[1]   = 1.693e-12;
-        for (int b = 0; b < 7; b++) begin
-            bit_cap_use[b] = (0.997e-12 / 127.0) * (1 << b);
-            bit_cap_cal[b] = bit_cap_use[b];
-        end
-        shift_at_0[0]  = 0.0;
-        shift_at_0[1]  = 0.0;
-        shift_slope[0] = 0.0;
-        shift_slope[1] = 0.0;
-    end
 
     // -------------------------------------------------------------------------
     // Tank law
@@ -66,7 +53,7 @@ module paswo_osc_model (
     endfunction
 
     // -------------------------------------------------------------------------
-    // Parameter file
+    // Defaults and parameter file
     // -------------------------------------------------------------------------
     // One "name value" pair a line, bit capacitances as "bit_cap_cal 3 value".
     // Every name must appear exactly once, so a short file stops the run.
@@ -78,6 +65,17 @@ module paswo_osc_model (
         int              slot;
         logic [21:0] seen;
         real             value;
+
+        fixed_cap[0]   = 1.693e-12;
+        fixed_cap[1]   = 1.693e-12;
+        for (int b = 0; b < 7; b++) begin
+            bit_cap_use[b] = (0.997e-12 / 127.0) * (1 << b);
+            bit_cap_cal[b] = bit_cap_use[b];
+        end
+        shift_at_0[0]  = 0.0;
+        shift_at_0[1]  = 0.0;
+        shift_slope[0] = 0.0;
+        shift_slope[1] = 0.0;
 
         if ($value$plusargs("paswo_model=%s", path)) begin
             file = $fopen(path, "r");
@@ -118,7 +116,10 @@ module paswo_osc_model (
     // tank has started. The converter holds it low while DIV_EN is low, and
     // the tank gives no edges while EN is low. A code change takes effect at
     // the next edge, well inside the logic's settle.
-    realtime enabled_at = 0.0;
+    // The half period is worked out again only when the code changes.
+    realtime    enabled_at  = 0.0;
+    realtime    half_period = 0.0;
+    logic [7:0] period_code = 8'h80;
 
     always @(posedge en) enabled_at = $realtime;
 
@@ -132,7 +133,11 @@ module paswo_osc_model (
             end else if ($realtime < enabled_at + startup_ns) begin
                 #(enabled_at + startup_ns - $realtime);
             end else begin
-                #(2.0e9 / rf_hz(code, 1'b1));
+                if (period_code != {1'b0, code}) begin
+                    period_code = {1'b0, code};
+                    half_period = 2.0e9 / rf_hz(code, 1'b1);
+                end
+                #(half_period);
                 if (en && div_en) div4 = ~div4;
             end
         end

@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py : model parameters per corner, agreement and calibration
+# ==============================================================================
+"""Fits paswo_osc_model to the transistors of one corner and judges it.
+
+Runs inside a sign-off command bench: $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+hold the corner's models and the blocks, $SIGNOFF_DIR is the run folder.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+INDUCTANCE = 2.0e-9
+CODES = 128
+BITS = 7
+FIT_CODES = (16, 112)
+CHECK_CODES = (0, 64, 127)
+TRAN_CODES = (0, 16, 64, 112, 127)
+STATES = ("cal", "use")
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def run_deck(deck, folder, includes):
+    """Writes a runnable copy of a project deck and returns ngspice's log.
+
+    The copy keeps the title line, takes the corner's header and blocks first,
+    and gets the deck's own relative includes as absolute paths.
+    """
+    lines = Path(deck).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {(Path(deck).parent / match.group(1)).resolve()}"
+        body.append(line)
+    run = Path(folder) / Path(deck).name
+    run.write_text("\n".join([lines[0]] + [f".include {path}" for path in includes] + body) + "\n")
+
+    log = run.with_suffix(".log")
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if status != 0:
+        raise BenchError(f"ngspice exited {status} on {run.name}, see {log}")
+    return text
+
+
+def read_table(text, tag, codes):
+    """Frequencies printed as 'TAG_STATE[CODE] = HZ', one for each state and code."""
+    table = {}
+    for match in re.finditer(rf"^{tag}_(\w+)\[(\d+)\]\s*=\s*(\S+)\s*$", text, re.MULTILINE):
+        state, code, value = match.group(1), int(match.group(2)), float(match.group(3))
+        if state not in STATES or code not in codes:
+            raise BenchError(f"unexpected line '{match.group(0)}'")
+        if (state, code) in table:
+            raise BenchError(f"{tag} {state} {code} printed twice")
+        if not value > 0:
+            raise BenchError(f"{tag} {state} {code} has no frequency ({value})")
+        table[state, code] = value
+    missing = [(state, code) for state in STATES for code in codes if (state, code) not in table]
+    if missing:
+        raise BenchError(f"{tag}: {len(missing)} of {len(STATES) * len(codes)} frequencies missing, first {missing[0]}")
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+def capacitance(frequency):
+    return 1.0 / (INDUCTANCE * (2.0 * math.pi * frequency) ** 2)
+
+
+def tank_hz(fixed, bits, code):
+    total = fixed + sum(bits[bit] for bit in range(BITS) if code >> bit & 1)
+    return 1.0 / (2.0 * math.pi * math.sqrt(INDUCTANCE * total))
+
+
+def fit_bank(peaks):
+    """Fixed and per-bit capacitance, least squares over every code's peak."""
+    codes = sorted(peaks)
+    design = np.array([[1.0] + [float(code >> bit & 1) for bit in range(BITS)] for code in codes])
+    target = np.array([capacitance(peaks[code]) for code in codes])
+    solution = np.linalg.lstsq(design, target, rcond=None)[0]
+    fixed, bits = float(solution[0]), [float(value) for value in solution[1:]]
+    worst = max(abs(tank_hz(fixed, bits, code) / peaks[code] - 1.0) for code in codes)
+    return fixed, bits, worst
+
+
+def fit_shift(fixed, bits, transient):
+    """Large-signal shift d(code) = d_0 + slope * code through the fitting codes."""
+    low, high = FIT_CODES
+    shift = {code: 1.0 - transient[code] / tank_hz(fixed, bits, code) for code in FIT_CODES}
+    slope = (shift[high] - shift[low]) / (high - low)
+    return shift[low] - slope * low, slope
+
+
+def fit(peaks, transient):
+    """Model parameters of both states from ac peaks and transient frequencies."""
+    parameters = {"inductance": INDUCTANCE}
+    quality = {}
+    for state in STATES:
+        fixed, bits, worst = fit_bank({code: peaks[state, code] for code in range(CODES)})
+        if fixed <= 0 or min(bits) <= 0:
+            raise BenchError(f"{state}: the bank fit gives a capacitance of zero or less")
+        offset, slope = fit_shift(fixed, bits, {code: transient[state, code] for code in FIT_CODES})
+        parameters[f"fixed_cap_{state}"] = fixed
+        for bit in range(BITS):
+            parameters[f"bit_cap_{state} {bit}"] = bits[bit]
+        parameters[f"shift_at_0_{state}"] = offset
+        parameters[f"shift_slope_{state}"] = slope
+        quality[state] = worst
+    return parameters, quality
+
+
+def write_parameters(parameters, startup_ns, path):
+    lines = [f"{name} {value:.9e}" for name, value in parameters.items()]
+    lines.append(f"startup_ns {startup_ns:.3f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
+def agreement(model, transient):
+    """Largest |model / transient - 1| in percent, with its state and code."""
+    worst = None
+    for state in STATES:
+        for code in CHECK_CODES:
+            if (state, code) not in model or (state, code) not in transient:
+                raise BenchError(f"no frequency at {state} {code} to compare")
+            error = abs(model[state, code] / transient[state, code] - 1.0) * 100.0
+            if worst is None or error > worst[0]:
+                worst = (error, state, code)
+    return worst
+
+
+# ------------------------------------------------------------------------------
+# Calibration through the RTL
+# ------------------------------------------------------------------------------
+def run_calibration(folder, parameter_file):
+    """Builds the search and the model with Verilator and sweeps the targets.
+
+    Icarus takes about 5 s of CPU for each event at the 640-cycle window,
+    Verilator about 0.15 s, so the sweep uses Verilator's timing mode.
+    """
+    build = Path(folder) / "calibration"
+    compile_command = ["verilator", "--binary", "--timing", "-j", "1", "--Mdir", str(build),
+                       "--top-module", "tb_model_calibration", "-o", "calibration",
+                       str(ROOT / "rtl/paswo_cal.sv"), str(ROOT / "rtl/paswo_osc_model.sv"),
+                       str(ROOT / "benches/tb_model_calibration.sv")]
+    log = Path(folder) / "calibration.log"
+    with open(log, "w") as out:
+        if subprocess.run(compile_command, stdout=out, stderr=subprocess.STDOUT).returncode != 0:
+            raise BenchError(f"verilator failed, see {log}")
+        if subprocess.run([str(build / "calibration"), f"+paswo_model={parameter_file}"], cwd=folder,
+                          stdout=out, stderr=subprocess.STDOUT).returncode != 0:
+            raise BenchError(f"the calibration run failed, see {log}")
+    text = log.read_text()
+    if "calibration finished" not in text:
+        raise BenchError(f"the calibration run did not finish, see {log}")
+    return text
+
+
+def read_figure(text, name):
+    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"'{name} = number' printed {len(found)} times")
+    return float(found[0])
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--startup-ns", type=float, default=60.0,
+                        help="model start-up time, the startup bench's slow-corner figure")
+    args = parser.parse_args()
+
+    # signoff's start-up file loads the kit's OSDI models and holds ngspice
+    # to one thread, so no .spiceinit is written here
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                    str(Path(os.environ["PDK_ROOT"]) / STDCELLS)]
+        os.environ["SPICE_USERINIT_DIR"]
+    except KeyError as missing:
+        print(f"error: {missing} is not set; run this bench from signoff", file=sys.stderr)
+        return 1
+
+    try:
+        peaks = read_table(run_deck(ROOT / "benches/model_ac.sp", folder, includes), "peak", range(CODES))
+        transient = read_table(run_deck(ROOT / "benches/model_tran.sp", folder, includes), "tran", TRAN_CODES)
+        parameters, quality = fit(peaks, transient)
+        parameter_file = folder / "paswo_model.txt"
+        write_parameters(parameters, args.startup_ns, parameter_file)
+
+        text = run_calibration(folder, parameter_file)
+        model = {}
+        for match in re.finditer(r"^model (cal|use) (\d+) (\S+)\s*$", text, re.MULTILINE):
+            model[match.group(1), int(match.group(2))] = float(match.group(3))
+        error, state, code = agreement(model, transient)
+        cal_error = read_figure(text, "cal_error_mhz")
+    except (BenchError, OSError, ValueError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
+
+    # figures
+    for state in STATES:
+        print(f"fixed_cap_{state}_ff = {parameters[f'fixed_cap_{state}'] * 1e15:.3f}")
+        print(f"bit0_cap_{state}_ff = {parameters[f'bit_cap_{state} 0'] * 1e15:.4f}")
+        print(f"bank_fit_{state}_pct = {quality[state] * 100:.4f}")
+        for code in TRAN_CODES:
+            print(f"tran_{state}_code{code}_ghz = {transient[state, code] / 1e9:.6f}")
+        for code in CHECK_CODES:
+            print(f"model_{state}_code{code}_ghz = {model[state, code] / 1e9:.6f}")
+        print(f"shift_{state}_code0_pct = {parameters[f'shift_at_0_{state}'] * 100:.4f}")
+        print(f"shift_{state}_code127_pct = "
+              f"{(parameters[f'shift_at_0_{state}'] + 127 * parameters[f'shift_slope_{state}']) * 100:.4f}")
+    print(f"worst_agreement_at = {code}")
+    print(f"worst_agreement_use = {int(state == 'use')}")
+    print(f"freq_error_pct = {error:.4f}")
+    print(f"cal_error_mhz = {cal_error:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
