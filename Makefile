@@ -17,7 +17,8 @@ RTL          := $(wildcard rtl/*.sv)
 CORE_LEAVES  := $(addprefix build/xschem/,$(addsuffix .spice,osc_pair osc_tail bank_unit bank_bias))
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl whole crossings test pytest rtltest signoff tools clean layout lvs-netlist pex layout-png
+.PHONY: all netlists rtl whole crossings test pytest rtltest signoff tools clean layout lvs-netlist pex layout-png \
+        schematic-png
 
 all: netlists rtl whole
 
@@ -40,6 +41,27 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc Makefile | tools
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Schematic pictures for the datasheet
+# ------------------------------------------------------------------------------
+# xschem draws a PNG only on an X display, so each export runs under Xvfb
+# (Debian package xvfb). The exports run one at a time because xvfb-run -a
+# can hand two parallel runs the same display.
+SCHEMATIC_PNGS := $(XSCHEM_CELLS:%=doc/schematics/%.png)
+
+.NOTPARALLEL: schematic-png
+
+schematic-png: $(SCHEMATIC_PNGS)
+
+doc/schematics/%.png: xschem/%.sch xschem/%.sym xschem/xschemrc tools/schematic_png.tcl | tools
+	@command -v xvfb-run >/dev/null || { echo "error: xvfb-run is not on PATH (Debian package xvfb)" >&2; exit 1; }
+	@mkdir -p doc/schematics
+	rm -f $@
+	timeout 120 xvfb-run -a xschem --rcfile xschem/xschemrc -r --preinit 'set dark_colorscheme 0' \
+	  --tcl 'set png_file $(abspath $@)' --script tools/schematic_png.tcl $< </dev/null
+	@test -s $@ || { echo "error: xschem wrote no $@" >&2; exit 1; }
+	@size=$$(stat -c %s $@); test $$size -lt 102400 || { echo "error: $@ is $$size bytes, over 100 kB" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Core schematic in one file, for LVS of the drawn core

@@ -4,8 +4,253 @@ K {}
 V {}
 S {}
 E {}
-T {cml2cmos : CML divide-by-4 output to CMOS clock} -200 -480 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
+T {cml2cmos : CML divide-by-4 output to CMOS clock} -760 -580 0 0 0.5 0.5 {}
+T {M3: diode load,
+1:1 with M5} -450 -440 0 1 0.2 0.2 {}
+T {M1: input pair, wide for a
+low Vgs, so the tail keeps
+50 mV of headroom at slow} -700 -250 0 0 0.2 0.2 {}
+T {M4: diode load,
+1:1 with M6} -220 -440 0 1 0.2 0.2 {}
+T {M2: input pair, wide for a low
+Vgs, so the tail keeps 50 mV
+of headroom at slow} -250 -50 0 0 0.2 0.2 {}
+T {M9: tail, 100 uA,
+5 x the local
+diode M23} -340 60 0 1 0.2 0.2 {}
+T {M6: copy of the
+INN branch into M7} 0 -440 0 0 0.2 0.2 {}
+T {M7: NMOS
+mirror
+diode} 30 -110 0 0 0.2 0.2 {}
+T {M5: pull-up, copy
+of the INP branch} 180 -440 0 0 0.2 0.2 {}
+T {M8: pull-down,
+matched to the
+pull-up for 50%
+duty} 170 -100 0 0 0.2 0.2 {}
+T {M15: holds AMP
+low, so OUT is
+low when
+disabled} 300 -100 0 0 0.2 0.2 {}
+T {M16: first
+inverter,
+threshold near
+VDD/2} 420 -440 0 0 0.2 0.2 {}
+T {M17: first
+inverter, small
+load on AMP} 420 -100 0 0 0.2 0.2 {}
+T {M18: drives the
+flip-flop clock
+pin and its wire} 580 -440 0 0 0.2 0.2 {}
+T {M19: drives the
+flip-flop clock
+pin and its wire} 580 -100 0 0 0.2 0.2 {}
+T {M13: DIV_EN
+inverter,
+static load
+only} -740 200 0 0 0.2 0.2 {}
+T {M14: DIV_EN
+inverter,
+static load
+only} -740 550 0 0 0.2 0.2 {}
+T {M22: holds the PMOS
+mirror off when
+disabled} -470 190 0 1 0.2 0.2 {}
+T {M11: reference switch, in
+the drain so that DIV_EN
+moves no charge on IREF} -390 540 0 0 0.2 0.2 {}
+T {M10: reference copy, 20 uA, a
+fifth of the IREF diode, gate
+never switched} -390 680 0 0 0.2 0.2 {}
+T {M20: PMOS diode,
+long for a close
+copy} -220 190 0 1 0.2 0.2 {}
+T {M21: PMOS mirror,
+1:1 into the local
+diode} 0 190 0 0 0.2 0.2 {}
+T {M23: local
+diode, 20 uA at
+the IREF diode
+density} -20 650 0 0 0.2 0.2 {}
+T {M12: pulls the
+tail gate to VSS
+when disabled} 160 650 0 0 0.2 0.2 {}
+N -760 -480 560 -480 {}
+N -760 800 660 800 {}
+N -400 -360 -390 -360 {}
+N -390 -360 -390 -400 {}
+N -390 -400 -400 -400 {}
+N -200 -360 -210 -360 {}
+N -210 -360 -210 -400 {}
+N -210 -400 -200 -400 {}
+N -400 -160 -390 -160 {}
+N -390 -160 -390 -205 {}
+N -200 -160 -210 -160 {}
+N -210 -160 -210 -205 {}
+N -400 -390 -400 -480 {}
+N -200 -390 -200 -480 {}
+N -400 -330 -400 -190 {}
+N -200 -330 -200 -190 {}
+N -440 -360 -460 -360 {}
+N -460 -360 -460 -300 {}
+N -460 -300 -400 -300 {}
+N -760 -160 -440 -160 {}
+N -760 -60 -120 -60 {}
+N -120 -60 -120 -160 {}
+N -120 -160 -160 -160 {}
+N -400 -130 -400 -90 {}
+N -400 -90 -200 -90 {}
+N -200 -90 -200 -130 {}
+N -320 20 -330 20 {}
+N -330 20 -330 60 {}
+N -330 60 -320 60 {}
+N -320 -90 -320 -10 {}
+N -320 50 -320 110 {}
+N -20 -360 -10 -360 {}
+N -10 -360 -10 -400 {}
+N -10 -400 -20 -400 {}
+N -20 -160 -30 -160 {}
+N -30 -160 -30 -120 {}
+N -30 -120 -20 -120 {}
+N -160 -360 -60 -360 {}
+N -120 -360 -120 -300 {}
+N -120 -300 -200 -300 {}
+N -20 -390 -20 -480 {}
+N -20 -330 -20 -190 {}
+N -20 -130 -20 110 {}
+N 160 -360 170 -360 {}
+N 170 -360 170 -400 {}
+N 170 -400 160 -400 {}
+N 160 -160 170 -160 {}
+N 170 -160 170 -120 {}
+N 170 -120 160 -120 {}
+N 20 -160 120 -160 {}
+N 60 -160 60 -220 {}
+N 60 -220 -20 -220 {}
+N -400 -260 100 -260 {}
+N 100 -260 100 -360 {}
+N 100 -360 120 -360 {}
+N 160 -390 160 -480 {}
+N 160 -330 160 -190 {}
+N 160 -130 160 110 {}
+N 280 -160 290 -160 {}
+N 290 -160 290 -120 {}
+N 290 -120 280 -120 {}
+N 160 -260 280 -260 {}
+N 280 -260 280 -190 {}
+N 280 -130 280 110 {}
+N 400 -360 410 -360 {}
+N 410 -360 410 -400 {}
+N 410 -400 400 -400 {}
+N 400 -160 410 -160 {}
+N 410 -160 410 -120 {}
+N 410 -120 400 -120 {}
+N 360 -360 340 -360 {}
+N 340 -360 340 -160 {}
+N 340 -160 360 -160 {}
+N 280 -260 340 -260 {}
+N 400 -330 400 -190 {}
+N 400 -390 400 -480 {}
+N 400 -130 400 110 {}
+N 560 -360 570 -360 {}
+N 570 -360 570 -400 {}
+N 570 -400 560 -400 {}
+N 560 -160 570 -160 {}
+N 570 -160 570 -120 {}
+N 570 -120 560 -120 {}
+N 520 -360 500 -360 {}
+N 500 -360 500 -160 {}
+N 500 -160 520 -160 {}
+N 400 -260 500 -260 {}
+N 560 -330 560 -190 {}
+N 560 -390 560 -480 {}
+N 560 -130 560 110 {}
+N 560 -260 720 -260 {}
+N -320 110 660 110 {}
+N 660 110 660 800 {}
+N -720 -480 -720 170 {}
+N -720 170 0 170 {}
+N -600 300 -590 300 {}
+N -590 300 -590 260 {}
+N -590 260 -600 260 {}
+N -600 500 -590 500 {}
+N -590 500 -590 540 {}
+N -590 540 -600 540 {}
+N -640 300 -660 300 {}
+N -660 300 -660 390 {}
+N -660 390 -660 500 {}
+N -660 500 -640 500 {}
+N -760 390 -660 390 {}
+N -600 330 -600 470 {}
+N -600 270 -600 170 {}
+N -600 530 -600 800 {}
+N -400 300 -390 300 {}
+N -390 300 -390 260 {}
+N -390 260 -400 260 {}
+N -400 640 -390 640 {}
+N -390 640 -390 680 {}
+N -390 680 -400 680 {}
+N -400 500 -390 500 {}
+N -390 500 -390 470 {}
+N -440 300 -460 300 {}
+N -460 300 -460 390 {}
+N -460 390 -460 500 {}
+N -460 500 -440 500 {}
+N -660 390 -460 390 {}
+N -400 270 -400 170 {}
+N -400 330 -400 470 {}
+N -400 530 -400 610 {}
+N -760 640 -440 640 {}
+N -400 670 -400 800 {}
+N -200 300 -210 300 {}
+N -210 300 -210 260 {}
+N -210 260 -200 260 {}
+N -20 300 -10 300 {}
+N -10 300 -10 260 {}
+N -10 260 -20 260 {}
+N -200 270 -200 170 {}
+N -20 270 -20 170 {}
+N -160 300 -60 300 {}
+N -110 300 -110 360 {}
+N -110 360 -200 360 {}
+N -200 330 -200 420 {}
+N -200 420 -400 420 {}
+N -20 600 -10 600 {}
+N -10 600 -10 640 {}
+N -10 640 -20 640 {}
+N -20 330 -20 520 {}
+N -20 520 -20 570 {}
+N -60 600 -80 600 {}
+N -80 600 -80 540 {}
+N -80 540 -20 540 {}
+N -20 630 -20 800 {}
+N 160 600 170 600 {}
+N 170 600 170 640 {}
+N 170 640 160 640 {}
+N -20 520 160 520 {}
+N 160 520 160 570 {}
+N 160 630 160 800 {}
+N 160 520 240 520 {}
+N 240 520 240 20 {}
+N 240 20 -280 20 {}
+N -600 470 -600 440 {}
+N -600 440 -540 440 {}
+N -540 440 -540 740 {}
+N -540 740 100 740 {}
+N 100 740 100 600 {}
+N 100 600 120 600 {}
+N 100 740 200 740 {}
+N 200 740 200 -160 {}
+N 200 -160 240 -160 {}
+C {devices/ipin.sym} -760 -160 0 0 {name=p100 lab=INP}
+C {devices/ipin.sym} -760 -60 0 0 {name=p101 lab=INN}
+C {devices/opin.sym} 720 -260 0 0 {name=p102 lab=OUT}
+C {devices/ipin.sym} -760 390 0 0 {name=p103 lab=DIV_EN}
+C {devices/iopin.sym} -760 640 0 1 {name=p104 lab=IREF}
+C {devices/iopin.sym} -760 -480 0 1 {name=p105 lab=VDD}
+C {devices/iopin.sym} -760 800 0 1 {name=p106 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 -160 0 0 {name=M1
 l=0.13u
 w=8u
 ng=4
@@ -13,12 +258,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 3 0 {name=p1 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} -20 0 0 0 {name=p2 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 20 30 1 0 {name=p3 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 20 0 2 0 {name=p4 sig_type=std_logic lab=VSS}
-T {M1: input pair, wide for a low Vgs, so the tail keeps 50 mV of headroom at slow} -40 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -160 0 1 {name=M2
 l=0.13u
 w=8u
 ng=4
@@ -26,12 +266,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 3 0 {name=p5 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 280 0 0 0 {name=p6 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 320 30 1 0 {name=p7 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 320 0 2 0 {name=p8 sig_type=std_logic lab=VSS}
-T {M2: input pair, wide for a low Vgs, so the tail keeps 50 mV of headroom at slow} 260 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M9
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 20 0 1 {name=M9
 l=0.26u
 w=5u
 ng=1
@@ -39,12 +274,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 170 170 3 0 {name=p9 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 130 200 0 0 {name=p10 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 170 230 1 0 {name=p11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 170 200 2 0 {name=p12 sig_type=std_logic lab=VSS}
-T {M9: tail, 100 uA, 5 x the local diode M23} 110 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M3
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -360 0 0 {name=M3
 l=0.13u
 w=3u
 ng=2
@@ -52,12 +282,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -170 1 0 {name=p13 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=p14 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 20 -230 3 0 {name=p15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -200 2 0 {name=p16 sig_type=std_logic lab=VDD}
-T {M3: diode load, 1:1 with M5} -40 -155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M4
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -360 0 1 {name=M4
 l=0.13u
 w=3u
 ng=2
@@ -65,12 +290,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -170 1 0 {name=p17 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 280 -200 0 0 {name=p18 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 320 -230 3 0 {name=p19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -200 2 0 {name=p20 sig_type=std_logic lab=VDD}
-T {M4: diode load, 1:1 with M6} 260 -155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M5
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -360 0 0 {name=M5
 l=0.13u
 w=3u
 ng=2
@@ -78,12 +298,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -170 1 0 {name=p21 sig_type=std_logic lab=AMP}
-C {devices/lab_pin.sym} 580 -200 0 0 {name=p22 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 620 -230 3 0 {name=p23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 -200 2 0 {name=p24 sig_type=std_logic lab=VDD}
-T {M5: pull-up, copy of the INP branch} 560 -155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M6
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 -360 0 0 {name=M6
 l=0.13u
 w=3u
 ng=2
@@ -91,12 +306,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -170 1 0 {name=p25 sig_type=std_logic lab=NM}
-C {devices/lab_pin.sym} 880 -200 0 0 {name=p26 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 920 -230 3 0 {name=p27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 -200 2 0 {name=p28 sig_type=std_logic lab=VDD}
-T {M6: copy of the INN branch into M7} 860 -155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M7
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 1 {name=M7
 l=0.13u
 w=1.5u
 ng=1
@@ -104,12 +314,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -30 3 0 {name=p29 sig_type=std_logic lab=NM}
-C {devices/lab_pin.sym} 880 0 0 0 {name=p30 sig_type=std_logic lab=NM}
-C {devices/lab_pin.sym} 920 30 1 0 {name=p31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 0 2 0 {name=p32 sig_type=std_logic lab=VSS}
-T {M7: NMOS mirror diode} 860 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M8
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -160 0 0 {name=M8
 l=0.13u
 w=1.5u
 ng=1
@@ -117,12 +322,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 3 0 {name=p33 sig_type=std_logic lab=AMP}
-C {devices/lab_pin.sym} 580 0 0 0 {name=p34 sig_type=std_logic lab=NM}
-C {devices/lab_pin.sym} 620 30 1 0 {name=p35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 0 2 0 {name=p36 sig_type=std_logic lab=VSS}
-T {M8: pull-down, matched to the pull-up for 50% duty} 560 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M15
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -160 0 0 {name=M15
 l=0.13u
 w=0.3u
 ng=1
@@ -130,12 +330,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 170 3 0 {name=p37 sig_type=std_logic lab=AMP}
-C {devices/lab_pin.sym} 580 200 0 0 {name=p38 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 620 230 1 0 {name=p39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 200 2 0 {name=p40 sig_type=std_logic lab=VSS}
-T {M15: holds AMP low, so OUT is low when disabled} 560 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M16
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -360 0 0 {name=M16
 l=0.13u
 w=1u
 ng=1
@@ -143,12 +338,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -170 1 0 {name=p41 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 1180 -200 0 0 {name=p42 sig_type=std_logic lab=AMP}
-C {devices/lab_pin.sym} 1220 -230 3 0 {name=p43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 -200 2 0 {name=p44 sig_type=std_logic lab=VDD}
-T {M16: first inverter, threshold near VDD/2} 1160 -155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M17
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -160 0 0 {name=M17
 l=0.13u
 w=0.5u
 ng=1
@@ -156,12 +346,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -30 3 0 {name=p45 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=p46 sig_type=std_logic lab=AMP}
-C {devices/lab_pin.sym} 1220 30 1 0 {name=p47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 0 2 0 {name=p48 sig_type=std_logic lab=VSS}
-T {M17: first inverter, small load on AMP} 1160 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=M18
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -360 0 0 {name=M18
 l=0.13u
 w=2u
 ng=1
@@ -169,12 +354,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -170 1 0 {name=p49 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1480 -200 0 0 {name=p50 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 1520 -230 3 0 {name=p51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 -200 2 0 {name=p52 sig_type=std_logic lab=VDD}
-T {M18: drives the flip-flop clock pin and its wire} 1460 -155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M19
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -160 0 0 {name=M19
 l=0.13u
 w=1u
 ng=1
@@ -182,12 +362,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -30 3 0 {name=p53 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=p54 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 1520 30 1 0 {name=p55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 0 2 0 {name=p56 sig_type=std_logic lab=VSS}
-T {M19: drives the flip-flop clock pin and its wire} 1460 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M10
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 640 0 0 {name=M10
 l=0.26u
 w=1u
 ng=1
@@ -195,12 +370,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 470 3 0 {name=p249 sig_type=std_logic lab=REFD}
-C {devices/lab_pin.sym} -20 500 0 0 {name=p250 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 20 530 1 0 {name=p251 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 500 2 0 {name=p252 sig_type=std_logic lab=VSS}
-T {M10: reference copy, 20 uA, a fifth of the IREF diode, gate never switched} -40 545 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=M11
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 500 0 0 {name=M11
 l=0.13u
 w=1u
 ng=1
@@ -208,12 +378,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 470 3 0 {name=p253 sig_type=std_logic lab=REFP}
-C {devices/lab_pin.sym} 280 500 0 0 {name=p254 sig_type=std_logic lab=DIV_EN}
-C {devices/lab_pin.sym} 320 530 1 0 {name=p255 sig_type=std_logic lab=REFD}
-C {devices/lab_pin.sym} 320 500 2 0 {name=p256 sig_type=std_logic lab=VSS}
-T {M11: reference switch, in the drain so that DIV_EN moves no charge on IREF} 260 545 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M20
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 300 0 1 {name=M20
 l=0.5u
 w=2u
 ng=1
@@ -221,12 +386,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 770 3 0 {name=p257 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 800 0 0 {name=p258 sig_type=std_logic lab=REFP}
-C {devices/lab_pin.sym} 20 830 1 0 {name=p259 sig_type=std_logic lab=REFP}
-C {devices/lab_pin.sym} 20 800 2 0 {name=p260 sig_type=std_logic lab=VDD}
-T {M20: PMOS diode, long for a close copy} -40 845 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=M21
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 300 0 0 {name=M21
 l=0.5u
 w=2u
 ng=1
@@ -234,12 +394,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 770 3 0 {name=p261 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 800 0 0 {name=p262 sig_type=std_logic lab=REFP}
-C {devices/lab_pin.sym} 320 830 1 0 {name=p263 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 320 800 2 0 {name=p264 sig_type=std_logic lab=VDD}
-T {M21: PMOS mirror, 1:1 into the local diode} 260 845 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M22
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 300 0 0 {name=M22
 l=0.13u
 w=0.3u
 ng=1
@@ -247,12 +402,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 770 3 0 {name=p265 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 580 800 0 0 {name=p266 sig_type=std_logic lab=DIV_EN}
-C {devices/lab_pin.sym} 620 830 1 0 {name=p267 sig_type=std_logic lab=REFP}
-C {devices/lab_pin.sym} 620 800 2 0 {name=p268 sig_type=std_logic lab=VDD}
-T {M22: holds the PMOS mirror off when disabled} 560 845 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=M23
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 600 0 0 {name=M23
 l=0.26u
 w=1u
 ng=1
@@ -260,12 +410,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 770 3 0 {name=p269 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 880 800 0 0 {name=p270 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 920 830 1 0 {name=p271 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 800 2 0 {name=p272 sig_type=std_logic lab=VSS}
-T {M23: local diode, 20 uA at the IREF diode density} 860 845 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M12
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 600 0 0 {name=M12
 l=0.13u
 w=0.3u
 ng=1
@@ -273,12 +418,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 470 3 0 {name=p65 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 580 500 0 0 {name=p66 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 620 530 1 0 {name=p67 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 500 2 0 {name=p68 sig_type=std_logic lab=VSS}
-T {M12: pulls the tail gate to VSS when disabled} 560 545 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=M13
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 300 0 0 {name=M13
 l=0.13u
 w=0.3u
 ng=1
@@ -286,12 +426,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 430 1 0 {name=p69 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 880 400 0 0 {name=p70 sig_type=std_logic lab=DIV_EN}
-C {devices/lab_pin.sym} 920 370 3 0 {name=p71 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 400 2 0 {name=p72 sig_type=std_logic lab=VDD}
-T {M13: DIV_EN inverter, static load only} 860 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M14
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 500 0 0 {name=M14
 l=0.13u
 w=0.3u
 ng=1
@@ -299,15 +434,6 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 570 3 0 {name=p73 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 880 600 0 0 {name=p74 sig_type=std_logic lab=DIV_EN}
-C {devices/lab_pin.sym} 920 630 1 0 {name=p75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 600 2 0 {name=p76 sig_type=std_logic lab=VSS}
-T {M14: DIV_EN inverter, static load only} 860 645 0 0 0.15 0.15 {}
-C {devices/ipin.sym} -400 -300 0 0 {name=p100 lab=INP}
-C {devices/ipin.sym} -400 -260 0 0 {name=p101 lab=INN}
-C {devices/opin.sym} -400 -220 0 0 {name=p102 lab=OUT}
-C {devices/ipin.sym} -400 -180 0 0 {name=p103 lab=DIV_EN}
-C {devices/iopin.sym} -400 -140 0 0 {name=p104 lab=IREF}
-C {devices/iopin.sym} -400 -100 0 0 {name=p105 lab=VDD}
-C {devices/iopin.sym} -400 -60 0 0 {name=p106 lab=VSS}
+C {devices/lab_pin.sym} -390 -205 0 1 {name=s1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -210 -205 0 0 {name=s2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -390 470 0 1 {name=s3 sig_type=std_logic lab=VSS}

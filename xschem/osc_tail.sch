@@ -4,85 +4,93 @@ K {}
 V {}
 S {}
 E {}
-T {osc_tail.sch : reference diode, tail mirror and enable switch} -400 -470 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=TAIL}
-C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=IREF}
-C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=EN}
-C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MREF w=5u l=0.26u ng=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 -30 20 -50 {lab=IREF}
-C {devices/lab_pin.sym} 20 -50 0 0 {name=l0D sig_type=std_logic lab=IREF}
-N -20 0 -40 0 {lab=IREF}
-C {devices/lab_pin.sym} -40 0 0 1 {name=l0G sig_type=std_logic lab=IREF}
-N 20 30 20 50 {lab=VSS}
-C {devices/lab_pin.sym} 20 50 0 0 {name=l0S sig_type=std_logic lab=VSS}
-N 20 0 40 0 {lab=VSS}
-C {devices/lab_pin.sym} 40 0 0 0 {name=l0B sig_type=std_logic lab=VSS}
-T {reference diode, 100 uA at 20 uA/um} 40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MTAIL w=275u l=0.26u ng=55 model=sg13_lv_nmos spiceprefix=X}
-N 220 -30 220 -50 {lab=TAIL}
-C {devices/lab_pin.sym} 220 -50 0 0 {name=l1D sig_type=std_logic lab=TAIL}
-N 180 0 160 0 {lab=BIAS}
-C {devices/lab_pin.sym} 160 0 0 1 {name=l1G sig_type=std_logic lab=BIAS}
-N 220 30 220 50 {lab=VSS}
-C {devices/lab_pin.sym} 220 50 0 0 {name=l1S sig_type=std_logic lab=VSS}
-N 220 0 240 0 {lab=VSS}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l1B sig_type=std_logic lab=VSS}
-T {5.5 mA tail, 55 fingers of MREF} 240 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MPN w=2u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
-N 420 -30 420 -50 {lab=IREF}
-C {devices/lab_pin.sym} 420 -50 0 0 {name=l2D sig_type=std_logic lab=IREF}
-N 380 0 360 0 {lab=EN}
-C {devices/lab_pin.sym} 360 0 0 1 {name=l2G sig_type=std_logic lab=EN}
-N 420 30 420 50 {lab=BIAS}
-C {devices/lab_pin.sym} 420 50 0 0 {name=l2S sig_type=std_logic lab=BIAS}
-N 420 0 440 0 {lab=VSS}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l2B sig_type=std_logic lab=VSS}
-T {gate switch, settles the tail gate in ns} 440 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPP w=4u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
-N 620 -30 620 -50 {lab=IREF}
-C {devices/lab_pin.sym} 620 -50 0 0 {name=l3S sig_type=std_logic lab=IREF}
-N 580 0 560 0 {lab=ENB}
-C {devices/lab_pin.sym} 560 0 0 1 {name=l3G sig_type=std_logic lab=ENB}
-N 620 30 620 50 {lab=BIAS}
-C {devices/lab_pin.sym} 620 50 0 0 {name=l3D sig_type=std_logic lab=BIAS}
-N 620 0 640 0 {lab=VDD}
-C {devices/lab_pin.sym} 640 0 0 0 {name=l3B sig_type=std_logic lab=VDD}
-T {gate switch, PMOS half} 640 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MOFF w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 170 20 150 {lab=BIAS}
-C {devices/lab_pin.sym} 20 150 0 0 {name=l4D sig_type=std_logic lab=BIAS}
-N -20 200 -40 200 {lab=ENB}
-C {devices/lab_pin.sym} -40 200 0 1 {name=l4G sig_type=std_logic lab=ENB}
-N 20 230 20 250 {lab=VSS}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l4S sig_type=std_logic lab=VSS}
-N 20 200 40 200 {lab=VSS}
-C {devices/lab_pin.sym} 40 200 0 0 {name=l4B sig_type=std_logic lab=VSS}
-T {holds the tail gate at VSS when off} 40 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MIP w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
-N 220 170 220 150 {lab=VDD}
-C {devices/lab_pin.sym} 220 150 0 0 {name=l5S sig_type=std_logic lab=VDD}
-N 180 200 160 200 {lab=EN}
-C {devices/lab_pin.sym} 160 200 0 1 {name=l5G sig_type=std_logic lab=EN}
-N 220 230 220 250 {lab=ENB}
-C {devices/lab_pin.sym} 220 250 0 0 {name=l5D sig_type=std_logic lab=ENB}
-N 220 200 240 200 {lab=VDD}
-C {devices/lab_pin.sym} 240 200 0 0 {name=l5B sig_type=std_logic lab=VDD}
-T {enable inverter} 240 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MIN w=0.5u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
-N 420 170 420 150 {lab=ENB}
-C {devices/lab_pin.sym} 420 150 0 0 {name=l6D sig_type=std_logic lab=ENB}
-N 380 200 360 200 {lab=EN}
-C {devices/lab_pin.sym} 360 200 0 1 {name=l6G sig_type=std_logic lab=EN}
-N 420 230 420 250 {lab=VSS}
-C {devices/lab_pin.sym} 420 250 0 0 {name=l6S sig_type=std_logic lab=VSS}
-N 420 200 440 200 {lab=VSS}
-C {devices/lab_pin.sym} 440 200 0 0 {name=l6B sig_type=std_logic lab=VSS}
-T {enable inverter} 440 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CTAIL w=20e-6 l=20e-6 m=1 model=cap_cmim spiceprefix=X}
-N 600 170 600 150 {lab=TAIL}
-C {devices/lab_pin.sym} 600 150 0 0 {name=l7c0 sig_type=std_logic lab=TAIL}
-N 600 230 600 250 {lab=VSS}
-C {devices/lab_pin.sym} 600 250 0 0 {name=l7c1 sig_type=std_logic lab=VSS}
-T {0.6 pF, shorts the second harmonic at the tail} 640 245 0 0 0.2 0.2 {}
+T {osc_tail.sch : reference diode, tail mirror and enable switch} -700 -420 0 0 0.4 0.4 {}
+T {reference diode, 100 uA at
+20 uA/um} -520 105 0 0 0.2 0.2 {}
+T {enable inverter} -320 -187 0 0 0.2 0.2 {}
+T {enable inverter} -320 125 0 0 0.2 0.2 {}
+T {gate switch, PMOS half} -160 -80 0 0 0.2 0.2 {}
+T {gate switch, settles the
+tail gate in ns} 130 -200 0 0 0.2 0.2 {}
+T {holds the tail gate at
+VSS when off} -60 85 0 0 0.2 0.2 {}
+T {5.5 mA tail, 55
+fingers of MREF} 340 105 0 0 0.2 0.2 {}
+T {0.6 pF, shorts the
+second harmonic at
+the tail} 480 110 0 0 0.2 0.2 {}
+N -700 -320 -340 -320 {}
+N -700 260 460 260 {}
+N -540 60 -530 60 {}
+N -530 60 -530 100 {}
+N -530 100 -540 100 {}
+N -700 -220 60 -220 {}
+N -540 -220 -540 30 {}
+N -580 60 -600 60 {}
+N -600 60 -600 0 {}
+N -600 0 -540 0 {}
+N -540 90 -540 260 {}
+N -340 -130 -330 -130 {}
+N -330 -130 -330 -170 {}
+N -330 -170 -340 -170 {}
+N -340 80 -330 80 {}
+N -330 80 -330 120 {}
+N -330 120 -340 120 {}
+N -380 -130 -400 -130 {}
+N -400 -130 -400 80 {}
+N -400 80 -380 80 {}
+N -700 -20 -400 -20 {}
+N -340 -100 -340 50 {}
+N -340 -160 -340 -320 {}
+N -340 110 -340 260 {}
+N -180 -150 -180 -220 {}
+N 60 -150 60 -220 {}
+N -180 -90 -180 -50 {}
+N -180 -50 60 -50 {}
+N 60 -50 60 -90 {}
+N -340 -20 -260 -20 {}
+N -220 -120 -260 -120 {}
+N -260 -120 -260 40 {}
+N -180 -120 -170 -120 {}
+N -170 -120 -170 -175 {}
+N 60 -120 50 -120 {}
+N 50 -120 50 -175 {}
+N -80 40 -70 40 {}
+N -70 40 -70 80 {}
+N -70 80 -80 80 {}
+N -80 -50 -80 10 {}
+N -260 40 -120 40 {}
+N -80 70 -80 260 {}
+N -380 80 -400 80 {}
+N -400 80 -400 200 {}
+N -400 200 140 200 {}
+N 140 200 140 -120 {}
+N 140 -120 100 -120 {}
+N 320 60 330 60 {}
+N 330 60 330 100 {}
+N 330 100 320 100 {}
+N 60 -50 260 -50 {}
+N 260 -50 260 60 {}
+N 260 60 280 60 {}
+N 320 90 320 260 {}
+N 320 30 320 -20 {}
+N 320 -20 460 -20 {}
+N 460 -20 460 30 {}
+N 460 90 460 260 {}
+N 460 -20 580 -20 {}
+C {devices/iopin.sym} 580 -20 0 0 {name=p1 lab=TAIL}
+C {devices/iopin.sym} -700 -220 0 1 {name=p2 lab=IREF}
+C {devices/ipin.sym} -700 -20 0 0 {name=p3 lab=EN}
+C {devices/iopin.sym} -700 -320 0 1 {name=p4 lab=VDD}
+C {devices/iopin.sym} -700 260 0 1 {name=p5 lab=VSS}
+C {devices/lab_wire.sym} 200 -50 0 0 {name=l1 sig_type=std_logic lab=BIAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 60 0 0 {name=MREF w=5u l=0.26u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=MTAIL w=275u l=0.26u ng=55 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -120 0 1 {name=MPN w=2u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -120 0 0 {name=MPP w=4u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 40 0 0 {name=MOFF w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -360 -130 0 0 {name=MIP w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 80 0 0 {name=MIN w=0.5u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 60 0 0 {name=CTAIL w=20e-6 l=20e-6 m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} -170 -175 0 1 {name=s1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 50 -175 0 0 {name=s2 sig_type=std_logic lab=VSS}

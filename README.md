@@ -86,12 +86,13 @@ The commands below cover the project. They need the IHP SG13G2 kit under `PDK_RO
 |---|---|
 | `make` | netlists every xschem cell, builds the logic, and runs the whole circuit at the typical corner, printing each search step (trial code, count, decision) with the bench's own frequency for the window |
 | `make layout` | draws osc_core with Magic (`layout/osc_core.tcl`), writes its schematic for LVS and its merged extraction for the benches (`layout/extract.tcl`) |
+| `make schematic-png` | draws every leaf schematic into `doc/schematics/` as a PNG, with xschem under Xvfb (Debian package xvfb) |
 | `make crossings` | runs `ac`, `startup`, `prescaler` and `tran` once at each crossing of the ranges and rewrites `doc/crossings.rst`, failures too |
 | `make test` | runs the project's short tests (pytest and Icarus), then `signoff run` on each configuration in `signoff/` |
 
 In the CI run the sign-off runs took 1,184 s on 8 cores. The longest single runs were `whole` at 15.1, 14.7 and 13.8 minutes at slow, fast and typical, `tran` at 11.6 to 12.7 minutes and `startup` at 8.1 minutes at slow, each on one core while up to eight ran at once.
 
-`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds the rows whose model, logic bench and flow are not built yet, the datasheet, the redrawn schematics, the planted faults that come with those parts, and the pair's voltage stress, which no bench checks yet. Two planted faults run now: a bit 5 bank row drawn and netlisted as bit 6 must fail `step_max`, and an unconnected bank switch in the layout must fail LVS.
+`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds the rows whose model, logic bench and flow are not built yet, the datasheet, the planted faults that come with those parts, and the pair's voltage stress, which no bench checks yet. Two planted faults run now: a bit 5 bank row drawn and netlisted as bit 6 must fail `step_max`, and an unconnected bank switch in the layout must fail LVS.
 
 The benches simulate the drawn core from a Magic extraction of its own in which parallel fingers and bias devices are merged into one device with M, because Magic's netlist of single fingers holds 769 devices against about 165 in the schematic, which would have made the transient benches several times slower (an estimate from the device count, not a run). It is extracted from the same GDS that `signoff/paswo_core.toml` checks with DRC and LVS, and sign-off refuses it when it is not an extraction of the schematic (seen while the bank fault was built with the layout patched alone). The two extractions were compared once by running `ac` at typical on each, on the layout before its last retune, and gave the same figures (2.643 GHz at code 0 and 4.53 MHz for the largest step).
 
@@ -113,5 +114,5 @@ The repository is laid out as the table shows.
 | `signoff/` | the sign-off configurations, the locked limits and the open list |
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `tests/` | pytest and Icarus tests, and planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures, the crossings table and the plots |
-| `tools/` | the generator of the bank netlist, the crossings table writer and the plot scripts |
+| `doc/` | the design review table, the design failures, the crossings table, the plots, and the schematic pictures in `doc/schematics/` that `make schematic-png` writes |
+| `tools/` | the generator of the bank netlist, the crossings table writer, the plot scripts, the schematic picture script, and `compare_netlists.py`, which compares the leaf schematics with those of an earlier revision |
