@@ -26,7 +26,7 @@ module tb_paswo_cal_reset;
 
     paswo_cal dut (.*);
 
-    tb_oscillator tank (.code(code), .osc_en(osc_en), .div_en(div_en), .div4(div4));
+    paswo_osc_model osc (.code(code), .en(osc_en), .div_en(div_en), .div4(div4));
 
     // -------------------------------------------------------------------------
     // Output checks
@@ -57,7 +57,6 @@ module tb_paswo_cal_reset;
         check_outputs("after release");
 
         // Reset in the middle of an event, away from any clk edge
-        tank.scale = 160.0;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
         repeat (40) @(negedge clk);
