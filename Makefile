@@ -17,7 +17,7 @@ RTL          := $(wildcard rtl/*.sv)
 CORE_LEAVES  := $(addprefix build/xschem/,$(addsuffix .spice,osc_pair osc_tail bank_unit bank_bias))
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl whole crossings test pytest rtltest signoff tools clean layout lvs-netlist pex layout-png \
+.PHONY: all netlists rtl whole crossings test pytest rtltest signoff tools clean layout lvs-netlist pex layout-png plots model drift \
         schematic-png
 
 all: netlists rtl whole
@@ -95,6 +95,20 @@ build/pex/osc_core.spice: build/layout/osc_core.gds layout/extract.tcl
 	@grep -q '^\.subckt osc_core LOP LON CODE0' $@ || { echo "error: magic wrote no osc_core netlist in port order" >&2; exit 1; }
 	@grep -q ' xtail\.bias ' $@ && grep -q ' TAIL ' $@ || { echo "error: the extracted core lacks its tail nets" >&2; exit 1; }
 
+# ------------------------------------------------------------------------------
+# Datasheet curves from a sign-off run
+# ------------------------------------------------------------------------------
+# SOURCE names the run in each picture, for example "sign-off run of commit
+# 0123abc", and RUN is its spec folder.
+RUN ?= build/signoff/paswo/spec
+
+plots:
+	@test -n "$(SOURCE)" || { echo "error: set SOURCE to the run that made $(RUN)" >&2; exit 1; }
+	$(PYTHON) tools/plot_tuning.py --source "$(SOURCE)" -o doc/tuning.png \
+	  $(foreach corner,tt slow fast,$(corner)=$(RUN)/ac/$(corner)/run.log)
+	$(PYTHON) tools/plot_calibration.py --source "$(SOURCE)" -o doc/calibration.png \
+	  $(foreach corner,tt slow fast,$(corner)=$(RUN)/model/$(corner)/calibration.log)
+
 layout-png: doc/osc_core_layout.png
 
 doc/osc_core_layout.png: build/layout/osc_core.gds tools/draw_layout.py
@@ -115,6 +129,18 @@ rtltest: rtl
 whole: netlists rtl
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 	@cat build/signoff/paswo.sim.whole/spec/whole/tt/post.log
+
+# ------------------------------------------------------------------------------
+# Model at typical, and drift of frequency between events, outside CI
+# ------------------------------------------------------------------------------
+model: netlists rtl layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# tran at typical process at the ends of the temperature and supply ranges;
+# the centre is the typical corner of any sign-off run
+drift: netlists rtl layout
+	$(SIGNOFF) sim $(CONFIG) tran --corner tt --at temp=-40,85 --samples 0 -j 2 --out build/drift/temp
+	$(SIGNOFF) sim $(CONFIG) tran --corner tt --at vdd=1.08,1.32 --samples 0 -j 2 --out build/drift/vdd
 
 # ------------------------------------------------------------------------------
 # Crossings of the ranges, outside CI

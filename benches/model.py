@@ -160,7 +160,7 @@ def run_calibration(folder, parameter_file):
     Icarus takes about 5 s of CPU for each event at the 640-cycle window,
     Verilator about 0.15 s, so the sweep uses Verilator's timing mode.
     """
-    build = Path(folder) / "calibration"
+    build = Path(folder).resolve() / "calibration"
     compile_command = ["verilator", "--binary", "--timing", "-j", "1", "--Mdir", str(build),
                        "--top-module", "tb_model_calibration", "-o", "calibration",
                        str(ROOT / "rtl/paswo_cal.sv"), str(ROOT / "rtl/paswo_osc_model.sv"),

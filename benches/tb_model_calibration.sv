@@ -76,12 +76,12 @@ module tb_model_calibration;
         int bottom_mhz;
 
         #1;
-        $display("model cal 0 %.6e",   tank.rf_hz(7'd0,   1'b1));
-        $display("model cal 64 %.6e",  tank.rf_hz(7'd64,  1'b1));
-        $display("model cal 127 %.6e", tank.rf_hz(7'd127, 1'b1));
-        $display("model use 0 %.6e",   tank.rf_hz(7'd0,   1'b0));
-        $display("model use 64 %.6e",  tank.rf_hz(7'd64,  1'b0));
-        $display("model use 127 %.6e", tank.rf_hz(7'd127, 1'b0));
+        $display("model cal 0 %.9e",   tank.rf_hz(7'd0,   1'b1));
+        $display("model cal 64 %.9e",  tank.rf_hz(7'd64,  1'b1));
+        $display("model cal 127 %.9e", tank.rf_hz(7'd127, 1'b1));
+        $display("model use 0 %.9e",   tank.rf_hz(7'd0,   1'b0));
+        $display("model use 64 %.9e",  tank.rf_hz(7'd64,  1'b0));
+        $display("model use 127 %.9e", tank.rf_hz(7'd127, 1'b0));
 
         top_mhz    = $rtoi(tank.rf_hz(7'd0, 1'b0) / 1.0e6);
         bottom_mhz = $rtoi(tank.rf_hz(7'd127, 1'b0) / 1.0e6) + 1;

@@ -132,6 +132,26 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - It patched the schematic bank, and the benches now simulate the drawn core. Drawing the spare slot as a unit shorted two code tracks, and three single-value slips in the prescaler cells (second-stage loads, hold pair, start device gate) all still divided correctly at 1.95 and 3.0 GHz.
      - The fault labels the second bit 5 row as bit 6 in the layout script and the bank netlist alike, which gives a largest step of 121.5 MHz at typical. Patched in the layout alone, sign-off refused the extraction as no extraction of the schematic.
 
+   * - F29
+     - The logic bench around the model reported 4 failures: after div4 stopped inside a window, every later window of the event read that window's partial total (2514 counts) instead of zero.
+     - paswo_cal marked a window as opened on the level of the gate echoed back from the div8 domain. A divider that stops with the gate open leaves that echo high, so each later window looked opened.
+     - The window is marked opened only on a rising edge of the echo, through a third flip-flop. The logic bench then reports 0 failures of 885 checks, and the planted nearer-code fault 47.
+
+   * - F30
+     - The calibration sweep of the model bench took about 5 s of CPU in Icarus for each event at the 640-cycle window, so 512 targets would have run for about 40 minutes at one corner.
+     - The model worked out the frequency again at every div4 half period (about 1.3 million a second of simulated time), and Icarus schedules each of those events at 1 fs resolution.
+     - The model works out the half period only when the code changes (logic bench from 3 minutes to 30 s), and the sweep is built with Verilator in its timing mode, which runs 512 events in 80 s.
+
+   * - F31
+     - The first model bench at typical stopped with "Unknown model type psp103va" in its ac deck.
+     - The bench wrote a start-up file of its own into the run folder, which took the place of the one that signoff provides with the kit's OSDI models.
+     - The bench writes no start-up file and stops when SPICE_USERINIT_DIR is not set, so its decks always load the kit's models as the plain decks do.
+
+   * - F32
+     - The ac peaks of the model bench were printed with six digits (10 kHz at 2.4 GHz), and a window time written as ``$code > 16`` in a ``let`` gave no value.
+     - ngspice's ``echo`` of a vector uses its own short format, and ``>`` in a control line is a redirection.
+     - The decks collect the frequencies in vectors and print each element (ten digits), and comparisons use ``gt``.
+
 2. Design points
 ================
 

@@ -15,9 +15,10 @@ module paswo_osc_model (
     // -------------------------------------------------------------------------
     // Corner parameters
     // -------------------------------------------------------------------------
-    // The defaults are the typical corner's, from the model bench. A corner's
-    // own set is loaded from the file named by +paswo_model=FILE. Index 1 is
-    // the calibration state (DIV_EN high), index 0 the use state.
+    // The defaults are the typical corner's, fitted by the model bench on the
+    // extracted core. A corner's own set is loaded from the file named by
+    // +paswo_model=FILE. Index 1 is the calibration state (DIV_EN high), index
+    // 0 the use state.
     real inductance = 2.0e-9;
     real fixed_cap  [0:1];
     real bit_cap_use[0:6];
@@ -66,16 +67,16 @@ module paswo_osc_model (
         logic [21:0] seen;
         real             value;
 
-        fixed_cap[0]   = 1.693e-12;
-        fixed_cap[1]   = 1.693e-12;
-        for (int b = 0; b < 7; b++) begin
-            bit_cap_use[b] = (0.997e-12 / 127.0) * (1 << b);
-            bit_cap_cal[b] = bit_cap_use[b];
-        end
-        shift_at_0[0]  = 0.0;
-        shift_at_0[1]  = 0.0;
-        shift_slope[0] = 0.0;
-        shift_slope[1] = 0.0;
+        fixed_cap[0]   = 1.776939e-12;
+        fixed_cap[1]   = 1.776826e-12;
+        bit_cap_use    = '{6.79937e-15, 13.43046e-15, 26.93520e-15, 55.01665e-15,
+                           110.27790e-15, 215.79659e-15, 434.48552e-15};
+        bit_cap_cal    = '{6.79974e-15, 13.43142e-15, 26.93689e-15, 55.02010e-15,
+                           110.28492e-15, 215.81007e-15, 434.51252e-15};
+        shift_at_0[0]  = 1.193453e-3;
+        shift_at_0[1]  = 1.198095e-3;
+        shift_slope[0] = -2.467603e-5;
+        shift_slope[1] = -2.472698e-5;
 
         if ($value$plusargs("paswo_model=%s", path)) begin
             file = $fopen(path, "r");

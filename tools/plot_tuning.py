@@ -31,6 +31,7 @@ def read_peaks(path):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("runs", nargs="+", help="CORNER=path/to/run.log")
+    parser.add_argument("--source", required=True, help="the run that made the logs, printed under the plot")
     parser.add_argument("-o", "--output", default="doc/tuning.png")
     options = parser.parse_args(arguments)
 
@@ -49,7 +50,8 @@ def main(arguments=None):
     steps.axhline(7.0, color="grey", linestyle="--", linewidth=0.8)
     steps.set_xlabel("code")
     steps.set_ylabel("step to the next code (MHz)")
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"extracted core, {options.source}", fontsize=7, color="dimgrey")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(options.output)
     return 0
 
