@@ -17,7 +17,8 @@ RTL          := $(wildcard rtl/*.sv)
 CORE_LEAVES  := $(addprefix build/xschem/,$(addsuffix .spice,osc_pair osc_tail bank_unit bank_bias))
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl whole crossings test pytest rtltest signoff tools clean layout lvs-netlist pex layout-png
+.PHONY: all netlists rtl whole crossings test pytest rtltest signoff tools clean layout lvs-netlist pex layout-png \
+        flow flow-png
 
 all: netlists rtl whole
 
@@ -86,6 +87,15 @@ rtl: tools
 
 rtltest: rtl
 	@$(MAKE) -s -C rtl test
+
+# ------------------------------------------------------------------------------
+# Logic flow, routed and timed at the slow and fast cell libraries
+# ------------------------------------------------------------------------------
+flow:
+	@$(MAKE) -s --no-print-directory -C flow
+
+flow-png:
+	@$(MAKE) -s --no-print-directory -C flow layout
 
 # ------------------------------------------------------------------------------
 # Whole circuit at typical

@@ -25,20 +25,42 @@ COLOURS = {
     (31, 0):  0xB0B000,  # NWell
 }
 
+# Caption drawn under the layout, on a layer that the kit does not use
+CAPTION_LAYER = (1000, 0)
+CAPTION_COLOUR = 0x000000
 
-def draw(gds, png, width, height):
+
+def add_caption(view, text):
+    cellview = view.active_cellview()
+    layout = cellview.layout()
+    top = cellview.cell
+    box = top.dbbox()
+    glyphs = db.TextGenerator.default_generator()
+    unit = glyphs.text(text, layout.dbu, 1.0).bbox().to_dtype(layout.dbu)
+    scale = min(0.03 * box.width() / glyphs.dheight(), 0.98 * box.width() / unit.width())
+    region = glyphs.text(text, layout.dbu, scale)
+    height = region.bbox().height()
+    region.move(top.bbox().left, top.bbox().bottom - 2 * height)
+    top.shapes(layout.layer(db.LayerInfo(*CAPTION_LAYER))).insert(region)
+
+
+def draw(gds, png, width, height, caption=None):
     view = lay.LayoutView()
     view.load_layout(gds)
+    if caption:
+        add_caption(view, caption)
+        view.add_missing_layers()
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     layer = view.begin_layers()
     while not layer.at_end():
         style = layer.current().dup()
-        colour = COLOURS.get((style.source_layer, style.source_datatype))
+        key = (style.source_layer, style.source_datatype)
+        colour = CAPTION_COLOUR if key == CAPTION_LAYER else COLOURS.get(key)
         style.visible = colour is not None
         if colour is not None:
             style.fill_color = style.frame_color = colour
-            style.dither_pattern = 5
+            style.dither_pattern = 0 if key == CAPTION_LAYER else 5
         view.set_layer_properties(layer, style)
         layer.next()
     view.zoom_fit()
@@ -51,8 +73,9 @@ def main(argv=None):
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=1200)
     parser.add_argument("--height", type=int, default=560)
+    parser.add_argument("--caption", help="line of text drawn under the layout")
     args = parser.parse_args(argv)
-    draw(args.gds, args.png, args.width, args.height)
+    draw(args.gds, args.png, args.width, args.height, args.caption)
     return 0
 
 
