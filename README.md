@@ -34,7 +34,7 @@ The table gives every row of the specification with its worst figure at each cor
 | model_agreement: model against transient frequency | at most 0.2% | | | | model | pending (model not built) |
 | logic_bench: self-checking bench around the model | 0 failures | | | | RTL | pending (needs the model) |
 | logic_reset: outputs unknown after reset in Icarus | 0 | 0 | | | RTL | met |
-| setup_slack, hold_slack, derate, route_violations | OpenROAD flow | | | | netlist | pending (flow not built) |
+| setup_slack, hold_slack, derate, route_violations | OpenROAD flow | | | | netlist | not in the CI run, see the flow table below |
 | phase_noise (stretch): at 1 MHz offset, estimate from .noise | at most -110 dBc/Hz | -124.9 | -126.0 | -124.3 | extracted core | met, gates nothing |
 
 The drawn core has a configuration of its own, `signoff/paswo_core.toml`, which the CI run signed off (SIGNOFF PASS). Its DRC in the kit's KLayout deck has no error, LVS matches, the planted open bank switch is caught by LVS, and its one row holds the largest code step of the drawn core from the same `ac` bench.
@@ -72,26 +72,39 @@ The whole-circuit run at typical calibrates as follows, with the 4-cycle window 
 | 2 | 32 | 31 | 31.00 | bit 5 cleared | 2.5162 GHz |
 | third trial | 16 | | | | 2.5852 GHz |
 
-The tuning curves below come from the `ac` runs of the CI run (extracted core), drawn by `tools/plot_tuning.py`, and the layout picture of the drawn core from `tools/draw_layout.py`.
+The search logic goes through the kit's stock OpenROAD-flow-scripts on ihp-sg13g2 (`flow/`), which is the command bench `flow`. The CI run above came before it, so its figures below come from a `signoff sim` run of that bench alone on commit 75da5ff. clk is constrained at 25 ns and div4 at 1.469 ns (RF/4 at 2.7213 GHz, code 0 of the fast corner), with div8 generated from div4, and the clk domain is asynchronous to both. Every other port has a budget of 5 ns outside the block (20% of the clk period), counted from the mean clock arrival at the registers. The routed block is 197.6 um square and holds 1,077 cells (86 flip-flops) at 50% utilization. The flow took 420 s with two threads.
+
+| Row | Limit | Figure | View |
+|---|---|---|---|
+| setup_slack: worst setup slack at the slow cell library (1.08 V, 125 C), 5% derate | at least 0 ns | 0.611 | routed, extracted |
+| hold_slack: worst hold slack at the fast cell library (1.32 V, -40 C), 5% derate | at least 0 ns | 0.101 | routed, extracted |
+| derate: early and late derate of the timing | at least 5% | 5 | routed, extracted |
+| route_violations: detailed-route DRC and antenna violations | 0 | 0 | routed |
+
+The tuning curves below come from the `ac` runs of the CI run (extracted core), drawn by `tools/plot_tuning.py`. The layout pictures of the drawn core and of paswo_cal are drawn by `tools/draw_layout.py`, the latter by `make flow-png` with the commit of its flow run in the caption.
 
 ![Frequency and code step against code](doc/tuning.png)
 
 ![Layout of osc_core](doc/osc_core_layout.png)
 
+![Layout of paswo_cal](doc/paswo_cal_layout.png)
+
 ## 2. Use
 
-The commands below cover the project. They need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Icarus Verilog, Verilator and the sign-off command `signoff`.
+The commands below cover the project. They need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, Icarus Verilog, Verilator and the sign-off command `signoff`. The flow also needs OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys and KLayout.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem cell, builds the logic, and runs the whole circuit at the typical corner, printing each search step (trial code, count, decision) with the bench's own frequency for the window |
 | `make layout` | draws osc_core with Magic (`layout/osc_core.tcl`), writes its schematic for LVS and its merged extraction for the benches (`layout/extract.tcl`) |
 | `make crossings` | runs `ac`, `startup`, `prescaler` and `tran` once at each crossing of the ranges and rewrites `doc/crossings.rst`, failures too |
+| `make flow` | runs the OpenROAD flow of paswo_cal from synthesis to routing in `build/flow`, then prints its setup slack at the slow cell library, its hold slack at the fast one and its route violations |
+| `make flow-png` | redraws `doc/paswo_cal_layout.png` from the last flow run |
 | `make test` | runs the project's short tests (pytest and Icarus), then `signoff run` on each configuration in `signoff/` |
 
 In the CI run the sign-off runs took 1,184 s on 8 cores. The longest single runs were `whole` at 15.1, 14.7 and 13.8 minutes at slow, fast and typical, `tran` at 11.6 to 12.7 minutes and `startup` at 8.1 minutes at slow, each on one core while up to eight ran at once.
 
-`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds the rows whose model, logic bench and flow are not built yet, the datasheet, the redrawn schematics, the planted faults that come with those parts, and the pair's voltage stress, which no bench checks yet. Two planted faults run now: a bit 5 bank row drawn and netlisted as bit 6 must fail `step_max`, and an unconnected bank switch in the layout must fail LVS.
+`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds the rows whose model and logic bench are not built yet, the datasheet, the redrawn schematics, the planted faults that come with those parts, and the pair's voltage stress, which no bench checks yet. Two planted faults run now: a bit 5 bank row drawn and netlisted as bit 6 must fail `step_max`, and an unconnected bank switch in the layout must fail LVS.
 
 The benches simulate the drawn core from a Magic extraction of its own in which parallel fingers and bias devices are merged into one device with M, because Magic's netlist of single fingers holds 769 devices against about 165 in the schematic, which would have made the transient benches several times slower (an estimate from the device count, not a run). It is extracted from the same GDS that `signoff/paswo_core.toml` checks with DRC and LVS, and sign-off refuses it when it is not an extraction of the schematic (seen while the bank fault was built with the layout patched alone). The two extractions were compared once by running `ac` at typical on each, on the layout before its last retune, and gave the same figures (2.643 GHz at code 0 and 4.53 MHz for the largest step).
 
@@ -109,6 +122,7 @@ The repository is laid out as the table shows.
 | `spice/` | hand-written levels above the leaf cells, the lumped coil, and one wire-load file per schematic cell in `spice/wires/` |
 | `layout/` | the Magic script of the drawn core and its extraction script |
 | `rtl/` | paswo_cal and its Makefile |
+| `flow/` | the OpenROAD flow settings of paswo_cal, its SDC and its slack and route violation report |
 | `benches/` | ngspice testbenches, the co-simulation wrapper, and the judges of the whole-circuit and code-step testbenches |
 | `signoff/` | the sign-off configurations, the locked limits and the open list |
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
