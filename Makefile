@@ -112,7 +112,8 @@ plots:
 layout-png: doc/osc_core_layout.png
 
 doc/osc_core_layout.png: build/layout/osc_core.gds tools/draw_layout.py
-	$(PYTHON_EXE) tools/draw_layout.py $< $@
+	$(PYTHON_EXE) tools/draw_layout.py $< $@ \
+	  --caption "osc_core, 316.9 x 178.8 um, drawn by layout/osc_core.tcl at commit $$(git rev-parse --short HEAD)"
 
 # ------------------------------------------------------------------------------
 # Logic

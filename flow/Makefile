@@ -8,7 +8,7 @@ WORK       := $(ROOT)/build/flow
 FLOW_HOME  ?= /opt/orfs/flow
 OPENROAD   ?= openroad
 PYTHON_EXE ?= python3
-NUM_CORES  := 2
+NUM_CORES  := 1
 
 RUN        := ihp-sg13g2/paswo_cal/base
 RESULTS    := $(WORK)/results/$(RUN)
