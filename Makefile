@@ -174,12 +174,22 @@ pytest:
 
 test: netlists rtl pytest rtltest signoff
 
+# The configurations run side by side, because the short one (the drawn core)
+# fits in the idle cores while the long one runs its planted faults. Each log
+# is printed whole once its run ends.
 signoff: netlists rtl layout
-	@start=$$(date +%s); status=0; \
+	@start=$$(date +%s); status=0; pids=(); configs=(); \
+	mkdir -p build/signoff; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/signoff/$$name.log 2>&1 & \
+	  pids+=($$!); configs+=($$config); \
+	done; \
+	for index in $${!pids[@]}; do \
+	  wait $${pids[$$index]} || status=1; \
+	  echo "signoff run $${configs[$$index]}"; \
+	  cat build/signoff/$$(basename $${configs[$$index]} .toml).log; \
 	done; \
 	echo "signoff wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 	exit $$status

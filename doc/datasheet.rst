@@ -117,15 +117,15 @@ The event times below were measured by the logic bench around the model (``logic
    * - 640 cycles (00 or 11)
      - 16 us
      - 0.5 MHz
-     - @@event_us_win640@@ us
+     - 129.0 us
    * - 64 cycles (01)
      - 1.6 us
      - 5 MHz
-     - @@event_us_win64@@ us
+     - 13.8 us
    * - 4 cycles (10)
      - 0.1 us
      - 80 MHz
-     - @@event_us_win4@@ us
+     - 1.8 us
 
 Only the 640-cycle window meets the calibration limit. The shorter windows serve tests and the whole-circuit bench. With osc_on high the oscillator stays on across an event and after it, and the code found is held. With osc_on cycled for each packet the tank restarts from the held code in the start-up time of section 6, and no new event is needed until the drift of section 8 has used the error budget.
 
@@ -152,16 +152,84 @@ The tuning curve is the tank's impedance peak with the core biased, on the extra
 .. image:: tuning.png
    :alt: Frequency and code step against code at the three corners
 
-@@TUNING_TABLE@@
+The table gives the impedance-peak frequencies of the ``ac`` bench and the transient frequencies of the ``tran`` bench at the ends of the range, from the CI run (extracted). The transient frequency lies within 0.6% of the peak, because large-signal operation moves the frequency a little away from the small-signal peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak, code 0 (GHz)
+     - Peak, code 127 (GHz)
+     - Transient, code 0 (GHz)
+     - Transient, code 127 (GHz)
+     - Largest step (MHz)
+     - Smallest step (MHz)
+   * - tt
+     - 2.6688
+     - 2.1899
+     - 2.6671
+     - 2.1948
+     - 5.654
+     - 1.691
+   * - slow
+     - 2.6069
+     - 2.1123
+     - 2.6149
+     - 2.1239
+     - 5.877
+     - 1.890
+   * - fast
+     - 2.7353
+     - 2.2760
+     - 2.7213
+     - 2.2713
+     - 5.402
+     - 1.463
+
+Under mismatch (10 samples at typical, extracted) the largest step lies between 5.541 and 5.735 MHz and the smallest between 1.431 and 1.985 MHz, so every code stays monotonic.
 
 6. Start-up, swing, current and phase noise
 ===========================================
 
-Start-up is measured from the rising edge of EN with a 1 mV differential imbalance applied at that edge, to 90% of the final differential amplitude. The ``startup`` bench gives @@startup@@ ns at slow, 1.08 V and -40 C (extracted), against a limit of 200 ns. The logic's 200 ns start-up wait therefore covers the slowest start with margin, and a tank cycled per packet is usable the same time after EN rises.
+Start-up is measured from the rising edge of EN with a 1 mV differential imbalance applied at that edge, to 90% of the final differential amplitude. The ``startup`` bench gives 59.55 ns at slow, 1.08 V and -40 C (extracted), against a limit of 200 ns. The logic's 200 ns start-up wait therefore covers the slowest start with margin, and a tank cycled per packet is usable the same time after EN rises.
 
-@@SWING_TABLE@@
+The swing and the supply current at each code come from the ``tran`` bench of the CI run, in the calibration state with the prescaler and converter running (extracted). The swing is the differential peak at the prescaler input, and the current is that of the core, buffer, prescaler and converter together.
 
-The phase noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The ``noise`` bench takes the tank's noise current density from ``.noise`` of the core and coil and converts it with the linear tank model L(df) = i_n^2 Rp^2 (f0 / (2 Q df))^2 / Vpeak^2, with Vpeak from the transient swing. It gives @@phase_noise@@ dBc/Hz at 1 MHz offset (tt, slow, fast), against the stretch target of -110 dBc/Hz. The estimate leaves out the noise folded by the pair's switching, so the true figure can be several dB worse.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing, code 0 (mV)
+     - Swing, code 64 (mV)
+     - Swing, code 127 (mV)
+     - Current, code 0 (mA)
+     - Current, code 64 (mA)
+     - Current, code 127 (mA)
+   * - tt
+     - 489.5
+     - 475.4
+     - 467.8
+     - 9.77
+     - 9.78
+     - 9.76
+   * - slow
+     - 467.2
+     - 463.0
+     - 455.8
+     - 8.51
+     - 8.59
+     - 8.54
+   * - fast
+     - 494.7
+     - 477.1
+     - 466.2
+     - 10.83
+     - 10.86
+     - 10.86
+
+The current limit of 11 mA applies at typical. At fast, 1.32 V and 85 C the same circuits draw 10.86 mA.
+
+The phase noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The ``noise`` bench takes the tank's noise current density from ``.noise`` of the core and coil and converts it with the linear tank model L(df) = i_n^2 Rp^2 (f0 / (2 Q df))^2 / Vpeak^2, with Vpeak from the transient swing. It gives -124.9, -126.0 and -124.3 dBc/Hz at 1 MHz offset at typical, slow and fast, against the stretch target of -110 dBc/Hz. The estimate leaves out the noise that the pair's switching folds onto the carrier, so it is a bound from below on the phase noise, not a prediction of it.
 
 7. Calibration
 ==============
@@ -190,15 +258,58 @@ The error stays under half the largest step plus one count. The DIV_EN shift mov
 8. Drift between events
 =======================
 
-Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (``make drift`` on @@DRIFT_RUN@@, extracted core), and from the typical corner of the CI run at 27 C and 1.20 V.
+Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (``make drift`` on commit 064ba2a, extracted core), and from the typical corner of the CI run at 27 C and 1.20 V.
 
-@@DRIFT_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - f at -40 C (GHz)
+     - f at 85 C (GHz)
+     - Temperature (kHz/K)
+     - f at 1.08 V (GHz)
+     - f at 1.32 V (GHz)
+     - Supply (MHz/V)
+   * - 0
+     - 2.66753
+     - 2.66593
+     - -12.8 (-4.8 ppm/K)
+     - 2.66873
+     - 2.66591
+     - -11.8
+   * - 64
+     - 2.39407
+     - 2.39157
+     - -20.0 (-8.4 ppm/K)
+     - 2.39404
+     - 2.39197
+     - -8.6
+   * - 127
+     - 2.19624
+     - 2.19348
+     - -22.1 (-10.1 ppm/K)
+     - 2.19605
+     - 2.19387
+     - -9.1
+
+The frequencies are those of the use state. The lumped coil of the benches has no temperature coefficient, so these figures hold the drift of the transistors and the cap_cmim bank only, and a drawn coil adds its own.
 
 The calibration leaves at most @@cal_tt@@ MHz of error at typical (model). With the 5 MHz limit, the remaining budget sets how far temperature or supply may move before a new event is needed, as the table shows for the worst code.
 
-@@BUDGET_TABLE@@
+.. list-table::
+   :header-rows: 1
 
-A supply regulated to within 10 mV, as in the published receiver, makes the supply term small, so temperature sets the recalibration interval. The logic costs one event of @@event_us_win640@@ us for each recalibration.
+   * - Change between events
+     - Worst sensitivity
+     - Change that uses the remaining budget
+   * - temperature
+     - -22.1 kHz/K (code 127)
+     - @@budget_temp@@ K
+   * - supply
+     - -11.8 MHz/V (code 0)
+     - @@budget_vdd@@ mV
+
+With a regulated supply, as in the published receiver, the supply term is small, so temperature sets the recalibration interval. The logic costs one event of 129.0 us for each recalibration.
 
 9. Changes from the published receiver
 ======================================
@@ -214,7 +325,7 @@ The published receiver (doctoral dissertation on reconfigurable wake-up receiver
      - PASWO, and why
    * - Calibration
      - type-II PLL, about 70 us settling in simulation and a 2 ms event with the DAC capture
-     - counter-based successive approximation, @@event_us_win640@@ us an event with no analog loop, so nothing settles or leaks after the event
+     - counter-based successive approximation, 129.0 us an event with no analog loop, so nothing settles or leaks after the event
    * - Tuning element
      - varactors set by a stored control voltage
      - binary bank of switched cap_cmim units and no varactor, so supply and control-voltage noise do not reach the tank through a varactor, and the code is held in registers
@@ -238,7 +349,27 @@ The oscillator core (pair, tail mirror, bank and fixed capacitors) is drawn by `
 
 The search logic is placed and routed by the kit's stock OpenROAD flow (``flow/``) on the kit's standard cells at 40 MHz for clk and 680 MHz for div4. Its timing is judged one corner at a time with a 5% derate early and late.
 
-@@FLOW_TABLE@@
+The flow's figures come from the ``flow`` bench of the CI run. The report loads the routed design with one corner's cell library at a time and the flow's own parasitic extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - die
+     - 197.6 x 197.6 um, 50% utilization
+   * - cells
+     - 1,088 standard cells after the clock tree, before fill
+   * - clocks
+     - clk 25 ns, div4 1.469 ns (RF/4 at 2.7213 GHz), div8 generated from div4; clk asynchronous to both
+   * - ports
+     - 5 ns outside the block (20% of the clk period)
+   * - setup slack, slow library (1.08 V, 125 C), 5% derate
+     - 0.522 ns
+   * - hold slack, fast library (1.32 V, -40 C), 5% derate
+     - 0.098 ns
+   * - route and antenna violations
+     - 0
 
 .. image:: paswo_cal_layout.png
    :alt: Routed paswo_cal

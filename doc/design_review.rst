@@ -121,3 +121,48 @@ The first landing was reviewed by reading its netlists and benches and by runnin
      - moderate
      - ``whole`` runs at a 20 ps step with reltol 2e-3 and KLU over 680 ns, its counts being judged on its own tank edges. ``tran`` runs at 6 ps with KLU over a shorter sequence. The benches simulate the core from a Magic extraction with parallel devices merged, which sign-off matches against the schematic.
      - CI prints the sign-off wall time, and each run's time is in its log.
+
+4. Review of the model, logic bench and flow
+============================================
+
+The model, the logic bench and the flow were checked while they were built, by running their own benches and by reading the search logic and the model against the plan. Each case below was seen in a run, except M2 and M4, which were found by reading. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With div4 stopped inside a window, every later window of the event read that window's partial total (2514 counts) instead of zero, so a dead divider would have steered the search.
+     - serious
+     - The clk domain marks a window as opened only on a rising edge of the gate echoed from the div8 domain (failure record F29).
+     - Logic bench cases "divider stopped in a window" and "divider stopped throughout", row ``logic_bench``.
+   * - M2
+     - target and win_sel are read during the whole event and not latched at start, so a change during an event mixes two targets.
+     - minor
+     - None in the logic. The datasheet states that both must be held for the whole event.
+     - Not covered by a test.
+   * - M3
+     - The model's defaults and its parameter file were loaded by two initial blocks at time zero, whose order the language leaves open, so another simulator could have overwritten a corner's parameters with the defaults.
+     - moderate
+     - One initial block sets the defaults and then reads the file, and a file that lacks or repeats a parameter stops the run.
+     - ``model`` at every corner, which prints the model's own frequencies at codes 0, 64 and 127.
+   * - M4
+     - When EN or DIV_EN falls, the model's DIV4 holds its level until the running half period ends (0.8 ns at most), where the converter goes low at once.
+     - minor
+     - None. No window of the logic closes on a falling enable.
+     - Not covered by a test.
+   * - M5
+     - The kit has cell libraries at 1.08 V and 125 C (slow) and 1.32 V and -40 C (fast), not at the specification's -40 C and 85 C, and the flow's parasitics are one nominal extraction used at both corners.
+     - moderate
+     - The flow times the logic at the kit's own slow and fast libraries with a 5% derate early and late, which covers the wider temperature range at the slow corner.
+     - Rows ``setup_slack``, ``hold_slack``, ``derate``.
+   * - M6
+     - The ``model`` bench takes about 14 minutes at slow and fast with the machine loaded, and the ``flow`` bench about 9 minutes on one thread, against the plan's budgets of 10 and 5 minutes.
+     - moderate
+     - Both stay within the 20-minute limit for one run on one core. The calibration sweep runs in Verilator, because Icarus took about 5 s for each event (failure record F30).
+     - CI prints the sign-off wall time, and each run's time is in its log.

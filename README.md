@@ -14,7 +14,9 @@ PASWO is a 2.4 GHz event-calibrated LC oscillator for the uncertain-IF front end
 
 ## 1. Results
 
-The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` on a clean clone of commit 91f7f43 printed them (1,184 s on 8 cores, verdict SIGNOFF OPEN). That run is called the CI run below. The oscillator core (pair, tail, bank and fixed capacitor) is simulated from its extracted layout, capacitance only, and the buffer, prescaler and converter from their schematics with estimated wire loads, because they are not drawn yet. Sign-off reports such mixed runs as "on the schematic". Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+The full description of the IP, with its pins, sequences, curves, drift between events, layout and schematics, is the datasheet, `doc/datasheet.rst`.
+
+The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` on a clean clone of commit @@CI@@ printed them (@@WALL@@ s on 8 cores, verdict @@VERDICT@@). That run is called the CI run below. The oscillator core (pair, tail, bank and fixed capacitor) is simulated from its extracted layout, capacitance only, and the buffer, prescaler and converter from their schematics with estimated wire loads, because they are not drawn. Sign-off reports such mixed runs as "on the schematic". Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | View | State |
 |---|---|---|---|---|---|---|
@@ -28,66 +30,43 @@ The table gives every row of the specification with its worst figure at each cor
 | swing: differential peak at the prescaler input | at least 300 mV | 467.8 | 455.8 | 466.2 | extracted core | met |
 | prescaler: wrong output periods at 3.0 GHz, 300 mV peak | 0 | | 0 (at 85 C) | | schematic | met |
 | supply_current: core, buffer, prescaler, converter | at most 11 mA | 9.784 | | | extracted core | met |
-| search_tt: wrong search steps, whole circuit | 0 | 0 | | | extracted core | met |
-| search: wrong search steps, whole circuit | 0 | 0 | 0 | 0 | extracted core | met |
-| calibration: distance from target after calibration | at most 5 MHz | | | | model | pending (model not built) |
-| model_agreement: model against transient frequency | at most 0.2% | | | | model | pending (model not built) |
-| logic_bench: self-checking bench around the model | 0 failures | | | | RTL | pending (needs the model) |
+| search_tt, search: wrong search steps, whole circuit with the logic co-simulated | 0 | 0 | 0 | 0 | extracted core | met |
+| calibration: distance of the calibrated frequency from its target across the band | at most 5 MHz | @@cal_tt@@ | @@cal_slow@@ | @@cal_fast@@ | model | met |
+| model_agreement: model against transient frequency at codes 0, 64 and 127 | at most 0.2% | @@agr_tt@@ | @@agr_slow@@ | @@agr_fast@@ | model and extracted core | met |
+| logic_bench: failed checks of the logic bench around the model | 0 | 0 of 885 | | | RTL | met |
 | logic_reset: outputs unknown after reset in Icarus | 0 | 0 | | | RTL | met |
-| setup_slack, hold_slack, derate, route_violations | OpenROAD flow | | | | netlist | not in the CI run, see the flow table below |
+| setup_slack: worst setup slack at the slow cell library, 5% derate | at least 0 ns | 0.522 | | | routed logic | met |
+| hold_slack: worst hold slack at the fast cell library, 5% derate | at least 0 ns | 0.098 | | | routed logic | met |
+| derate: derate applied early and late | at least 5% | 5.0 | | | routed logic | met |
+| route_violations: detailed-route and antenna violations | 0 | 0 | | | routed logic | met |
 | phase_noise (stretch): at 1 MHz offset, estimate from .noise | at most -110 dBc/Hz | -124.9 | -126.0 | -124.3 | extracted core | met, gates nothing |
 
-The drawn core has a configuration of its own, `signoff/paswo_core.toml`, which the CI run signed off (SIGNOFF PASS). Its DRC in the kit's KLayout deck has no error, LVS matches, the planted open bank switch is caught by LVS, and its one row holds the largest code step of the drawn core from the same `ac` bench.
+The drawn core has a configuration of its own, `signoff/paswo_core.toml`, which the CI run signed off (@@CORE_VERDICT@@). Its DRC in the kit's KLayout deck has no error, LVS matches, and its one row holds the largest code step of the drawn core from the same `ac` bench.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| core_step_max: largest code step of the drawn core | at most 7 MHz | 5.654 | 5.876 | 5.401 | extracted core |
+| core_step_max: largest code step of the drawn core | at most 7 MHz | @@core_tt@@ | @@core_slow@@ | @@core_fast@@ | extracted core |
 
-The project holds rows of its own from the two design reviews. Their figures come from the CI run as well.
+The project holds rows of its own from the design reviews. Their figures come from the CI run as well.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| div_en_shift: frequency shift when DIV_EN falls, worst of codes 0, 64, 127 | at most 0.5 MHz | 0.080 | 0.065 | 0.058 | extracted core |
+| div_en_shift: frequency shift when DIV_EN falls, worst of codes 0, 64, 127 | at most 0.5 MHz | 0.080 | 0.065 | 0.056 | extracted core |
 | tail_headroom: lowest Vds - Vdsat of every tail and mirror device at code 0 | at least 50 mV | 183.4 | 98.3 | 277.2 | extracted core |
 | loop_gain: small-signal loop gain at code 127 | at least 2 | 3.077 | 2.906 | 3.275 | extracted core |
 | prescaler_low: wrong output periods at 1.95 GHz, 300 mV peak | 0 | 0 | 0 | 0 | schematic |
 | tail_at_div_en: tail current change when DIV_EN rises with the tank running | at most 5% | 0.73 | 1.90 | 0.88 | extracted core |
 | codestep_periods: wrong DIV4 periods after the settle, code 63 to 64 and back | 0 | 0 | 0 | 0 | extracted core |
 
-Every block's shortest bench also ran once at the crossings of the supply, temperature and passive ranges (`make crossings`, table in `doc/crossings.rst`), and every row met its limit there. The span margins there are 0.75% at code 0 (ff at 1.32 V and 85 C with passives at wcs) and 0.50% at code 127 (ss at 1.08 V and -40 C with passives at bcs).
-
-Start-up is judged by two benches. The same 1 mV differential kick is applied at the rising edge of EN in both, and at slow their times agree within 1 ns.
-
-| Bench | Code during start-up | tt | slow | fast |
-|---|---|---|---|---|
-| `startup` (row `startup`) | 0 | | 59.6 ns | |
-| `startup` (row `startup`) | 127 | | 53.2 ns | |
-| `whole` (start-up before the first trial) | 0 | 12 ns | 60 ns | 10 ns |
-
-The whole-circuit run at typical calibrates as follows, with the 4-cycle window (100 ns) and a target of 31 counts (2.48 GHz). The logic's count and the bench's own count of tank edges agree in every window, and each decision moves the next trial's frequency the way it should. The bench integrates at a 20 ps step with reltol 2e-3, so its trial frequencies read about 0.65% below those of a 10 ps run.
-
-| Step | Trial code | Count | Tank edges / 8 | Decision (target 31) | Trial frequency (bench) |
-|---|---|---|---|---|---|
-| 1 | 64 | 30 | 30.00 | bit 6 cleared | 2.3897 GHz |
-| 2 | 32 | 31 | 31.00 | bit 5 cleared | 2.5162 GHz |
-| third trial | 16 | | | | 2.5852 GHz |
-
-The search logic goes through the kit's stock OpenROAD-flow-scripts on ihp-sg13g2 (`flow/`), which is the command bench `flow`. The CI run above came before it, so its figures below come from a `signoff sim` run of that bench alone on commit 75da5ff. clk is constrained at 25 ns and div4 at 1.469 ns (RF/4 at 2.7213 GHz, code 0 of the fast corner), with div8 generated from div4, and the clk domain is asynchronous to both. Every other port has a budget of 5 ns outside the block (20% of the clk period), counted from the mean clock arrival at the registers. The routed block is 197.6 um square and holds 1,077 cells (86 flip-flops) at 50% utilization. The flow took 420 s with two threads.
-
-| Row | Limit | Figure | View |
-|---|---|---|---|
-| setup_slack: worst setup slack at the slow cell library (1.08 V, 125 C), 5% derate | at least 0 ns | 0.611 | routed, extracted |
-| hold_slack: worst hold slack at the fast cell library (1.32 V, -40 C), 5% derate | at least 0 ns | 0.101 | routed, extracted |
-| derate: early and late derate of the timing | at least 5% | 5 | routed, extracted |
-| route_violations: detailed-route DRC and antenna violations | 0 | 0 | routed |
-
-The tuning curves below come from the `ac` runs of the CI run (extracted core), drawn by `tools/plot_tuning.py`. The layout pictures of the drawn core and of paswo_cal are drawn by `tools/draw_layout.py`, the latter by `make flow-png` with the commit of its flow run in the caption.
+Four planted faults run with every sign-off, each a patch applied to a copy: a bit 5 bank row drawn and netlisted as bit 6 must fail `step_max`, one bit 3 unit with plates of three times the unit area must fail `calibration` through the model, an unconnected bank switch in the layout must fail LVS, and a nearer-code choice with its sign reversed must fail `logic_bench`. The CI run caught @@FAULTS@@.
 
 ![Frequency and code step against code](doc/tuning.png)
 
+![Calibration error across the band](doc/calibration.png)
+
 ![Layout of osc_core](doc/osc_core_layout.png)
 
-![Layout of paswo_cal](doc/paswo_cal_layout.png)
+![Routed paswo_cal](doc/paswo_cal_layout.png)
 
 ## 2. Use
 
@@ -101,17 +80,22 @@ The commands below cover the project. They need the IHP SG13G2 kit under `PDK_RO
 | `make crossings` | runs `ac`, `startup`, `prescaler` and `tran` once at each crossing of the ranges and rewrites `doc/crossings.rst`, failures too |
 | `make flow` | runs the OpenROAD flow of paswo_cal from synthesis to routing in `build/flow`, then prints its setup slack at the slow cell library, its hold slack at the fast one and its route violations |
 | `make flow-png` | redraws `doc/paswo_cal_layout.png` from the last flow run |
+| `make model` | fits the real-number model at the typical corner and runs the calibration sweep through the search logic (`signoff sim` of the `model` bench) |
+| `make drift` | runs `tran` at typical process at -40 and 85 C and at 1.08 and 1.32 V, for the drift figures of the datasheet |
+| `make plots SOURCE="..."` | redraws `doc/tuning.png` and `doc/calibration.png` from the logs of a sign-off run (`RUN`, default `build/signoff/paswo/spec`), with SOURCE naming that run in each picture |
 | `make test` | runs the project's short tests (pytest and Icarus), then `signoff run` on each configuration in `signoff/` |
 
-In the CI run the sign-off runs took 1,184 s on 8 cores. The longest single runs were `whole` at 15.1, 14.7 and 13.8 minutes at slow, fast and typical, `tran` at 11.6 to 12.7 minutes and `startup` at 8.1 minutes at slow, each on one core while up to eight ran at once.
+In the CI run the sign-off runs took @@WALL@@ s on 8 cores. @@LONGEST@@
 
-`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds the rows whose model, logic bench and flow are not built yet, the datasheet, the planted faults that come with those parts, and the pair's voltage stress, which no bench checks yet. Two planted faults run now: a bit 5 bank row drawn and netlisted as bit 6 must fail `step_max`, and an unconnected bank switch in the layout must fail LVS.
+`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds one item of the project's own, the pair's voltage stress, which no bench checks yet.
+
+The model bench (`benches/model.py`) is a command bench that lists the blocks it simulates. At each corner it runs `benches/model_ac.sp` and `benches/model_tran.sp` on the corner's models and netlists from sign-off, fits the model's parameters, and runs the search logic against the model in Verilator (`benches/tb_model_calibration.sv`), because Icarus took about 5 s for each calibration event. The logic bench (`tests/rtl/tb_paswo_cal_logic.sv`) runs in Icarus around the model's typical parameters.
 
 The benches simulate the drawn core from a Magic extraction of its own in which parallel fingers and bias devices are merged into one device with M, because Magic's netlist of single fingers holds 769 devices against about 165 in the schematic, which would have made the transient benches several times slower (an estimate from the device count, not a run). It is extracted from the same GDS that `signoff/paswo_core.toml` checks with DRC and LVS, and sign-off refuses it when it is not an extraction of the schematic (seen while the bank fault was built with the layout patched alone). The two extractions were compared once by running `ac` at typical on each, on the layout before its last retune, and gave the same figures (2.643 GHz at code 0 and 4.53 MHz for the largest step).
 
 ## 3. Design records
 
-The design review of the plan and of the first landing, with the failing case of each finding, its fix and the test that covers it, is in `doc/design_review.rst`. Every design failure met while building, with its cause and fix, is in `doc/failures.rst`, and the table of the crossings is in `doc/crossings.rst`.
+The design review of the plan, of the first landing and of the model, logic bench and flow, with the failing case of each finding, its fix and the test that covers it, is in `doc/design_review.rst`. Every design failure met while building, with its cause and fix, is in `doc/failures.rst`, and the table of the crossings is in `doc/crossings.rst`.
 
 ## 4. Repository
 
@@ -122,11 +106,11 @@ The repository is laid out as the table shows.
 | `xschem/` | leaf cells as xschem schematics and symbols |
 | `spice/` | hand-written levels above the leaf cells, the lumped coil, and one wire-load file per schematic cell in `spice/wires/` |
 | `layout/` | the Magic script of the drawn core and its extraction script |
-| `rtl/` | paswo_cal and its Makefile |
+| `rtl/` | paswo_cal, the real-number model paswo_osc_model, and their Makefile |
 | `flow/` | the OpenROAD flow settings of paswo_cal, its SDC and its slack and route violation report |
-| `benches/` | ngspice testbenches, the co-simulation wrapper, and the judges of the whole-circuit and code-step testbenches |
+| `benches/` | ngspice testbenches, the co-simulation wrapper, the judges of the whole-circuit and code-step testbenches, and the model bench with its decks and calibration testbench |
 | `signoff/` | the sign-off configurations, the locked limits and the open list |
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `tests/` | pytest and Icarus tests, and planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures, the crossings table, the plots, and the schematic pictures in `doc/schematics/` that `make schematic-png` writes |
+| `doc/` | the datasheet, the design review table, the design failures, the crossings table, the plots, and the schematic pictures in `doc/schematics/` that `make schematic-png` writes |
 | `tools/` | the generator of the bank netlist, the crossings table writer, the plot scripts, the schematic picture script, and `compare_netlists.py`, which compares the leaf schematics with those of an earlier revision |
