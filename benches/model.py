@@ -216,7 +216,7 @@ def main():
         model = {}
         for match in re.finditer(r"^model (cal|use) (\d+) (\S+)\s*$", text, re.MULTILINE):
             model[match.group(1), int(match.group(2))] = float(match.group(3))
-        error, state, code = agreement(model, transient)
+        error, worst_state, worst_code = agreement(model, transient)
         cal_error = read_figure(text, "cal_error_mhz")
     except (BenchError, OSError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
@@ -234,8 +234,8 @@ def main():
         print(f"shift_{state}_code0_pct = {parameters[f'shift_at_0_{state}'] * 100:.4f}")
         print(f"shift_{state}_code127_pct = "
               f"{(parameters[f'shift_at_0_{state}'] + 127 * parameters[f'shift_slope_{state}']) * 100:.4f}")
-    print(f"worst_agreement_at = {code}")
-    print(f"worst_agreement_use = {int(state == 'use')}")
+    print(f"worst_agreement_at = {worst_code}")
+    print(f"worst_agreement_use = {int(worst_state == 'use')}")
     print(f"freq_error_pct = {error:.4f}")
     print(f"cal_error_mhz = {cal_error:.4f}")
     return 0

@@ -19,7 +19,7 @@ At each wake event the search logic paswo_cal counts the divided oscillator agai
                                                                                       |
     CLK 40 MHz --> paswo_cal: static /2, counter, search --> CODE[6:0], EN, DIV_EN <--+
 
-Every figure in this datasheet names the run that made it and its view. "Extracted" means the oscillator core simulated from its own Magic extraction (capacitance only) with the buffer, prescaler and converter from their schematics with estimated wire loads. "Model" means the real-number model of section 7, fitted at the same corner. The CI run is @@RUN@@.
+Every figure in this datasheet names the run that made it and its view. "Extracted" means the oscillator core simulated from its own Magic extraction (capacitance only) with the buffer, prescaler and converter from their schematics with estimated wire loads. "Model" means the real-number model of section 7, fitted at the same corner. The CI run is the sign-off run of ``make test`` on a clean clone of commit 25baf87, in which every row was met and both configurations ended SIGNOFF PASS.
 
 2. Pins
 =======
@@ -101,7 +101,7 @@ The search logic ``paswo_cal`` has the pins below. ``clk`` and ``div4`` are unre
 3. Operating modes and sequences
 ================================
 
-PASWO has three modes. In the off mode EN and DIV_EN are low and only the reference path draws current. In the calibration mode both are high and paswo_cal counts DIV4. In the use mode EN is high with DIV_EN low, so the prescaler and converter are off while the tank and buffer run at the code found.
+PASWO has three modes. In the off mode EN and DIV_EN are low, and the tails and bias mirrors of every block are off. In the calibration mode both are high and paswo_cal counts DIV4. In the use mode EN is high with DIV_EN low, so the prescaler and converter are off while the tank and buffer run at the code found.
 
 A calibration event begins with a start pulse. The logic raises osc_en and div_en and waits 8 clk cycles (200 ns) for the tank to start. For each bit from 6 down to 0 it sets the bit, waits 2 clk cycles for the bank and the amplitude to settle, opens the counter for one window and compares the count with the target. A count above the target means the frequency is too high, so the bit is kept. After bit 0 the code c and c + 1 bracket the target, and one more window measures the code of the two that was not measured yet. The code whose count lies nearer the target is kept, and a tie keeps c. Targets above f(0) end at code 0 and targets below f(127) end at code 127. The target count is f_target x T_window / 8, so one count is 0.5 MHz at RF with the default window.
 
@@ -127,22 +127,174 @@ The event times below were measured by the logic bench around the model (``logic
      - 80 MHz
      - 1.8 us
 
-Only the 640-cycle window meets the calibration limit. The shorter windows serve tests and the whole-circuit bench. With osc_on high the oscillator stays on across an event and after it, and the code found is held. With osc_on cycled for each packet the tank restarts from the held code in the start-up time of section 6, and no new event is needed until the drift of section 8 has used the error budget.
+With the shorter windows one count alone is 5 MHz or more, so only the 640-cycle window can meet the calibration limit. The shorter windows serve tests and the whole-circuit bench. With osc_on high the oscillator stays on across an event and after it, and the code found is held. With osc_on cycled for each packet the tank restarts from the held code in the start-up time of section 6, and no new event is needed until the drift of section 8 has used the error budget.
 
 4. Electrical characteristics
 =============================
 
 The table gives every row of the specification with its worst figure at each corner, from the CI run. Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
-@@SPEC_TABLE@@
+.. list-table::
+   :header-rows: 1
 
 The project holds rows of its own from the design reviews. Their figures come from the same run.
 
-@@PROJECT_TABLE@@
+* - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - View
+   * - span_high, transient frequency at code 0
+     - at least 2.58 GHz
+     - 2.6671
+     - 2.6149
+     - 2.7213
+     - extracted
+   * - span_low, transient frequency at code 127
+     - at most 2.30 GHz
+     - 2.1948
+     - 2.1239
+     - 2.2713
+     - extracted
+   * - step_max, largest code step
+     - at most 7 MHz
+     - 5.654
+     - 5.877
+     - 5.402
+     - extracted
+   * - monotonic, smallest code step
+     - at least 0.05 MHz
+     - 1.691
+     - 1.890
+     - 1.463
+     - extracted
+   * - step_max_mismatch, 10 samples
+     - at most 7 MHz
+     - 5.541 to 5.735
+     - 
+     - 
+     - extracted
+   * - monotonic_mismatch, 10 samples
+     - at least 0.05 MHz
+     - 1.431 to 1.985
+     - 
+     - 
+     - extracted
+   * - startup, EN to 90% amplitude from 1 mV
+     - at most 200 ns
+     - 
+     - 59.55
+     - 
+     - extracted
+   * - swing, differential peak at the prescaler input
+     - at least 300 mV
+     - 467.8
+     - 455.8
+     - 466.2
+     - extracted
+   * - prescaler, wrong periods at 3.0 GHz, 300 mV peak
+     - 0
+     - 
+     - 0 (85 C)
+     - 
+     - schematic
+   * - supply_current, core, buffer, prescaler, converter
+     - at most 11 mA
+     - 9.784
+     - 
+     - 
+     - extracted
+   * - search_tt and search, wrong search steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - calibration, distance from the target
+     - at most 5 MHz
+     - 2.666
+     - 2.980
+     - 2.641
+     - model
+   * - model_agreement, model against transient
+     - at most 0.2%
+     - 0.0528
+     - 0.0794
+     - 0.0551
+     - model, extracted
+   * - logic_bench, failed checks
+     - 0
+     - 0 of 885
+     - 
+     - 
+     - RTL
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - 0
+     - 
+     - 
+     - RTL
+   * - setup_slack, slow library, 5% derate
+     - at least 0 ns
+     - 0.522
+     - 
+     - 
+     - routed logic
+   * - hold_slack, fast library, 5% derate
+     - at least 0 ns
+     - 0.098
+     - 
+     - 
+     - routed logic
+   * - derate, early and late
+     - at least 5%
+     - 5.0
+     - 
+     - 
+     - routed logic
+   * - route_violations
+     - 0
+     - 0
+     - 
+     - 
+     - routed logic
+   * - phase_noise (stretch), 1 MHz offset, estimate
+     - at most -110 dBc/Hz
+     - -124.9
+     - -126.0
+     - -124.3
+     - extracted
 
 The drawn core has a configuration of its own, ``signoff/paswo_core.toml``, with DRC of the kit's KLayout deck, LVS against the schematic and one row.
 
-@@CORE_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - View
+   * - core_step_max, largest code step of the drawn core
+     - at most 7 MHz
+     - 5.653
+     - 5.877
+     - 5.402
+     - extracted by sign-off
+   * - DRC, kit's KLayout deck
+     - no error
+     - 0
+     -
+     -
+     - layout
+   * - LVS against the schematic
+     - match
+     - match
+     -
+     -
+     - layout
 
 5. Tuning
 =========
@@ -244,14 +396,94 @@ The model ``rtl/paswo_osc_model.sv`` reads like its equations.
 
 Each parameter has a value for the calibration state (DIV_EN high) and one for the use state (DIV_EN low). The ``model`` bench fits them at each corner. It runs ``ac`` at all 128 codes in both states, fits the fixed and per-bit capacitances by least squares, and takes d(code) from transients of the whole chain at codes 16 and 112, with the prescaler and converter running and then stopped. It then compares the model with transient frequency at codes 0, 64 and 127, which are never fitting codes, in both states. The model drives DIV4 as the converter does, at two tank periods a half cycle, and holds it low while DIV_EN is low.
 
-@@MODEL_TABLE@@
+The fitted parameters of the calibration state are below, from the ``model`` bench of the CI run. Those of the use state differ by less than 0.01% in capacitance and 0.004 points in d. The bank fit column is the largest distance of the fitted tank frequency from the ``ac`` peak over the 128 codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C_fixed (fF)
+     - C_bit of bit 0 (fF)
+     - d(0)
+     - d(127)
+     - Bank fit
+   * - tt
+     - 1776.8
+     - 6.800
+     - 0.120%
+     - -0.194%
+     - 0.039%
+   * - slow
+     - 1861.6
+     - 7.698
+     - -0.107%
+     - -0.520%
+     - 0.043%
+   * - fast
+     - 1692.4
+     - 5.919
+     - 0.434%
+     - 0.198%
+     - 0.036%
+
+The comparison with transient frequency in the use state gives the table below. The calibration state agrees as closely, and the largest difference of either state is the row ``model_agreement`` (0.053%, 0.079% and 0.055% at typical, slow and fast).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0, transient / model (GHz)
+     - Code 64, transient / model (GHz)
+     - Code 127, transient / model (GHz)
+     - Largest difference
+   * - tt
+     - 2.66707 / 2.66656
+     - 2.39282 / 2.39406
+     - 2.19483 / 2.19467
+     - 0.052% (code 64)
+   * - slow
+     - 2.61313 / 2.61107
+     - 2.32621 / 2.32708
+     - 2.12311 / 2.12338
+     - 0.079% (code 0)
+   * - fast
+     - 2.72221 / 2.72371
+     - 2.46465 / 2.46539
+     - 2.27243 / 2.27218
+     - 0.055% (code 0)
 
 The calibration row runs paswo_cal against the model with the 640-cycle window. The targets lie every 1 MHz from the use-state frequency at code 0 down to that at code 127 of the corner, and on every 2 MHz channel from 2402 to 2480 MHz. The search counts the calibration-state frequency, and the error is the distance of the use-state frequency at the chosen code from the target.
 
 .. image:: calibration.png
    :alt: Calibration error against target at the three corners
 
-@@CAL_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Targets
+     - Band (MHz)
+     - Worst error (MHz)
+     - At target (MHz)
+     - Code chosen
+   * - tt
+     - 512
+     - 2666 to 2195
+     - 2.666
+     - 2654
+     - 2
+   * - slow
+     - 528
+     - 2611 to 2124
+     - 2.980
+     - 2572
+     - 7
+   * - fast
+     - 491
+     - 2723 to 2273
+     - 2.641
+     - 2689
+     - 7
 
 The error stays under half the largest step plus one count. The DIV_EN shift moves the use state by less than 0.1 MHz from the counted state, because only the buffer's gate-drain capacitance carries the divider's state to the tank.
 
@@ -294,7 +526,7 @@ Between events the oscillator runs open-loop, so a change of temperature or supp
 
 The frequencies are those of the use state. The lumped coil of the benches has no temperature coefficient, so these figures hold the drift of the transistors and the cap_cmim bank only, and a drawn coil adds its own.
 
-The calibration leaves at most @@cal_tt@@ MHz of error at typical (model). With the 5 MHz limit, the remaining budget sets how far temperature or supply may move before a new event is needed, as the table shows for the worst code.
+The calibration leaves at most 2.67 MHz of error at typical (model). With the 5 MHz limit, the remaining budget sets how far temperature or supply may move before a new event is needed, as the table shows for the worst code.
 
 .. list-table::
    :header-rows: 1
@@ -304,10 +536,10 @@ The calibration leaves at most @@cal_tt@@ MHz of error at typical (model). With 
      - Change that uses the remaining budget
    * - temperature
      - -22.1 kHz/K (code 127)
-     - @@budget_temp@@ K
+     - 105 K
    * - supply
      - -11.8 MHz/V (code 0)
-     - @@budget_vdd@@ mV
+     - 197 mV
 
 With a regulated supply, as in the published receiver, the supply term is small, so temperature sets the recalibration interval. The logic costs one event of 129.0 us for each recalibration.
 
@@ -420,4 +652,10 @@ Each leaf cell is an xschem schematic, drawn by ``make schematic-png``. The leve
 12. Open items
 ==============
 
-@@OPEN@@
+Every row of the specification is met in the CI run. The items below are not covered, and the open list ``signoff/pending`` holds the first.
+
+- No bench compares the oscillator pair's gate and junction voltages with the kit's rating for sg13_lv devices, while the tank swings up to 1.35 V differential peak at code 0 (``startup`` at ff, 1.32 V and -40 C, ``make crossings``).
+- The buffer, prescaler and converter are simulated from their schematics with estimated wire loads, because they are not drawn. Antenna and density rules were not run on the drawn core.
+- The drift figures of section 8 were run at typical process only, and the coil in every bench is a lumped model without temperature coefficient.
+- The flow times the logic at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, which are the ones the kit has, with one nominal parasitic extraction for both.
+- A change of target or win_sel during an event is not tested, and the datasheet requires both to be held.

@@ -152,6 +152,21 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - ngspice's ``echo`` of a vector uses its own short format, and ``>`` in a control line is a redirection.
      - The decks collect the frequencies in vectors and print each element (ten digits), and comparisons use ``gt``.
 
+   * - F33
+     - Shortened for time, the model bench's transient read every frequency 0.09% higher at typical (2.6696 against 2.6671 GHz at code 0).
+     - Its start-up kick had been raised from 40 fF to 160 fF a side. The kick capacitors stay on the tank nodes and load them through the enable drivers, so a larger kick changes the tank.
+     - The bench keeps the tran bench's 40 fF kick and takes its time from shorter windows (24 periods) and a 22 ns settle instead. Its frequencies then match those of the longer run within 0.01%.
+
+   * - F34
+     - The model bench named code 127 of the use state as the place of its largest disagreement at every corner, where it lay at code 64 (typical) and code 0 (slow and fast).
+     - The loop that prints the figures reused the names of the worst state and code.
+     - The worst state and code keep names of their own. The row's figure itself was right.
+
+   * - F35
+     - The planted faults of the first sign-off runs with the model took 25 minutes after the rows, so CI took about 46 minutes on an idle machine by estimate from the run's own times.
+     - Sign-off gives each planted fault an even share of the cores (two of eight for three faults), so the model bench of the bit 3 fault ran its three corners in two rounds of about 11 minutes.
+     - The bank row fault moved to ``signoff/paswo_core.toml``, where it fails ``core_step_max`` from the same ``ac`` bench, so the bit 3 fault gets four cores. The two configurations run side by side.
+
 2. Design points
 ================
 

@@ -16,7 +16,7 @@ PASWO is a 2.4 GHz event-calibrated LC oscillator for the uncertain-IF front end
 
 The full description of the IP, with its pins, sequences, curves, drift between events, layout and schematics, is the datasheet, `doc/datasheet.rst`.
 
-The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` on a clean clone of commit @@CI@@ printed them (@@WALL@@ s on 8 cores, verdict @@VERDICT@@). That run is called the CI run below. The oscillator core (pair, tail, bank and fixed capacitor) is simulated from its extracted layout, capacitance only, and the buffer, prescaler and converter from their schematics with estimated wire loads, because they are not drawn. Sign-off reports such mixed runs as "on the schematic". Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` on a clean clone of commit 25baf87 printed them (2,699 s on 8 cores, verdict SIGNOFF PASS for both configurations). That run is called the CI run below. The oscillator core (pair, tail, bank and fixed capacitor) is simulated from its extracted layout, capacitance only, and the buffer, prescaler and converter from their schematics with estimated wire loads, because they are not drawn. Sign-off reports such mixed runs as "on the schematic". Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | View | State |
 |---|---|---|---|---|---|---|
@@ -31,8 +31,8 @@ The table gives every row of the specification with its worst figure at each cor
 | prescaler: wrong output periods at 3.0 GHz, 300 mV peak | 0 | | 0 (at 85 C) | | schematic | met |
 | supply_current: core, buffer, prescaler, converter | at most 11 mA | 9.784 | | | extracted core | met |
 | search_tt, search: wrong search steps, whole circuit with the logic co-simulated | 0 | 0 | 0 | 0 | extracted core | met |
-| calibration: distance of the calibrated frequency from its target across the band | at most 5 MHz | @@cal_tt@@ | @@cal_slow@@ | @@cal_fast@@ | model | met |
-| model_agreement: model against transient frequency at codes 0, 64 and 127 | at most 0.2% | @@agr_tt@@ | @@agr_slow@@ | @@agr_fast@@ | model and extracted core | met |
+| calibration: distance of the calibrated frequency from its target across the band | at most 5 MHz | 2.666 | 2.980 | 2.641 | model | met |
+| model_agreement: model against transient frequency at codes 0, 64 and 127 | at most 0.2% | 0.053 | 0.079 | 0.055 | model and extracted core | met |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 of 885 | | | RTL | met |
 | logic_reset: outputs unknown after reset in Icarus | 0 | 0 | | | RTL | met |
 | setup_slack: worst setup slack at the slow cell library, 5% derate | at least 0 ns | 0.522 | | | routed logic | met |
@@ -41,11 +41,11 @@ The table gives every row of the specification with its worst figure at each cor
 | route_violations: detailed-route and antenna violations | 0 | 0 | | | routed logic | met |
 | phase_noise (stretch): at 1 MHz offset, estimate from .noise | at most -110 dBc/Hz | -124.9 | -126.0 | -124.3 | extracted core | met, gates nothing |
 
-The drawn core has a configuration of its own, `signoff/paswo_core.toml`, which the CI run signed off (@@CORE_VERDICT@@). Its DRC in the kit's KLayout deck has no error, LVS matches, and its one row holds the largest code step of the drawn core from the same `ac` bench.
+The drawn core has a configuration of its own, `signoff/paswo_core.toml`, which the CI run signed off (SIGNOFF PASS). Its DRC in the kit's KLayout deck has no error, LVS matches, and its one row holds the largest code step of the drawn core from the same `ac` bench.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| core_step_max: largest code step of the drawn core | at most 7 MHz | @@core_tt@@ | @@core_slow@@ | @@core_fast@@ | extracted core |
+| core_step_max: largest code step of the drawn core | at most 7 MHz | 5.653 | 5.877 | 5.402 | extracted core |
 
 The project holds rows of its own from the design reviews. Their figures come from the CI run as well.
 
@@ -58,7 +58,7 @@ The project holds rows of its own from the design reviews. Their figures come fr
 | tail_at_div_en: tail current change when DIV_EN rises with the tank running | at most 5% | 0.73 | 1.90 | 0.88 | extracted core |
 | codestep_periods: wrong DIV4 periods after the settle, code 63 to 64 and back | 0 | 0 | 0 | 0 | extracted core |
 
-Four planted faults run with every sign-off, each a patch applied to a copy: a bit 5 bank row drawn and netlisted as bit 6 must fail `step_max`, one bit 3 unit with plates of three times the unit area must fail `calibration` through the model, an unconnected bank switch in the layout must fail LVS, and a nearer-code choice with its sign reversed must fail `logic_bench`. The CI run caught @@FAULTS@@.
+Four planted faults run with every sign-off, each a patch applied to a copy. In `signoff/paswo.toml` one bit 3 unit with plates of three times the unit area must fail `calibration` through the model, and a nearer-code choice with its sign reversed must fail `logic_bench`. In `signoff/paswo_core.toml` a bit 5 bank row drawn and netlisted as bit 6 must fail `core_step_max`, and an unconnected bank switch in the layout must fail LVS. The CI run caught all four (it ran the bank row fault in `signoff/paswo.toml`, against `step_max`).
 
 ![Frequency and code step against code](doc/tuning.png)
 
@@ -85,7 +85,7 @@ The commands below cover the project. They need the IHP SG13G2 kit under `PDK_RO
 | `make plots SOURCE="..."` | redraws `doc/tuning.png` and `doc/calibration.png` from the logs of a sign-off run (`RUN`, default `build/signoff/paswo/spec`), with SOURCE naming that run in each picture |
 | `make test` | runs the project's short tests (pytest and Icarus), then `signoff run` on each configuration in `signoff/` |
 
-In the CI run the sign-off runs took @@WALL@@ s on 8 cores. @@LONGEST@@
+In the CI run the sign-off runs took 2,699 s on 8 cores: 1,539 s for the rows of `signoff/paswo.toml` and 1,158 s for its planted faults, while the drawn core's configuration ran beside them. The longest single runs were `whole` at 17.9, 17.5 and 16.5 minutes at slow, fast and typical, `tran` at 14.2 to 14.8 minutes and `model` at 11.2 to 12.6 minutes, each on one core while up to eight ran at once. The planted faults took that long because sign-off shares its cores evenly among them, so the bit 3 fault ran the model bench's three corners in two rounds. The bank row fault has since moved to the drawn core's configuration, which leaves the bit 3 fault four cores. CI is above its aim of 30 minutes.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds one item of the project's own, the pair's voltage stress, which no bench checks yet.
 
