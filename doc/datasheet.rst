@@ -19,7 +19,7 @@ At each wake event the search logic paswo_cal counts the divided oscillator agai
                                                                                       |
     CLK 40 MHz --> paswo_cal: static /2, counter, search --> CODE[6:0], EN, DIV_EN <--+
 
-Every figure in this datasheet names the run that made it and its view. "Extracted" means the oscillator core simulated from its own Magic extraction (capacitance only) with the buffer, prescaler and converter from their schematics with estimated wire loads. "Model" means the real-number model of section 7, fitted at the same corner. The CI run is the sign-off run of ``make test`` on a clean clone of commit 25baf87, in which every row was met and both configurations ended SIGNOFF PASS.
+Every figure in this datasheet names the run that made it and its view. "Extracted" means the oscillator core simulated from its own Magic extraction (capacitance only) with the buffer, prescaler and converter from their schematics with estimated wire loads. "Model" means the real-number model of section 7, fitted at the same corner. The CI run is the sign-off run of ``make test`` on a clean clone of commit 01a5086, in which every row was met and both configurations ended SIGNOFF PASS.
 
 2. Pins
 =======
@@ -137,9 +137,7 @@ The table gives every row of the specification with its worst figure at each cor
 .. list-table::
    :header-rows: 1
 
-The project holds rows of its own from the design reviews. Their figures come from the same run.
-
-* - Row
+   * - Row
      - Limit
      - tt
      - slow
@@ -219,7 +217,7 @@ The project holds rows of its own from the design reviews. Their figures come fr
      - model
    * - model_agreement, model against transient
      - at most 0.2%
-     - 0.0528
+     - 0.0529
      - 0.0794
      - 0.0551
      - model, extracted
@@ -264,6 +262,54 @@ The project holds rows of its own from the design reviews. Their figures come fr
      - -124.9
      - -126.0
      - -124.3
+     - extracted
+
+The project holds rows of its own from the design reviews. Their figures come from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - View
+   * - div_en_shift, shift when DIV_EN falls
+     - at most 0.5 MHz
+     - 0.078
+     - 0.065
+     - 0.056
+     - extracted
+   * - tail_headroom, lowest Vds - Vdsat
+     - at least 50 mV
+     - 183.4
+     - 98.3
+     - 277.2
+     - extracted
+   * - loop_gain, small-signal, code 127
+     - at least 2
+     - 3.077
+     - 2.906
+     - 3.275
+     - extracted
+   * - prescaler_low, wrong periods at 1.95 GHz
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - tail_at_div_en, tail change when DIV_EN rises
+     - at most 5%
+     - 0.73
+     - 1.90
+     - 0.88
+     - extracted
+   * - codestep_periods, wrong DIV4 periods after the settle
+     - 0
+     - 0
+     - 0
+     - 0
      - extracted
 
 The drawn core has a configuration of its own, ``signoff/paswo_core.toml``, with DRC of the kit's KLayout deck, LVS against the schematic and one row.
@@ -423,7 +469,7 @@ The fitted parameters of the calibration state are below, from the ``model`` ben
      - 1692.4
      - 5.919
      - 0.434%
-     - 0.198%
+     - 0.199%
      - 0.036%
 
 The comparison with transient frequency in the use state gives the table below. The calibration state agrees as closely, and the largest difference of either state is the row ``model_agreement`` (0.053%, 0.079% and 0.055% at typical, slow and fast).
@@ -438,9 +484,9 @@ The comparison with transient frequency in the use state gives the table below. 
      - Largest difference
    * - tt
      - 2.66707 / 2.66656
-     - 2.39282 / 2.39406
+     - 2.39280 / 2.39406
      - 2.19483 / 2.19467
-     - 0.052% (code 64)
+     - 0.053% (code 64)
    * - slow
      - 2.61313 / 2.61107
      - 2.32621 / 2.32708
@@ -490,7 +536,7 @@ The error stays under half the largest step plus one count. The DIV_EN shift mov
 8. Drift between events
 =======================
 
-Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (``make drift`` on commit 064ba2a, extracted core), and from the typical corner of the CI run at 27 C and 1.20 V.
+Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (the two ``signoff sim`` runs of ``make drift``, run on the tree of commit 77104c2, whose circuits, layout and tran bench are those of the CI run, extracted core). Each sensitivity is the change between the two ends of its range divided by the range.
 
 .. list-table::
    :header-rows: 1

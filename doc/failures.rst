@@ -163,9 +163,9 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - The worst state and code keep names of their own. The row's figure itself was right.
 
    * - F35
-     - The planted faults of the first sign-off runs with the model took 25 minutes after the rows, so CI took about 46 minutes on an idle machine by estimate from the run's own times.
-     - Sign-off gives each planted fault an even share of the cores (two of eight for three faults), so the model bench of the bit 3 fault ran its three corners in two rounds of about 11 minutes.
-     - The bank row fault moved to ``signoff/paswo_core.toml``, where it fails ``core_step_max`` from the same ``ac`` bench, so the bit 3 fault gets four cores. The two configurations run side by side.
+     - In the sign-off run of commit 25baf87 the planted faults took 1,158 s after the rows (2,699 s in all, with other runs sharing the machine), above CI's aim of 30 minutes.
+     - Sign-off gives each planted fault of a configuration an even share of the cores (two of eight for three faults), so the model bench of the bit 3 fault ran its three corners in two rounds of about 11 minutes.
+     - The bank row fault moved to ``signoff/paswo_core.toml``, where it fails ``core_step_max`` from the same ``ac`` bench, so the bit 3 fault gets four cores, and the two configurations run side by side. The sign-off run of commit 01a5086 took 1,747 s, of which 510 s for the faults.
 
 2. Design points
 ================

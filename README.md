@@ -16,7 +16,7 @@ PASWO is a 2.4 GHz event-calibrated LC oscillator for the uncertain-IF front end
 
 The full description of the IP, with its pins, sequences, curves, drift between events, layout and schematics, is the datasheet, `doc/datasheet.rst`.
 
-The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` on a clean clone of commit 25baf87 printed them (2,699 s on 8 cores, verdict SIGNOFF PASS for both configurations). That run is called the CI run below. The oscillator core (pair, tail, bank and fixed capacitor) is simulated from its extracted layout, capacitance only, and the buffer, prescaler and converter from their schematics with estimated wire loads, because they are not drawn. Sign-off reports such mixed runs as "on the schematic". Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` on a clean clone of commit 01a5086 printed them (1,747 s on 8 cores, verdict SIGNOFF PASS for both configurations). That run is called the CI run below. The oscillator core (pair, tail, bank and fixed capacitor) is simulated from its extracted layout, capacitance only, and the buffer, prescaler and converter from their schematics with estimated wire loads, because they are not drawn. Sign-off reports such mixed runs as "on the schematic". Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | View | State |
 |---|---|---|---|---|---|---|
@@ -51,14 +51,14 @@ The project holds rows of its own from the design reviews. Their figures come fr
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| div_en_shift: frequency shift when DIV_EN falls, worst of codes 0, 64, 127 | at most 0.5 MHz | 0.080 | 0.065 | 0.056 | extracted core |
+| div_en_shift: frequency shift when DIV_EN falls, worst of codes 0, 64, 127 | at most 0.5 MHz | 0.078 | 0.065 | 0.056 | extracted core |
 | tail_headroom: lowest Vds - Vdsat of every tail and mirror device at code 0 | at least 50 mV | 183.4 | 98.3 | 277.2 | extracted core |
 | loop_gain: small-signal loop gain at code 127 | at least 2 | 3.077 | 2.906 | 3.275 | extracted core |
 | prescaler_low: wrong output periods at 1.95 GHz, 300 mV peak | 0 | 0 | 0 | 0 | schematic |
 | tail_at_div_en: tail current change when DIV_EN rises with the tank running | at most 5% | 0.73 | 1.90 | 0.88 | extracted core |
 | codestep_periods: wrong DIV4 periods after the settle, code 63 to 64 and back | 0 | 0 | 0 | 0 | extracted core |
 
-Four planted faults run with every sign-off, each a patch applied to a copy. In `signoff/paswo.toml` one bit 3 unit with plates of three times the unit area must fail `calibration` through the model, and a nearer-code choice with its sign reversed must fail `logic_bench`. In `signoff/paswo_core.toml` a bit 5 bank row drawn and netlisted as bit 6 must fail `core_step_max`, and an unconnected bank switch in the layout must fail LVS. The CI run caught all four (it ran the bank row fault in `signoff/paswo.toml`, against `step_max`).
+Four planted faults run with every sign-off, each a patch applied to a copy. In `signoff/paswo.toml` one bit 3 unit with plates of three times the unit area must fail `calibration` through the model, and a nearer-code choice with its sign reversed must fail `logic_bench`. In `signoff/paswo_core.toml` a bit 5 bank row drawn and netlisted as bit 6 must fail `core_step_max`, and an unconnected bank switch in the layout must fail LVS. The CI run caught all four.
 
 ![Frequency and code step against code](doc/tuning.png)
 
@@ -85,7 +85,7 @@ The commands below cover the project. They need the IHP SG13G2 kit under `PDK_RO
 | `make plots SOURCE="..."` | redraws `doc/tuning.png` and `doc/calibration.png` from the logs of a sign-off run (`RUN`, default `build/signoff/paswo/spec`), with SOURCE naming that run in each picture |
 | `make test` | runs the project's short tests (pytest and Icarus), then `signoff run` on each configuration in `signoff/` |
 
-In the CI run the sign-off runs took 2,699 s on 8 cores: 1,539 s for the rows of `signoff/paswo.toml` and 1,158 s for its planted faults, while the drawn core's configuration ran beside them. The longest single runs were `whole` at 17.9, 17.5 and 16.5 minutes at slow, fast and typical, `tran` at 14.2 to 14.8 minutes and `model` at 11.2 to 12.6 minutes, each on one core while up to eight ran at once. The planted faults took that long because sign-off shares its cores evenly among them, so the bit 3 fault ran the model bench's three corners in two rounds. The bank row fault has since moved to the drawn core's configuration, which leaves the bit 3 fault four cores. CI is above its aim of 30 minutes.
+In the CI run the sign-off runs took 1,747 s on 8 cores: 1,236 s for the rows of `signoff/paswo.toml` and 510 s for its two planted faults, while the drawn core's configuration ran beside them. The longest single runs were `whole` at 13.3, 13.2 and 12.3 minutes at slow, fast and typical, `tran` at 10.2 to 10.8 minutes, `model` at 10.3 to 10.7 minutes and `flow` at 7.9 minutes, each on one core while up to eight ran at once. Sign-off shares its cores evenly among the planted faults of a configuration, so the bank row fault is judged in the drawn core's configuration, which leaves the bit 3 fault four cores for the model bench's three corners.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds one item of the project's own, the pair's voltage stress, which no bench checks yet.
 
