@@ -53,8 +53,9 @@ module paswo_cal (
     // Divider and counter, RF/4 and RF/8 domains
     // -------------------------------------------------------------------------
     // The release of reset_n is asynchronous to div4. It is harmless: the
-    // divider is free-running, and the counter and gate synchroniser hold
-    // their reset values while the gate stays low for many clk cycles.
+    // divider is free-running, and the counter, its restart marker and the
+    // gate synchroniser hold their reset values while the gate stays low for
+    // many clk cycles.
     logic        div8;
     logic        gate;
     logic        gate_meta;
@@ -86,6 +87,14 @@ module paswo_cal (
     always_ff @(posedge div8 or negedge reset_n) begin
         if (!reset_n)       edges <= '0;
         else if (gate_sync) edges <= gate_last ? edges + 13'd1 : 13'd1;
+    end
+
+    // Restart marker, flipped by the edge that restarts the counter
+    logic restart_toggle;
+
+    always_ff @(posedge div8 or negedge reset_n) begin
+        if (!reset_n)                     restart_toggle <= 1'b0;
+        else if (gate_sync && !gate_last) restart_toggle <= ~restart_toggle;
     end
 
     // -------------------------------------------------------------------------
@@ -231,25 +240,33 @@ module paswo_cal (
     // -------------------------------------------------------------------------
     // Window seen by the div8 domain
     // -------------------------------------------------------------------------
-    // The synchronised gate comes back to clk through two flip-flops. A window
-    // that the div8 domain never opened reads as zero counts, so a stopped
-    // divider cannot pass off the last window's total as a new one. Only a
-    // rising edge counts as opened, because a divider that stops inside a
-    // window leaves gate_sync high for good.
-    logic [2:0] seen_pipe;
-    logic       seen;
+    // The restart marker comes back to clk through two flip-flops, and its
+    // value is held in Settle, before the gate opens. A window whose counter
+    // never restarted reads as zero counts, so a stopped divider cannot pass
+    // off the last window's total as a new one. The marker is taken rather
+    // than gate_sync, because a divider that stops after gate_sync rises and
+    // before the first count leaves the old total in the counter.
+    logic restart_meta;
+    logic restart_sync;
+    logic restart_before;
+    logic seen;
 
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) seen_pipe <= 3'b000;
-        else          seen_pipe <= {seen_pipe[1:0], gate_sync};
+        if (!reset_n) begin
+            restart_meta <= 1'b0;
+            restart_sync <= 1'b0;
+        end else begin
+            restart_meta <= restart_toggle;
+            restart_sync <= restart_meta;
+        end
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n)                            seen <= 1'b0;
-        else if (state == Settle)                seen <= 1'b0;
-        else if (seen_pipe[1] && !seen_pipe[2])  seen <= 1'b1;
+        if (!reset_n)             restart_before <= 1'b0;
+        else if (state == Settle) restart_before <= restart_sync;
     end
 
+    assign seen     = restart_sync != restart_before;
     assign measured = seen ? edges : '0;
 
     // -------------------------------------------------------------------------

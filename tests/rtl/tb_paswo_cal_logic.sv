@@ -143,15 +143,19 @@ module tb_paswo_cal_logic;
     // Special conditions of one event
     // -------------------------------------------------------------------------
     // div4 is forced low in window stop_window at stop_fraction of its
-    // length. Steps means never, and -1 means before the event. The bench
-    // clock's counts replace the model's while fixed_count is not negative.
+    // length. Steps means never, and -1 means before the event. With
+    // stop_at_open set, div4 is forced low instead at its first falling edge
+    // after gate_sync rises in that window, before the counter restarts. The
+    // bench clock's counts replace the model's while fixed_count is not
+    // negative.
     int  stop_window   = Steps;
     real stop_fraction = 0.5;
+    bit  stop_at_open  = 1'b0;
     real fixed_count   = -1.0;
     int  start_pulses [0:3] = '{-1, -1, -1, -1};
 
     function automatic int stop_cycle(input int cycles);
-        if (stop_window < 0 || stop_window >= Steps) return -1;
+        if (stop_window < 0 || stop_window >= Steps || stop_at_open) return -1;
         return StartupCycles + SettleCycles + stop_window * (SettleCycles + cycles + ReadCycles)
                + $rtoi(stop_fraction * cycles);
     endfunction
@@ -161,13 +165,14 @@ module tb_paswo_cal_logic;
     function automatic real expected_count(input int step, input int bank, input int cycles);
         if (fixed_count >= 0.0)  return fixed_count;
         if (step < stop_window)  return model_count(bank, cycles);
+        if (stop_at_open)        return 0.0;
         if (step == stop_window) return model_count(bank, cycles) * ($rtoi(stop_fraction * cycles) + 0.5) / cycles - 2.0;
         return 0.0;
     endfunction
 
     function automatic real count_tolerance(input int step);
         if (fixed_count >= 0.0 || step < stop_window) return 1.0;
-        if (step == stop_window) return 2.0;
+        if (step == stop_window && !stop_at_open) return 2.0;
         return 0.0;
     endfunction
 
@@ -209,12 +214,13 @@ module tb_paswo_cal_logic;
     // Samples fall on the falling clk edge after clk edge j of the event,
     // edge 0 being the one that took start.
     task automatic observe(input string name, input int cycles);
-        int  length, step_length, done_at, done_pulses, wrong_enable, stop_at;
+        int  length, step_length, done_at, done_pulses, wrong_enable, stop_at, open_at;
         bit  pulse;
 
         step_length  = SettleCycles + cycles + ReadCycles;
         length       = StartupCycles + Steps * step_length;
         stop_at      = stop_cycle(cycles);
+        open_at      = stop_at_open ? StartupCycles + SettleCycles + stop_window * step_length : -1;
         event_cycles = 0;
         done_at      = 0;
         done_pulses  = 0;
@@ -230,6 +236,16 @@ module tb_paswo_cal_logic;
         for (int j = 1; j <= 2 * length && (j <= length + 2 || busy === 1'b1); j++) begin
             @(negedge clk);
             if (j == stop_at) force div4 = 1'b0;
+
+            // Armed a cycle ahead, while the gate is still low
+            if (j == open_at - 1)
+                fork
+                    begin
+                        @(posedge dut.gate_sync);
+                        @(negedge div4);
+                        force div4 = 1'b0;
+                    end
+                join_none
 
             pulse = 1'b0;
             for (int p = 0; p < 4; p++) if (start_pulses[p] == j) pulse = 1'b1;
@@ -269,7 +285,7 @@ module tb_paswo_cal_logic;
         for (int step = 0; step < Steps; step++) begin
             expected  = expected_count(step, trial_code[step], cycles);
             tolerance = count_tolerance(step);
-            if (step > stop_window)
+            if (step > stop_window || (step == stop_window && stop_at_open))
                 check($sformatf("%s, stalled window %0d reads zero", name, step),
                       trial_count[step] == 0,
                       $sformatf("count %0d, previous window %0d", trial_count[step], previous_total));
@@ -525,6 +541,24 @@ module tb_paswo_cal_logic;
         release div4;
         stop_window = Steps;
         run_event("search after the stopped divider", target_between(37, 0.25, 640), 2'b00, 1'b1);
+
+        // Divider stopped as window 3 opens, short and default windows
+        // The counter still holds window 2's total, which must read as zero.
+        // A target a tenth under the band keeps bits 6 to 4 for certain, so a
+        // stale total would keep bit 3 as well.
+        stop_window  = 3;
+        stop_at_open = 1'b1;
+        for (int i = 0; i < 2; i++) begin
+            run_event($sformatf("divider stopped at open, window %s", i ? "00" : "10"),
+                      $rtoi(0.9 * model_count(127, i ? 640 : 4)), i ? 2'b00 : 2'b10, 1'b1);
+            check($sformatf("divider stopped at open, window %s, before the first count", i ? "00" : "10"),
+                  dut.gate_sync === 1'b1 && dut.gate_last === 1'b0,
+                  $sformatf("gate_sync %b gate_last %b", dut.gate_sync, dut.gate_last));
+            release div4;
+        end
+        stop_window  = Steps;
+        stop_at_open = 1'b0;
+        run_event("search after the stop at open", target_between(37, 0.25, 640), 2'b00, 1'b1);
 
         // Divider stopped for a whole event
         force div4 = 1'b0;
