@@ -6,10 +6,12 @@ source /opt/signoff/sdc.tcl
 # ------------------------------------------------------------------------------
 # Clocks
 # ------------------------------------------------------------------------------
-# div4 is RF/4. Its highest rate is 2.7213 GHz / 4 = 680.3 MHz, at code 0 of
-# the fast corner in the sign-off run on commit 91f7f43.
-set clk_period  25.0
-set div4_period 1.469
+# div4 is RF/4. It is timed at the prescaler's rated top of 3.0 GHz, above
+# the band's own top (2.72 GHz at code 0 of the fast corner), so the logic
+# never limits the divider chain.
+set clk_period       25.0
+set div4_period      1.333
+set div4_uncertainty 0.080
 
 create_clock -name clk  -period $clk_period  [get_ports clk]
 create_clock -name div4 -period $div4_period [get_ports div4]
@@ -18,7 +20,14 @@ create_clock -name div4 -period $div4_period [get_ports div4]
 create_generated_clock -name div8 -source [get_ports div4] -divide_by 2 \
     [get_pins {div8$_DFF_PN0_/Q}]
 
-# The gate enters div8 through two flip-flops and its echo returns through two.
+# The 80 ps cover the edge jitter of the converter that drives DIV4, with
+# margin. Only rising div4 edges clock the logic, so the duty-cycle error of
+# DIV4 moves no timed edge and needs no share of its own.
+set_clock_uncertainty -setup $div4_uncertainty [get_clocks {div4 div8}]
+set_clock_uncertainty -hold  $div4_uncertainty [get_clocks {div4 div8}]
+
+# The gate enters div8 through two flip-flops and the counter's restart marker
+# returns through two.
 # The edge count is static when clk reads it, two clk cycles after the window
 # closes, and the reset release is harmless to the free-running divider. The
 # two clock domains are therefore timed as asynchronous.
