@@ -102,12 +102,20 @@ build/pex/osc_core.spice: build/layout/osc_core.gds layout/extract.tcl
 # 0123abc", and RUN is its spec folder.
 RUN ?= build/signoff/paswo/spec
 
-plots:
+PLOT_LOGS := $(foreach corner,tt slow fast,$(RUN)/ac/$(corner)/run.log $(RUN)/model/$(corner)/calibration.log)
+
+plots: $(PLOT_LOGS)
 	@test -n "$(SOURCE)" || { echo "error: set SOURCE to the run that made $(RUN)" >&2; exit 1; }
 	$(PYTHON) tools/plot_tuning.py --source "$(SOURCE)" -o doc/tuning.png \
 	  $(foreach corner,tt slow fast,$(corner)=$(RUN)/ac/$(corner)/run.log)
 	$(PYTHON) tools/plot_calibration.py --source "$(SOURCE)" -o doc/calibration.png \
 	  $(foreach corner,tt slow fast,$(corner)=$(RUN)/model/$(corner)/calibration.log)
+
+# A fresh clone has no run to plot, so the logs come from a sign-off run,
+# which also writes the default RUN. Another RUN must exist already.
+$(PLOT_LOGS) &:
+	@test "$(RUN)" = build/signoff/paswo/spec || { echo "error: $(RUN) holds no sign-off run" >&2; exit 1; }
+	$(MAKE) signoff
 
 layout-png: doc/osc_core_layout.png
 
@@ -136,7 +144,7 @@ flow-png:
 # ------------------------------------------------------------------------------
 # Whole circuit at typical
 # ------------------------------------------------------------------------------
-whole: netlists rtl
+whole: netlists rtl layout
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 	@cat build/signoff/paswo.sim.whole/spec/whole/tt/post.log
 
@@ -159,7 +167,7 @@ drift: netlists rtl layout
 # whether its rows are met or not.
 CROSSINGS := ss_hot,ff_low_hot,ff_high_cold,ss_bcs,ff_wcs
 
-crossings: netlists rtl
+crossings: netlists rtl layout
 	@status=0; \
 	$(SIGNOFF) sim crossings/paswo_crossings.toml ac startup prescaler tran \
 	  --corner $(CROSSINGS) --samples 0 -j $$(nproc) --out build/crossings || status=$$?; \
@@ -176,22 +184,32 @@ test: netlists rtl pytest rtltest signoff
 
 # The configurations run side by side, because the short one (the drawn core)
 # fits in the idle cores while the long one runs its planted faults. Each log
-# is printed whole once its run ends.
+# is printed whole once its run ends. The summed run time is the user and
+# system CPU time of every process that sign-off waited for, so it is what
+# the run costs on any number of cores.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists rtl layout
-	@start=$$(date +%s); status=0; pids=(); configs=(); \
+	@start=$$(date +%s); status=0; pids=(); \
 	mkdir -p build/signoff; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config > build/signoff/$$name.log 2>&1 & \
-	  pids+=($$!); configs+=($$config); \
+	  command time -f '%e %U %S' -o build/signoff/$$name.time \
+	    $(SIGNOFF) run $$config > build/signoff/$$name.log 2>&1 & \
+	  pids+=($$!); \
 	done; \
-	for index in $${!pids[@]}; do \
-	  wait $${pids[$$index]} || status=1; \
-	  echo "signoff run $${configs[$$index]}"; \
-	  cat build/signoff/$$(basename $${configs[$$index]} .toml).log; \
+	index=0; cpu=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  wait $${pids[$$index]} || status=1; index=$$((index + 1)); \
+	  echo "signoff run $$config"; \
+	  cat build/signoff/$$name.log; \
+	  seconds=$$(awk 'NF == 3 && $$1 ~ /^[0-9.]+$$/ { printf "%.0f", $$2 + $$3 }' build/signoff/$$name.time); \
+	  [ -n "$$seconds" ] || { echo "error: no run time recorded for $$config" >&2; status=1; seconds=0; }; \
+	  echo "signoff run time of $$name: $$((seconds / 60)) core-minutes"; \
+	  cpu=$$((cpu + seconds)); \
 	done; \
-	echo "signoff wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	echo "signoff wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores, summed run time: $$((cpu / 60)) core-minutes ($$cpu s of CPU)"; \
 	exit $$status
 
 clean:

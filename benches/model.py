@@ -36,11 +36,19 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def run_deck(deck, folder, includes):
-    """Writes a runnable copy of a project deck and returns ngspice's log.
+def corner_params(header):
+    """The corner's .param lines of the sign-off header, in their order."""
+    return [line for line in Path(header).read_text().splitlines()
+            if re.match(r"^\.param\s", line, re.IGNORECASE)]
+
+
+def compose_deck(deck, includes, params):
+    """Text of a runnable copy of a project deck.
 
     The copy keeps the title line, takes the corner's header and blocks first,
-    and gets the deck's own relative includes as absolute paths.
+    and gets the deck's own relative includes as absolute paths. The corner's
+    .param lines follow the body, as sign-off places them after a plain deck,
+    because in ngspice the last .param of a name wins over the deck's default.
     """
     lines = Path(deck).read_text().splitlines()
     body = []
@@ -49,8 +57,15 @@ def run_deck(deck, folder, includes):
         if match and not os.path.isabs(match.group(1)):
             line = f".include {(Path(deck).parent / match.group(1)).resolve()}"
         body.append(line)
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    return "\n".join([lines[0]] + [f".include {path}" for path in includes] + body + params + [".end"]) + "\n"
+
+
+def run_deck(deck, folder, includes, params):
+    """Writes a runnable copy of a project deck and returns ngspice's log."""
     run = Path(folder) / Path(deck).name
-    run.write_text("\n".join([lines[0]] + [f".include {path}" for path in includes] + body) + "\n")
+    run.write_text(compose_deck(deck, includes, params))
 
     log = run.with_suffix(".log")
     with open(log, "w") as out:
@@ -60,6 +75,20 @@ def run_deck(deck, folder, includes):
     if status != 0:
         raise BenchError(f"ngspice exited {status} on {run.name}, see {log}")
     return text
+
+
+def read_supply(text, deck, corner_vdd):
+    """The supply that a deck printed as 'supply_v = VOLTS', held to the corner's."""
+    found = re.findall(r"^supply_v[ \t]*=[ \t]*(\S+)[ \t]*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{deck} printed 'supply_v = number' {len(found)} times")
+    try:
+        supply = float(found[0])
+    except ValueError:
+        raise BenchError(f"{deck} printed the supply as '{found[0]}'") from None
+    if not abs(supply - corner_vdd) < 0.5e-3:
+        raise BenchError(f"{deck} ran at {supply:.4f} V, the corner's supply is {corner_vdd:.4f} V")
+    return supply
 
 
 def read_table(text, tag, codes):
@@ -129,9 +158,8 @@ def fit(peaks, transient):
     return parameters, quality
 
 
-def write_parameters(parameters, startup_ns, path):
+def write_parameters(parameters, path):
     lines = [f"{name} {value:.9e}" for name, value in parameters.items()]
-    lines.append(f"startup_ns {startup_ns:.3f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -189,28 +217,31 @@ def read_figure(text, name):
 # Bench
 # ------------------------------------------------------------------------------
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--startup-ns", type=float, default=60.0,
-                        help="model start-up time, the startup bench's slow-corner figure")
-    args = parser.parse_args()
+    argparse.ArgumentParser(description=__doc__).parse_args()
 
     # signoff's start-up file loads the kit's OSDI models and holds ngspice
     # to one thread, so no .spiceinit is written here
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                    str(Path(os.environ["PDK_ROOT"]) / STDCELLS)]
+        header = os.environ["SIGNOFF_HEADER"]
+        includes = [header, os.environ["SIGNOFF_NETLIST"], str(Path(os.environ["PDK_ROOT"]) / STDCELLS)]
+        corner_vdd = float(os.environ["SIGNOFF_VDD"])
         os.environ["SPICE_USERINIT_DIR"]
     except KeyError as missing:
         print(f"error: {missing} is not set; run this bench from signoff", file=sys.stderr)
         return 1
 
     try:
-        peaks = read_table(run_deck(ROOT / "benches/model_ac.sp", folder, includes), "peak", range(CODES))
-        transient = read_table(run_deck(ROOT / "benches/model_tran.sp", folder, includes), "tran", TRAN_CODES)
+        params = corner_params(header)
+        ac_text = run_deck(ROOT / "benches/model_ac.sp", folder, includes, params)
+        supply_ac = read_supply(ac_text, "model_ac.sp", corner_vdd)
+        peaks = read_table(ac_text, "peak", range(CODES))
+        tran_text = run_deck(ROOT / "benches/model_tran.sp", folder, includes, params)
+        supply_tran = read_supply(tran_text, "model_tran.sp", corner_vdd)
+        transient = read_table(tran_text, "tran", TRAN_CODES)
         parameters, quality = fit(peaks, transient)
         parameter_file = folder / "paswo_model.txt"
-        write_parameters(parameters, args.startup_ns, parameter_file)
+        write_parameters(parameters, parameter_file)
 
         text = run_calibration(folder, parameter_file)
         model = {}
@@ -223,6 +254,8 @@ def main():
         return 1
 
     # figures
+    print(f"supply_ac_v = {supply_ac:.4f}")
+    print(f"supply_tran_v = {supply_tran:.4f}")
     for state in STATES:
         print(f"fixed_cap_{state}_ff = {parameters[f'fixed_cap_{state}'] * 1e15:.3f}")
         print(f"bit0_cap_{state}_ff = {parameters[f'bit_cap_{state} 0'] * 1e15:.4f}")

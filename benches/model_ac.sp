@@ -52,6 +52,8 @@ while state >= 0
 end
 
 setplot const
+let supply_v = supply
+print supply_v
 let code = 0
 while code < 128
   print peak_cal[$&code]

@@ -20,23 +20,23 @@ iref    vdrv    iref    100u
 * ------------------------------------------------------------------------------
 * Controls through kit buffers
 * ------------------------------------------------------------------------------
-* Codes 0, 16, 64, 112 and 127 follow each other every 56 ns from 108 ns.
+* Codes 0, 16, 64, 112 and 127 follow each other every 38 ns from 76 ns.
 * At each code the calibration state (DIV_EN high) is measured first, then
 * DIV_EN falls and the use state is measured, as after a search. DIV_EN rises
 * again with each code change, as at the start of an event.
 ven     en_s    0       pwl(0 0 2n 0 2.1n {vdd})
 ren     en_s    en_in   100
 vdiv    div_s   0       pwl(0 0 2n 0 2.1n {vdd}
-+                           92n {vdd} 92.1n 0 108n 0 108.1n {vdd}
-+                           144n {vdd} 144.1n 0 164n 0 164.1n {vdd}
-+                           200n {vdd} 200.1n 0 220n 0 220.1n {vdd}
-+                           256n {vdd} 256.1n 0 276n 0 276.1n {vdd}
-+                           312n {vdd} 312.1n 0)
++                           66n {vdd} 66.1n 0 76n 0 76.1n {vdd}
++                           102n {vdd} 102.1n 0 114n 0 114.1n {vdd}
++                           140n {vdd} 140.1n 0 152n 0 152.1n {vdd}
++                           178n {vdd} 178.1n 0 190n 0 190.1n {vdd}
++                           216n {vdd} 216.1n 0)
 rdiv    div_s   div_in  100
-vlow    low_s   0       pwl(0 0 276n 0 276.1n {vdd})
-vbit4   bit4_s  0       pwl(0 0 108n 0 108.1n {vdd} 164n {vdd} 164.1n 0 220n 0 220.1n {vdd})
-vbit5   bit5_s  0       pwl(0 0 220n 0 220.1n {vdd})
-vbit6   bit6_s  0       pwl(0 0 164n 0 164.1n {vdd})
+vlow    low_s   0       pwl(0 0 190n 0 190.1n {vdd})
+vbit4   bit4_s  0       pwl(0 0 76n 0 76.1n {vdd} 114n {vdd} 114.1n 0 152n 0 152.1n {vdd})
+vbit5   bit5_s  0       pwl(0 0 152n 0 152.1n {vdd})
+vbit6   bit6_s  0       pwl(0 0 114n 0 114.1n {vdd})
 xben    en      en_in   vdrv vss  sg13g2_buf_1
 xbdiv   div_en  div_in  vdrv vss  sg13g2_buf_1
 
@@ -82,24 +82,24 @@ xflop   q qn div4 qn vdrv vdrv vss  sg13g2_dfrbp_1
 * ------------------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------------------
-* Each window holds 24 tank periods, from 22 ns after a code change in the
-* calibration state and from 4 ns after DIV_EN falls in the use state. The
-* frequencies are printed as tran_cal[CODE] and tran_use[CODE], and -1 marks
-* a window without 24 periods.
+* Each window holds 16 tank periods, four DIV4 periods, so the divider's
+* kickback on the tank averages out. The tank settles within about 10 ns of
+* a code change at slow, and the calibration window opens 18 ns after it,
+* the use window 3 ns after DIV_EN falls. The frequencies are printed as
+* tran_cal[CODE] and tran_use[CODE], and -1 marks a window without 16 periods.
 .control
-save v(lop) v(lon)
-tran 1p 332n 0 6p
+save v(lop) v(lon) v(sup)
+tran 1p 228n 0 6p
 
 let tran_cal = vector(128)*0 - 1
 let tran_use = vector(128)*0 - 1
 foreach code 0 16 64 112 127
   if $code = 0
-    let cal_at = 80e-9
-    let use_at = 96e-9
+    let cal_at = 58e-9
   else
-    let cal_at = 130e-9 + 56e-9*(($code gt 16) + ($code gt 64) + ($code gt 112))
-    let use_at = cal_at + 18e-9
+    let cal_at = 94e-9 + 38e-9*(($code gt 16) + ($code gt 64) + ($code gt 112))
   end
+  let use_at = cal_at + 11e-9
   foreach state 1 0
     if $state = 1
       let window_at = cal_at
@@ -109,10 +109,10 @@ foreach code 0 16 64 112 127
     let first = -1
     let last = -1
     meas tran first when v(lop)=v(lon) rise=1 td=$&window_at
-    meas tran last when v(lop)=v(lon) rise=25 td=$&window_at
+    meas tran last when v(lop)=v(lon) rise=17 td=$&window_at
     let frequency = -1
     if first > 0 and last > first
-      let frequency = 24/(last - first)
+      let frequency = 16/(last - first)
     end
     if $state = 1
       let tran_cal[$code] = frequency
@@ -123,6 +123,12 @@ foreach code 0 16 64 112 127
   print tran_cal[$code]
   print tran_use[$code]
 end
+
+* supply of the run, which the model bench holds to the corner's
+let supply_avg = -1
+meas tran supply_avg avg v(sup) from=1n to=228n
+let supply_v = supply_avg
+print supply_v
 .endc
 
 .end

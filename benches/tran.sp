@@ -26,14 +26,15 @@ iref    vdrv    iref    100u
 * code the calibration state (DIV_EN high) is measured first, then DIV_EN
 * falls and the use state is measured. DIV_EN rises again with each code
 * change, as the logic raises it with its first code of an event. The tank
-* gets 60 ns after each code change, 10 ns more than the logic's settle.
+* gets 60 ns after each code change, 10 ns more than the logic's settle, and
+* 64 ns after EN for code 0, where it has settled by 60 ns at slow.
 ven     en_s    0       pwl(0 0 2n 0 2.1n {vdd})
 ren     en_s    en_in   100
-vdiv    div_s   0       pwl(0 0 2n 0 2.1n {vdd} 110n {vdd} 110.1n 0 145n 0 145.1n {vdd}
-+                           228n {vdd} 228.1n 0 265n 0 265.1n {vdd} 350n {vdd} 350.1n 0)
+vdiv    div_s   0       pwl(0 0 2n 0 2.1n {vdd} 77n {vdd} 77.1n 0 100n 0 100.1n {vdd}
++                           172n {vdd} 172.1n 0 196n 0 196.1n {vdd} 269n {vdd} 269.1n 0)
 rdiv    div_s   div_in  100
-vhigh   high_s  0       pwl(0 0 145n 0 145.1n {vdd})
-vlow    low_s   0       pwl(0 0 265n 0 265.1n {vdd})
+vhigh   high_s  0       pwl(0 0 100n 0 100.1n {vdd})
+vlow    low_s   0       pwl(0 0 196n 0 196.1n {vdd})
 xben    en      en_in   vdrv vss  sg13g2_buf_1
 xbdiv   div_en  div_in  vdrv vss  sg13g2_buf_1
 
@@ -88,7 +89,8 @@ xtailc  tail_d  tail_g  0 0  sg13_lv_nmos w=275u l=0.26u ng=55
 * ------------------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------------------
-* Each window holds 50 tank periods. Headroom is Vds - Vdsat of every tail and
+* Each window holds 24 tank periods, six DIV4 periods, and the use window
+* opens 12 ns after DIV_EN falls. Headroom is Vds - Vdsat of every tail and
 * mirror device over the code-0 calibration window, where the tank swings most.
 * Every measure starts from -1, because a failed meas keeps the value of the
 * code before.
@@ -97,7 +99,7 @@ save v(lop) v(lon) v(xdut.bufp) v(xdut.bufn) i(vsup)
 + @n.xtailc.nsg13_lv_nmos[vds] @n.xtailc.nsg13_lv_nmos[vdss]
 + @n.xdut.xbuf.xmt.nsg13_lv_nmos[vds] @n.xdut.xbuf.xmt.nsg13_lv_nmos[vdss]
 + @n.xdut.xconv.xm9.nsg13_lv_nmos[vds] @n.xdut.xconv.xm9.nsg13_lv_nmos[vdss]
-tran 1p 390n 0 6p
+tran 1p 294n 0 6p
 
 let prescaler_in = v(xdut.bufp) - v(xdut.bufn)
 let swing_min = 1e9
@@ -106,28 +108,28 @@ let idd_max = 0
 let windows = 0
 foreach code 0 64 127
   if $code = 0
-    let cal_at = 90n
-    let use_at = 122n
+    let cal_at = 66n
+    let use_at = 89n
   end
   if $code = 64
-    let cal_at = 205n
-    let use_at = 240n
+    let cal_at = 160n
+    let use_at = 184n
   end
   if $code = 127
-    let cal_at = 325n
-    let use_at = 363n
+    let cal_at = 256n
+    let use_at = 281n
   end
   let cal_start = -1
   let cal_stop = -1
   let use_start = -1
   let use_stop = -1
   meas tran cal_start when v(lop)=v(lon) rise=1 td=$&cal_at
-  meas tran cal_stop when v(lop)=v(lon) rise=51 td=$&cal_at
+  meas tran cal_stop when v(lop)=v(lon) rise=25 td=$&cal_at
   meas tran use_start when v(lop)=v(lon) rise=1 td=$&use_at
-  meas tran use_stop when v(lop)=v(lon) rise=51 td=$&use_at
+  meas tran use_stop when v(lop)=v(lon) rise=25 td=$&use_at
   if cal_start > 0 and cal_stop > cal_start and use_start > 0 and use_stop > use_start
-    let f_cal = 50/(cal_stop - cal_start)
-    let f_use = 50/(use_stop - use_start)
+    let f_cal = 24/(cal_stop - cal_start)
+    let f_use = 24/(use_stop - use_start)
     let f_ghz = f_use/1e9
     let f_cal_ghz = f_cal/1e9
     let shift = abs(f_use - f_cal)/1e6
@@ -149,16 +151,16 @@ foreach code 0 64 127
     let idd_max = max(idd_max, idd)
     let windows = windows + 1
   else
-    echo "error: the tank has no 50 periods in a window at code $code"
+    echo "error: the tank has no 24 periods in a window at code $code"
   end
 end
 
 let core_room = @n.xtailc.nsg13_lv_nmos[vds] - @n.xtailc.nsg13_lv_nmos[vdss]
 let buffer_room = @n.xdut.xbuf.xmt.nsg13_lv_nmos[vds] - @n.xdut.xbuf.xmt.nsg13_lv_nmos[vdss]
 let converter_room = @n.xdut.xconv.xm9.nsg13_lv_nmos[vds] - @n.xdut.xconv.xm9.nsg13_lv_nmos[vdss]
-meas tran core_low min core_room from=90n to=108n
-meas tran buffer_low min buffer_room from=90n to=108n
-meas tran converter_low min converter_room from=90n to=108n
+meas tran core_low min core_room from=66n to=76n
+meas tran buffer_low min buffer_room from=66n to=76n
+meas tran converter_low min converter_room from=66n to=76n
 let core_mv = 1e3*core_low
 let buffer_mv = 1e3*buffer_low
 let converter_mv = 1e3*converter_low

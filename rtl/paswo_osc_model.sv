@@ -25,7 +25,6 @@ module paswo_osc_model (
     real bit_cap_cal[0:6];
     real shift_at_0 [0:1];
     real shift_slope[0:1];
-    real startup_ns = 60.0;
 
     // -------------------------------------------------------------------------
     // Tank law
@@ -64,7 +63,7 @@ module paswo_osc_model (
         int              file;
         int              index;
         int              slot;
-        logic [21:0] seen;
+        logic [20:0]     seen;
         real             value;
 
         fixed_cap[0]   = 1.776939e-12;
@@ -99,7 +98,6 @@ module paswo_osc_model (
                     "shift_at_0_cal":  begin shift_at_0[1]      = value; slot = 18;         end
                     "shift_slope_use": begin shift_slope[0]     = value; slot = 19;         end
                     "shift_slope_cal": begin shift_slope[1]     = value; slot = 20;         end
-                    "startup_ns":      begin startup_ns         = value; slot = 21;         end
                     default: $fatal(1, "paswo_osc_model: unknown parameter %0s in %0s", name, path);
                 endcase
                 if (seen[slot]) $fatal(1, "paswo_osc_model: %0s given twice in %0s", name, path);
@@ -113,28 +111,26 @@ module paswo_osc_model (
     // -------------------------------------------------------------------------
     // RF/4 output
     // -------------------------------------------------------------------------
-    // DIV4 toggles every two tank periods of the calibration state, once the
-    // tank has started. The converter holds it low while DIV_EN is low, and
-    // the tank gives no edges while EN is low. A code change takes effect at
-    // the next edge, well inside the logic's settle.
+    // DIV4 toggles every two tank periods of the calibration state from the
+    // rising edge of EN. Start-up is not modelled, because the logic waits
+    // 200 ns before its first window and the tank is at 90% of its amplitude
+    // within 60 ns (startup bench, slow corner). The converter holds DIV4 low
+    // while DIV_EN is low, and the tank gives no edges while EN is low. A code
+    // change takes effect at the next edge, well inside the logic's settle.
     // The half period is worked out again only when the code changes.
-    realtime    enabled_at  = 0.0;
     realtime    half_period = 0.0;
     logic [7:0] period_code = 8'h80;
-
-    always @(posedge en) enabled_at = $realtime;
 
     initial begin
         div4 = 1'b0;
         #0;
         forever begin
-            if (!(en && div_en)) begin
+            // enables and code are unknown before reset, which counts as off
+            if (en !== 1'b1 || div_en !== 1'b1) begin
                 div4 = 1'b0;
                 @(en or div_en);
-            end else if ($realtime < enabled_at + startup_ns) begin
-                #(enabled_at + startup_ns - $realtime);
             end else begin
-                if (period_code != {1'b0, code}) begin
+                if (period_code !== {1'b0, code}) begin
                     period_code = {1'b0, code};
                     half_period = 2.0e9 / rf_hz(code, 1'b1);
                 end
