@@ -86,13 +86,14 @@ xflop   q qn div4 qn vdd vdd vss  sg13g2_dfrbp_1
 * ------------------------------------------------------------------------------
 * Run and table for the step judge
 * ------------------------------------------------------------------------------
-* The XSPICE bridges hold trtol at 1, so the local error sets most time points
-* below the 20 ps limit, and reltol 2e-3 with the KLU solver keeps the run
-* within its time. Trial frequencies read about 0.65% low against a 10 ps run
-* at reltol 1e-4. The judge compares the counter with the tank edges of this
+* The XSPICE bridges hold trtol at 1 (an explicit trtol=7 changes nothing),
+* so the local error sets most time points below the 20 ps limit. reltol 4e-3
+* with the KLU solver takes 22% fewer time points than 2e-3 on the first
+* 250 ns at typical and reads the tank 0.22% lower there, with the same
+* start-up time. The judge compares the counter with the tank edges of this
 * same run, so their agreement does not rest on the step, and a trial's
 * frequency moves by far more than the integration error between trials.
-.options method=trap reltol=2e-3 klu
+.options method=trap reltol=4e-3 klu
 
 .control
 set wr_singlescale

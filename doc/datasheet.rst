@@ -350,7 +350,7 @@ The tuning curve is the tank's impedance peak with the core biased, on the extra
 .. image:: tuning.png
    :alt: Frequency and code step against code at the three corners
 
-The table gives the impedance-peak frequencies of the ``ac`` bench and the transient frequencies of the ``tran`` bench at the ends of the range, from the CI run (extracted). The transient frequency lies within 0.6% of the peak, because large-signal operation moves the frequency a little away from the small-signal peak.
+The table gives the impedance-peak frequencies of the ``ac`` bench and the transient frequencies of the ``tran`` bench at the ends of the range, from the CI run (extracted). The transient frequency lies within 0.6% of the peak. Large-signal operation moves it a little away from the small-signal peak, and the transient bench's start-up kick and integrator error move it too (section 12), so the difference is not large-signal operation alone.
 
 .. list-table::
    :header-rows: 1
@@ -440,7 +440,7 @@ The model ``rtl/paswo_osc_model.sv`` reads like its equations.
     d(code) = d_0 + d_slope * code                       (transient, codes 16 and 112)
     f(code) = (1 - d(code)) / (2 pi sqrt(L C(code)))     (L = 2 nH)
 
-Each parameter has a value for the calibration state (DIV_EN high) and one for the use state (DIV_EN low). The ``model`` bench fits them at each corner. It runs ``ac`` at all 128 codes in both states, fits the fixed and per-bit capacitances by least squares, and takes d(code) from transients of the whole chain at codes 16 and 112, with the prescaler and converter running and then stopped. It then compares the model with transient frequency at codes 0, 64 and 127, which are never fitting codes, in both states. The model drives DIV4 as the converter does, at two tank periods a half cycle, and holds it low while DIV_EN is low.
+Each parameter has a value for the calibration state (DIV_EN high) and one for the use state (DIV_EN low). The ``model`` bench fits them at each corner. It runs ``ac`` at all 128 codes in both states, fits the fixed and per-bit capacitances by least squares, and takes d(code) from transients of the whole chain at codes 16 and 112, with the prescaler and converter running and then stopped. It then compares the model with transient frequency at codes 0, 64 and 127, which are never fitting codes, in both states. Every deck of the bench runs at the corner's supply, prints it, and the bench stops when it differs from the corner's. The model drives DIV4 as the converter does, at two tank periods a half cycle, from the rising edge of EN, and holds it low while DIV_EN is low. Start-up is not modelled, because the logic waits 200 ns before its first window (section 6).
 
 The fitted parameters of the calibration state are below, from the ``model`` bench of the CI run. Those of the use state differ by less than 0.01% in capacitance and 0.004 points in d. The bank fit column is the largest distance of the fitted tank frequency from the ``ac`` peak over the 128 codes.
 
@@ -625,7 +625,7 @@ The oscillator core (pair, tail mirror, bank and fixed capacitors) is drawn by `
 .. image:: osc_core_layout.png
    :alt: Layout of osc_core
 
-The search logic is placed and routed by the kit's stock OpenROAD flow (``flow/``) on the kit's standard cells at 40 MHz for clk and 680 MHz for div4. Its timing is judged one corner at a time with a 5% derate early and late.
+The search logic is placed and routed by the kit's stock OpenROAD flow (``flow/``) on the kit's standard cells at 40 MHz for clk and 750 MHz for div4, the prescaler's rated 3.0 GHz over four. Its timing is judged one corner at a time with a 5% derate early and late.
 
 The flow's figures come from the ``flow`` bench of the CI run. The report loads the routed design with one corner's cell library at a time and the flow's own parasitic extraction.
 
@@ -639,7 +639,7 @@ The flow's figures come from the ``flow`` bench of the CI run. The report loads 
    * - cells
      - 1,088 standard cells after the clock tree, before fill
    * - clocks
-     - clk 25 ns, div4 1.469 ns (RF/4 at 2.7213 GHz), div8 generated from div4; clk asynchronous to both
+     - clk 25 ns, div4 1.333 ns (RF/4 at 3.0 GHz) with 80 ps of setup and hold uncertainty on div4 and div8 for the converter's jitter, div8 generated from div4, clk asynchronous to both
    * - ports
      - 5 ns outside the block (20% of the clk period)
    * - setup slack, slow library (1.08 V, 125 C), 5% derate
@@ -698,9 +698,12 @@ Each leaf cell is an xschem schematic, drawn by ``make schematic-png``. The leve
 12. Open items
 ==============
 
-Every row of the specification is met in the CI run. The items below are not covered, and the open list ``signoff/pending`` holds the first.
+Every row of the specification is met in the CI run. The items below are not covered, and the open list ``signoff/pending`` holds the first five.
 
-- No bench compares the oscillator pair's gate and junction voltages with the kit's rating for sg13_lv devices, while the tank swings up to 1.35 V differential peak at code 0 (``startup`` at ff, 1.32 V and -40 C, ``make crossings``).
+- The bank's off-state switches and bias devices see more than the kit's 1.5 V for sg13_lv at code 0, up to 1.78 V at fast in a design review's check over every MOS, and the bias pull-up drains are forward biased by up to 0.46 V. No bench of the project measures device voltages yet.
+- The band is met with the extraction's devices at ``pre_layout=0``, which drops the kit's estimate of gate-to-contact and fringe capacitance that Magic does not extract. With ``pre_layout=1`` code 0 gives 2.5544 GHz at slow (``ac``), under the 2.58 GHz row, so the band is not yet shown at both bounds.
+- The pair's lower dummy row floats in the extraction.
+- ``tran``, ``codestep`` and the model bench's transient start the tank through 40 fF from EN and its inverse, which stay on the tank and the EN pin for the whole run, and their trapezoidal steps of 6 ps read the frequency about 0.08% low. The transient frequencies of sections 5 and 7 carry both effects.
 - The buffer, prescaler and converter are simulated from their schematics with estimated wire loads, because they are not drawn. Antenna and density rules were not run on the drawn core.
 - The drift figures of section 8 were run at typical process only, and the coil in every bench is a lumped model without temperature coefficient.
 - The flow times the logic at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, which are the ones the kit has, with one nominal parasitic extraction for both.

@@ -166,3 +166,68 @@ The model, the logic bench and the flow were checked while they were built, by r
      - moderate
      - Both stay within the 20-minute limit for one run on one core. The calibration sweep runs in Verilator, because Icarus took about 5 s for each event (failure record F30).
      - CI prints the sign-off wall time, and each run's time is in its log.
+
+5. Review of the drawn core and the model
+=========================================
+
+The drawn core, the model, the logic bench and the flow were reviewed after they landed, by reading the netlists, the layout script, the extraction and the benches and by running the project's benches unchanged or with one parameter moved. The table gives each case with its severity, its fix and what covers it. Five of the ten cases are repaired below. The other five change the core, its extraction or the transient benches, and they stand on the open list (``signoff/pending``) until the core is redrawn. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At code 0 the off-state bank nodes swing to 1.74 V while the off switch gates and the bias devices sit at 0 V. A check over every MOS gave up to 1.60, 1.78 and 1.76 V across a bank switch at typical, fast and ff with -40 C, against the kit's 1.5 V for sg13_lv, and up to 0.46 V of forward bias on the bias pull-up drains.
+     - serious
+     - Not repaired yet. The bank's off state is to be redesigned and a stress bench added.
+     - Open item ``device_stress``.
+   * - W2
+     - With the kit's ``pre_layout=1`` estimate on the same extraction, code 0 gives 2.5544 GHz (``ac``, slow) and 2.5439 GHz (``tran``, ff, 1.32 V, 85 C, wcs), under the 2.58 GHz row.
+     - serious
+     - Not repaired yet. The band is to be held at both parasitic bounds by project rows.
+     - Open item ``span_both_bounds``.
+   * - W3
+     - The pair's lower dummy row floats in the extraction. ``ac`` at slow under mismatch sample 13 stops on a singular matrix at that node.
+     - serious
+     - Not repaired yet. Every dummy is to be tied to its rail, and the build is to refuse such a net.
+     - Open item ``floating_dummy``.
+   * - W4
+     - The model bench fitted and judged slow and fast at 1.2 V, because the deck's own supply came after the corner's header.
+     - serious for the figures
+     - The corner's parameters follow the deck body, each deck prints its supply, and the bench refuses a mismatch (failure record F36).
+     - ``model.supply_ac_v`` and ``model.supply_tran_v`` at every corner, and ``tests/test_model_supply.py``, which runs ngspice on both orders.
+   * - W5
+     - The flow timed div4 at 1.469 ns, the typical band top over four, with no clock uncertainty.
+     - moderate
+     - div4 at 1.333 ns (3.0 GHz over four) with 80 ps of uncertainty on div4 and div8 (failure record F37).
+     - Rows ``setup_slack`` and ``hold_slack``.
+   * - W6
+     - Trapezoidal steps of 6 ps read a tank's frequency 0.084% low, and the datasheet put part of that difference down to large-signal operation.
+     - moderate
+     - Not repaired yet.
+     - Open item ``integrator_error``.
+   * - W7
+     - With DIV4 stopped just after the window opened, the next read passed the previous window's count.
+     - minor
+     - ``seen`` comes from a toggle flipped by the edge that restarts the counter (failure record F38).
+     - Logic bench cases with DIV4 stopped at the opening of window 3, at the 4-cycle and the 640-cycle window, row ``logic_bench``.
+   * - W8
+     - Sign-off took 1,976 s in a clean-clone run and about 215 core-minutes.
+     - minor
+     - The bit 3 fault is judged at typical alone through the project row ``calibration_tt``, and the transients of ``model``, ``tran`` and ``whole`` run shorter or with fewer time points (failure record F41).
+     - CI prints the wall time and the summed run time of sign-off.
+   * - W9
+     - ``tran``, ``codestep`` and ``model_tran`` start the tank through 40 fF from EN and its inverse for the whole run. Code 77 at typical reads 2.3491 GHz with them and 2.3547 GHz with a current pulse.
+     - serious for span_low
+     - Not repaired yet.
+     - Open item ``transient_kick``.
+   * - W10
+     - ``make`` on a fresh clone with an empty HOME stopped after 2 s, because ``whole`` did not build the layout.
+     - serious for users
+     - Every README command builds what it simulates (failure record F39).
+     - ``tests/test_readme_commands.py`` in CI, and ``make`` on a fresh clone with an empty HOME, which ran ``whole`` at typical with no wrong step.

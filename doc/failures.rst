@@ -167,6 +167,36 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - Sign-off gives each planted fault of a configuration an even share of the cores (two of eight for three faults), so the model bench of the bit 3 fault ran its three corners in two rounds of about 11 minutes.
      - The bank row fault moved to ``signoff/paswo_core.toml``, where it fails ``core_step_max`` from the same ``ac`` bench, so the bit 3 fault gets four cores, and the two configurations run side by side. The sign-off run of commit 01a5086 took 1,747 s, of which 510 s for the faults.
 
+   * - F36
+     - The model bench fitted and judged its slow and fast corners at 1.2 V. Its transient gave 2.61313 GHz at code 0 at slow, where ``tran`` at 1.08 V gave 2.6149 GHz, and model_agreement printed 0.079% against about 0.146% from the slow transient at 1.08 V.
+     - The bench wrote each deck with the corner's header first, and the deck's own ``.param vdd=1.2`` came later, so it won, because in ngspice the last ``.param`` of a name holds.
+     - The corner's ``.param`` lines follow the deck body, as sign-off places them after a plain deck. Each deck prints its supply as ``supply_v``, the bench stops when it differs from the corner's by 0.5 mV or more, and a test runs ngspice on both orders. The model's start-up delay, a fixed 60 ns from the slow corner, was dropped, because no corner's own figure fed it.
+
+   * - F37
+     - The flow timed div4 at 1.469 ns, exactly the typical band top over four, with no clock uncertainty. The crossing ss, 1.08 V, -40 C, bcs reaches 2.7434 GHz at code 0, and the prescaler is rated to 3.0 GHz.
+     - The clock period was taken from one sign-off run's fastest code rather than from the divider's rating.
+     - div4 is constrained at 1.333 ns (3.0 GHz over four) with 80 ps of setup and hold uncertainty on div4 and div8 for the converter's jitter. Only rising div4 edges clock the logic, so its duty cycle moves no timed edge. The routed logic keeps 0.256 ns of setup and 0.096 ns of hold slack with the 5% derate (flow run of commit 3f366b4).
+
+   * - F38
+     - With the 4-cycle window and DIV4 stopped just after the synchronised gate rose, the next read returned the previous window's count (28, and 4475 with the 640-cycle window) as a new one, and the search ended on code 120 instead of 112.
+     - The clk domain took a window as opened when the synchronised gate rose, one div8 period before the edge that restarts the counter. A divider that stops in that gap leaves the old total in the counter.
+     - A div8 toggle flips on the edge that restarts the counter and reaches clk through two flip-flops, and a window counts as seen only when the toggle differs from its value stored before the gate opened. The logic bench holds the case with both windows (4 failures on the earlier logic, 0 of 959 checks now).
+
+   * - F39
+     - ``make`` on a fresh clone with an empty HOME stopped after 2 s with "there is no file build/osc_core/osc_core.spice", and ``make crossings`` had the same gap.
+     - The ``whole`` and ``crossings`` targets depended on the netlists and the logic but not on the layout, which the configuration has simulated since the core was drawn. CI builds the layout through its sign-off target, so it never met the gap.
+     - Both targets depend on the layout, and ``make plots`` runs sign-off when its logs are missing. A test makes a dry run of every ``make`` command of the README in a copy of the tracked files and fails when a command simulates a built file that it does not build first.
+
+   * - F40
+     - With its start-up delay removed, the model held DIV4 at the code-0 frequency for every window of the logic bench (325 failures of 1,051 checks).
+     - Before reset the enables and the code are unknown, so the test ``!(en && div_en)`` was unknown and the model took the running branch with an unknown code. Comparing the held code with ``!=`` then stayed unknown, and the half period was never worked out again. The start-up wait had hidden this.
+     - The model treats any enable that is not 1 as off and compares the code with ``!==``.
+
+   * - F41
+     - Sign-off used about 215 core-minutes in a clean-clone run, about 110 minutes on a machine with two cores.
+     - The planted bit 3 fault ran the 10-minute model bench at all three corners, and the transients of ``model`` and ``tran`` ran 332 and 390 ns at 6 ps steps, which set their time because the step limit held almost every step (57,634 time points in 332 ns).
+     - The bit 3 fault is judged by the project row ``calibration_tt``, the calibration figure at typical alone, so its run simulates one corner. The model transient takes 16-period windows from 18 ns after each code change (228 ns), and ``tran`` 24-period windows (294 ns), with the settle of 60 ns after each code change kept. ``whole``, whose time points the local error sets, runs at reltol 4e-3, which took 22% fewer time points on its first 250 ns at typical. CI prints the summed CPU time of sign-off beside its wall time.
+
 2. Design points
 ================
 
