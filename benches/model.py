@@ -140,21 +140,39 @@ def fit_shift(fixed, bits, transient):
     return shift[low] - slope * low, slope
 
 
-def fit(peaks, transient):
-    """Model parameters of both states from ac peaks and transient frequencies."""
+def fit_banks(peaks):
+    """Fixed and per-bit capacitances of both states, with the bank fit's worst error."""
     parameters = {"inductance": INDUCTANCE}
     quality = {}
     for state in STATES:
         fixed, bits, worst = fit_bank({code: peaks[state, code] for code in range(CODES)})
         if fixed <= 0 or min(bits) <= 0:
             raise BenchError(f"{state}: the bank fit gives a capacitance of zero or less")
-        offset, slope = fit_shift(fixed, bits, {code: transient[state, code] for code in FIT_CODES})
         parameters[f"fixed_cap_{state}"] = fixed
         for bit in range(BITS):
             parameters[f"bit_cap_{state} {bit}"] = bits[bit]
+        quality[state] = worst
+    return parameters, quality
+
+
+def fit(peaks, transient):
+    """Model parameters of both states from ac peaks and transient frequencies."""
+    parameters, quality = fit_banks(peaks)
+    for state in STATES:
+        bits = [parameters[f"bit_cap_{state} {bit}"] for bit in range(BITS)]
+        offset, slope = fit_shift(parameters[f"fixed_cap_{state}"], bits,
+                                  {code: transient[state, code] for code in FIT_CODES})
         parameters[f"shift_at_0_{state}"] = offset
         parameters[f"shift_slope_{state}"] = slope
-        quality[state] = worst
+    return parameters, quality
+
+
+def fit_small_signal(peaks):
+    """Model parameters from the ac peaks alone, with no large-signal shift."""
+    parameters, quality = fit_banks(peaks)
+    for state in STATES:
+        parameters[f"shift_at_0_{state}"] = 0.0
+        parameters[f"shift_slope_{state}"] = 0.0
     return parameters, quality
 
 
@@ -217,7 +235,10 @@ def read_figure(text, name):
 # Bench
 # ------------------------------------------------------------------------------
 def main():
-    argparse.ArgumentParser(description=__doc__).parse_args()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bank-only", action="store_true",
+                        help="fit the bank from the ac peaks alone, with no transient, and run the calibration")
+    args = parser.parse_args()
 
     # signoff's start-up file loads the kit's OSDI models and holds ngspice
     # to one thread, so no .spiceinit is written here
@@ -236,30 +257,39 @@ def main():
         ac_text = run_deck(ROOT / "benches/model_ac.sp", folder, includes, params)
         supply_ac = read_supply(ac_text, "model_ac.sp", corner_vdd)
         peaks = read_table(ac_text, "peak", range(CODES))
-        tran_text = run_deck(ROOT / "benches/model_tran.sp", folder, includes, params)
-        supply_tran = read_supply(tran_text, "model_tran.sp", corner_vdd)
-        transient = read_table(tran_text, "tran", TRAN_CODES)
-        parameters, quality = fit(peaks, transient)
+        if args.bank_only:
+            parameters, quality = fit_small_signal(peaks)
+        else:
+            tran_text = run_deck(ROOT / "benches/model_tran.sp", folder, includes, params)
+            supply_tran = read_supply(tran_text, "model_tran.sp", corner_vdd)
+            transient = read_table(tran_text, "tran", TRAN_CODES)
+            parameters, quality = fit(peaks, transient)
         parameter_file = folder / "paswo_model.txt"
         write_parameters(parameters, parameter_file)
 
         text = run_calibration(folder, parameter_file)
-        model = {}
-        for match in re.finditer(r"^model (cal|use) (\d+) (\S+)\s*$", text, re.MULTILINE):
-            model[match.group(1), int(match.group(2))] = float(match.group(3))
-        error, worst_state, worst_code = agreement(model, transient)
         cal_error = read_figure(text, "cal_error_mhz")
+        if not args.bank_only:
+            model = {}
+            for match in re.finditer(r"^model (cal|use) (\d+) (\S+)\s*$", text, re.MULTILINE):
+                model[match.group(1), int(match.group(2))] = float(match.group(3))
+            error, worst_state, worst_code = agreement(model, transient)
     except (BenchError, OSError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
 
     # figures
     print(f"supply_ac_v = {supply_ac:.4f}")
-    print(f"supply_tran_v = {supply_tran:.4f}")
     for state in STATES:
         print(f"fixed_cap_{state}_ff = {parameters[f'fixed_cap_{state}'] * 1e15:.3f}")
         print(f"bit0_cap_{state}_ff = {parameters[f'bit_cap_{state} 0'] * 1e15:.4f}")
         print(f"bank_fit_{state}_pct = {quality[state] * 100:.4f}")
+    if args.bank_only:
+        print(f"cal_error_mhz = {cal_error:.4f}")
+        return 0
+
+    print(f"supply_tran_v = {supply_tran:.4f}")
+    for state in STATES:
         for code in TRAN_CODES:
             print(f"tran_{state}_code{code}_ghz = {transient[state, code] / 1e9:.6f}")
         for code in CHECK_CODES:

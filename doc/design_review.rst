@@ -219,7 +219,7 @@ The drawn core, the model, the logic bench and the flow were reviewed after they
    * - W8
      - Sign-off took 1,976 s in a clean-clone run and about 215 core-minutes.
      - minor
-     - The bit 3 fault is judged at typical alone through the project row ``calibration_tt``, and the transients of ``model``, ``tran`` and ``whole`` run shorter or with fewer time points (failure record F41).
+     - The bit 3 fault is judged through the project row ``calibration_bank``, the calibration sweep at typical with the model fitted from the ``ac`` peaks alone, and the transients of ``model``, ``tran`` and ``whole`` run shorter or with fewer time points (failure record F41).
      - CI prints the wall time and the summed run time of sign-off.
    * - W9
      - ``tran``, ``codestep`` and ``model_tran`` start the tank through 40 fF from EN and its inverse for the whole run. Code 77 at typical reads 2.3491 GHz with them and 2.3547 GHz with a current pulse.

@@ -150,3 +150,26 @@ def test_capacitance_inverts_tank_frequency():
     assert model.capacitance(model.tank_hz(FIXED, BITS, 37)) == pytest.approx(
         FIXED + BITS[0] + BITS[2] + BITS[5], rel=1e-12)
     assert math.isfinite(model.capacitance(2.4e9))
+
+
+# ------------------------------------------------------------------------------
+# Fit from the ac peaks alone
+# ------------------------------------------------------------------------------
+def test_small_signal_fit_has_every_parameter_and_no_shift():
+    peaks = {(state, code): model.tank_hz(FIXED, BITS, code) for state in model.STATES for code in range(128)}
+    parameters, quality = model.fit_small_signal(peaks)
+    full, _ = model.fit(peaks, {key: value * 0.995 for key, value in peaks.items()})
+    assert set(parameters) == set(full)
+    for state in model.STATES:
+        assert parameters[f"shift_at_0_{state}"] == 0.0
+        assert parameters[f"shift_slope_{state}"] == 0.0
+        assert parameters[f"bit_cap_{state} 3"] == pytest.approx(BITS[3], rel=1e-5)
+        assert quality[state] < 1e-9
+
+
+def test_small_signal_fit_sees_a_tripled_bit3_unit():
+    faulty = list(BITS)
+    faulty[3] = UNIT * 10
+    peaks = {(state, code): model.tank_hz(FIXED, faulty, code) for state in model.STATES for code in range(128)}
+    parameters, _ = model.fit_small_signal(peaks)
+    assert parameters["bit_cap_use 3"] / parameters["bit_cap_use 0"] == pytest.approx(10, rel=1e-4)

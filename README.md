@@ -58,7 +58,7 @@ The project holds rows of its own from the design reviews. Their figures come fr
 | tail_at_div_en: tail current change when DIV_EN rises with the tank running | at most 5% | 0.73 | 1.90 | 0.88 | extracted core |
 | codestep_periods: wrong DIV4 periods after the settle, code 63 to 64 and back | 0 | 0 | 0 | 0 | extracted core |
 
-Four planted faults run with every sign-off, each a patch applied to a copy. In `signoff/paswo.toml` one bit 3 unit with plates of three times the unit area must fail `calibration_tt`, the calibration row held at typical alone, through the model, and a nearer-code choice with its sign reversed must fail `logic_bench`. In `signoff/paswo_core.toml` a bit 5 bank row drawn and netlisted as bit 6 must fail `core_step_max`, and an unconnected bank switch in the layout must fail LVS. The CI run caught all four.
+Four planted faults run with every sign-off, each a patch applied to a copy. In `signoff/paswo.toml` one bit 3 unit with plates of three times the unit area must fail `calibration_bank` through the model (the calibration sweep at typical with the model fitted from the `ac` peaks alone, a two-minute bench where the full model bench takes eight), and a nearer-code choice with its sign reversed must fail `logic_bench`. In `signoff/paswo_core.toml` a bit 5 bank row drawn and netlisted as bit 6 must fail `core_step_max`, and an unconnected bank switch in the layout must fail LVS. The CI run caught all four.
 
 ![Frequency and code step against code](doc/tuning.png)
 
@@ -74,7 +74,7 @@ The commands below cover the project. They need the IHP SG13G2 kit under `PDK_RO
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem cell, builds the logic, and runs the whole circuit at the typical corner, printing each search step (trial code, count, decision) with the bench's own frequency for the window |
+| `make` | netlists every xschem cell, builds the logic and the drawn core's layout and extraction, and runs the whole circuit at the typical corner, printing each search step (trial code, count, decision) with the bench's own frequency for the window |
 | `make layout` | draws osc_core with Magic (`layout/osc_core.tcl`), writes its schematic for LVS and its merged extraction for the benches (`layout/extract.tcl`) |
 | `make schematic-png` | draws every leaf schematic into `doc/schematics/` as a PNG, with xschem under Xvfb (Debian package xvfb) |
 | `make crossings` | runs `ac`, `startup`, `prescaler` and `tran` once at each crossing of the ranges and rewrites `doc/crossings.rst`, failures too |
@@ -82,14 +82,14 @@ The commands below cover the project. They need the IHP SG13G2 kit under `PDK_RO
 | `make flow-png` | redraws `doc/paswo_cal_layout.png` from the last flow run |
 | `make model` | fits the real-number model at the typical corner and runs the calibration sweep through the search logic (`signoff sim` of the `model` bench) |
 | `make drift` | runs `tran` at typical process at -40 and 85 C and at 1.08 and 1.32 V, for the drift figures of the datasheet |
-| `make plots SOURCE="..."` | redraws `doc/tuning.png` and `doc/calibration.png` from the logs of a sign-off run (`RUN`, default `build/signoff/paswo/spec`), with SOURCE naming that run in each picture |
-| `make test` | runs the project's short tests (pytest and Icarus), then `signoff run` on each configuration in `signoff/` |
+| `make plots SOURCE="..."` | redraws `doc/tuning.png` and `doc/calibration.png` from the logs of a sign-off run (`RUN`, default `build/signoff/paswo/spec`, which it runs first when its logs are missing), with SOURCE naming that run in each picture |
+| `make test` | runs the project's short tests (pytest and Icarus), then `signoff run` on each configuration in `signoff/`, and prints the wall time and the summed run time of sign-off |
 
 In the CI run the sign-off runs took 1,747 s on 8 cores: 1,236 s for the rows of `signoff/paswo.toml` and 510 s for its two planted faults, while the drawn core's configuration ran beside them. The longest single runs were `whole` at 13.3, 13.2 and 12.3 minutes at slow, fast and typical, `tran` at 10.2 to 10.8 minutes, `model` at 10.3 to 10.7 minutes and `flow` at 7.9 minutes, each on one core while up to eight ran at once. Sign-off shares its cores evenly among the planted faults of a configuration, so the bank row fault is judged in the drawn core's configuration, which leaves the bit 3 fault four cores for the model bench's three corners.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds five items of the project's own, the cases of the review of the drawn core that wait for the core's redesign: device voltages above the kit's rating in the bank's off state, the band at both bounds of the extraction's parasitics, a floating dummy row, the start-up kick that the transient benches leave on the tank, and their integrator error.
 
-The model bench (`benches/model.py`) is a command bench that lists the blocks it simulates. At each corner it runs `benches/model_ac.sp` and `benches/model_tran.sp` on the corner's models and netlists from sign-off, fits the model's parameters, and runs the search logic against the model in Verilator (`benches/tb_model_calibration.sv`), because Icarus took about 5 s for each calibration event. The corner's parameters follow each deck's own, as sign-off places them after a plain deck, and each deck prints its supply, which the bench holds to the corner's. The logic bench (`tests/rtl/tb_paswo_cal_logic.sv`) runs in Icarus around the model's typical parameters.
+The model bench (`benches/model.py`) is a command bench that lists the blocks it simulates. At each corner it runs `benches/model_ac.sp` and `benches/model_tran.sp` on the corner's models and netlists from sign-off, fits the model's parameters, and runs the search logic against the model in Verilator (`benches/tb_model_calibration.sv`), because Icarus took about 5 s for each calibration event. The corner's parameters follow each deck's own, as sign-off places them after a plain deck, and each deck prints its supply, which the bench holds to the corner's. The bench `model_bank` runs the same script with `--bank-only`: it fits the model from the `ac` peaks alone, with no large-signal shift, and runs the same calibration sweep at typical in about two minutes, which is where the planted bank fault is judged. The logic bench (`tests/rtl/tb_paswo_cal_logic.sv`) runs in Icarus around the model's typical parameters.
 
 The benches simulate the drawn core from a Magic extraction of its own in which parallel fingers and bias devices are merged into one device with M, because Magic's netlist of single fingers holds 769 devices against about 165 in the schematic, which would have made the transient benches several times slower (an estimate from the device count, not a run). It is extracted from the same GDS that `signoff/paswo_core.toml` checks with DRC and LVS, and sign-off refuses it when it is not an extraction of the schematic (seen while the bank fault was built with the layout patched alone). The two extractions were compared once by running `ac` at typical on each, on the layout before its last retune, and gave the same figures (2.643 GHz at code 0 and 4.53 MHz for the largest step).
 
