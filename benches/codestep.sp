@@ -21,20 +21,20 @@ iref    vdrv    iref    100u
 * ------------------------------------------------------------------------------
 * Enables and code through kit buffers
 * ------------------------------------------------------------------------------
-* The tank starts at code 63 with DIV_EN low. At 100 ns DIV_EN rises with the
+* The tank starts at code 63 with DIV_EN low. At 80 ns DIV_EN rises with the
 * tank running and the code held, as at an event that starts while osc_on
-* keeps the oscillator on. Code 64 follows at 150 ns and code 63 again at
-* 325 ns. Every bit line moves at the same edge, as the search logic's code
+* keeps the oscillator on. Code 64 follows at 125 ns and code 63 again at
+* 275 ns. Every bit line moves at the same edge, as the search logic's code
 * register does.
 ven     en_s    0       pwl(0 0 2n 0 2.1n {vdd})
 ren     en_s    en_in   100
-vdiv    div_s   0       pwl(0 0 100n 0 100.1n {vdd})
+vdiv    div_s   0       pwl(0 0 80n 0 80.1n {vdd})
 rdiv    div_s   div_in  100
 xben    en      en_in   vdrv vss  sg13g2_buf_1
 xbdiv   div_en  div_in  vdrv vss  sg13g2_buf_1
 
-vlow    low_s   0       pwl(0 {vdd} 150n {vdd} 150.1n 0 325n 0 325.1n {vdd})
-vhigh   high_s  0       pwl(0 0 150n 0 150.1n {vdd} 325n {vdd} 325.1n 0)
+vlow    low_s   0       pwl(0 {vdd} 125n {vdd} 125.1n 0 275n 0 275.1n {vdd})
+vhigh   high_s  0       pwl(0 0 125n 0 125.1n {vdd} 275n {vdd} 275.1n 0)
 rcode0  low_s   c0_in   100
 rcode1  low_s   c1_in   100
 rcode2  low_s   c2_in   100
@@ -83,11 +83,11 @@ xflop   q qn div4 qn vdrv vdrv vss  sg13g2_dfrbp_1
 set wr_singlescale
 set wr_vecnames
 save v(lop) v(lon) v(div4) v(code0) v(code6) l.xdut.xcoil.l1#branch l.xdut.xcoil.l2#branch
-tran 5p 500n 0 20p
+tran 5p 425n 0 20p
 
 let tail = -(l.xdut.xcoil.l1#branch + l.xdut.xcoil.l2#branch)
 let settled = -1
-meas tran settled avg tail from=80n to=100n
+meas tran settled avg tail from=60n to=80n
 let dip_max = -1
 let pair = 0
 while pair < 40
@@ -95,8 +95,8 @@ while pair < 40
   let pair_stop = -1
   let first = 2*pair + 1
   let last = 2*pair + 3
-  meas tran pair_start when v(lop)=v(lon) rise=$&first td=100n
-  meas tran pair_stop when v(lop)=v(lon) rise=$&last td=100n
+  meas tran pair_start when v(lop)=v(lon) rise=$&first td=80n
+  meas tran pair_stop when v(lop)=v(lon) rise=$&last td=80n
   if pair_start > 0 and pair_stop > pair_start and settled > 0
     meas tran pair_avg avg tail from=$&pair_start to=$&pair_stop
     let dip = 100*abs(pair_avg - settled)/settled

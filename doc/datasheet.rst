@@ -19,7 +19,7 @@ At each wake event the search logic paswo_cal counts the divided oscillator agai
                                                                                       |
     CLK 40 MHz --> paswo_cal: static /2, counter, search --> CODE[6:0], EN, DIV_EN <--+
 
-Every figure in this datasheet names the run that made it and its view. "Extracted" means the oscillator core simulated from its own Magic extraction (capacitance only) with the buffer, prescaler and converter from their schematics with estimated wire loads. "Model" means the real-number model of section 7, fitted at the same corner. The CI run is the sign-off run of ``make test`` on a clean clone of commit 01a5086, in which every row was met and both configurations ended SIGNOFF PASS.
+Every figure in this datasheet names the run that made it and its view. "Extracted" means the oscillator core simulated from its own Magic extraction (capacitance only) with the buffer, prescaler and converter from their schematics with estimated wire loads. "Model" means the real-number model of section 7, fitted at the same corner. The CI run is the sign-off run of ``make test`` on a clean clone of commit c8c2ee3, in which every row was met and both configurations ended SIGNOFF PASS.
 
 2. Pins
 =======
@@ -211,19 +211,19 @@ The table gives every row of the specification with its worst figure at each cor
      - extracted
    * - calibration, distance from the target
      - at most 5 MHz
-     - 2.666
-     - 2.980
-     - 2.641
+     - 2.547
+     - 2.791
+     - 2.642
      - model
    * - model_agreement, model against transient
      - at most 0.2%
-     - 0.0529
-     - 0.0794
-     - 0.0551
+     - 0.0518
+     - 0.0926
+     - 0.0539
      - model, extracted
    * - logic_bench, failed checks
      - 0
-     - 0 of 885
+     - 0 of 959
      - 
      - 
      - RTL
@@ -235,13 +235,13 @@ The table gives every row of the specification with its worst figure at each cor
      - RTL
    * - setup_slack, slow library, 5% derate
      - at least 0 ns
-     - 0.522
+     - 0.256
      - 
      - 
      - routed logic
    * - hold_slack, fast library, 5% derate
      - at least 0 ns
-     - 0.098
+     - 0.096
      - 
      - 
      - routed logic
@@ -277,9 +277,9 @@ The project holds rows of its own from the design reviews. Their figures come fr
      - View
    * - div_en_shift, shift when DIV_EN falls
      - at most 0.5 MHz
-     - 0.078
-     - 0.065
-     - 0.056
+     - 0.074
+     - 0.063
+     - 0.051
      - extracted
    * - tail_headroom, lowest Vds - Vdsat
      - at least 50 mV
@@ -311,6 +311,12 @@ The project holds rows of its own from the design reviews. Their figures come fr
      - 0
      - 0
      - extracted
+   * - calibration_bank, calibration error, model fitted from ac alone
+     - at most 5 MHz
+     - 2.998
+     - 
+     - 
+     - model
 
 The drawn core has a configuration of its own, ``signoff/paswo_core.toml``, with DRC of the kit's KLayout deck, LVS against the schematic and one row.
 
@@ -456,23 +462,23 @@ The fitted parameters of the calibration state are below, from the ``model`` ben
    * - tt
      - 1776.8
      - 6.800
-     - 0.120%
+     - 0.121%
      - -0.194%
      - 0.039%
    * - slow
-     - 1861.6
-     - 7.698
-     - -0.107%
-     - -0.520%
-     - 0.043%
+     - 1862.0
+     - 7.684
+     - -0.174%
+     - -0.536%
+     - 0.044%
    * - fast
-     - 1692.4
-     - 5.919
-     - 0.434%
-     - 0.199%
-     - 0.036%
+     - 1691.6
+     - 5.928
+     - 0.489%
+     - 0.238%
+     - 0.035%
 
-The comparison with transient frequency in the use state gives the table below. The calibration state agrees as closely, and the largest difference of either state is the row ``model_agreement`` (0.053%, 0.079% and 0.055% at typical, slow and fast).
+The comparison with transient frequency in the use state gives the table below. The calibration state agrees as closely, and the largest difference of either state is the row ``model_agreement`` (0.052%, 0.093% and 0.054% at typical, slow and fast).
 
 .. list-table::
    :header-rows: 1
@@ -483,20 +489,20 @@ The comparison with transient frequency in the use state gives the table below. 
      - Code 127, transient / model (GHz)
      - Largest difference
    * - tt
-     - 2.66707 / 2.66656
-     - 2.39280 / 2.39406
-     - 2.19483 / 2.19467
-     - 0.053% (code 64)
+     - 2.66707 / 2.66655
+     - 2.39285 / 2.39409
+     - 2.19485 / 2.19472
+     - 0.052% (code 64)
    * - slow
-     - 2.61313 / 2.61107
-     - 2.32621 / 2.32708
-     - 2.12311 / 2.12338
-     - 0.079% (code 0)
+     - 2.61489 / 2.61247
+     - 2.32721 / 2.32825
+     - 2.12393 / 2.12424
+     - 0.093% (code 0)
    * - fast
-     - 2.72221 / 2.72371
-     - 2.46465 / 2.46539
-     - 2.27243 / 2.27218
-     - 0.055% (code 0)
+     - 2.72133 / 2.72276
+     - 2.46362 / 2.46431
+     - 2.27131 / 2.27110
+     - 0.052% (code 0)
 
 The calibration row runs paswo_cal against the model with the 640-cycle window. The targets lie every 1 MHz from the use-state frequency at code 0 down to that at code 127 of the corner, and on every 2 MHz channel from 2402 to 2480 MHz. The search counts the calibration-state frequency, and the error is the distance of the use-state frequency at the chosen code from the target.
 
@@ -515,21 +521,21 @@ The calibration row runs paswo_cal against the model with the 640-cycle window. 
    * - tt
      - 512
      - 2666 to 2195
-     - 2.666
-     - 2654
-     - 2
+     - 2.547
+     - 2664
+     - 0
    * - slow
      - 528
-     - 2611 to 2124
-     - 2.980
-     - 2572
-     - 7
+     - 2612 to 2125
+     - 2.791
+     - 2594
+     - 3
    * - fast
      - 491
-     - 2723 to 2273
-     - 2.641
-     - 2689
-     - 7
+     - 2722 to 2272
+     - 2.642
+     - 2688
+     - 8
 
 The error stays under half the largest step plus one count. The DIV_EN shift moves the use state by less than 0.1 MHz from the counted state, because only the buffer's gate-drain capacitance carries the divider's state to the tank.
 
@@ -643,9 +649,9 @@ The flow's figures come from the ``flow`` bench of the CI run. The report loads 
    * - ports
      - 5 ns outside the block (20% of the clk period)
    * - setup slack, slow library (1.08 V, 125 C), 5% derate
-     - 0.522 ns
+     - 0.256 ns
    * - hold slack, fast library (1.32 V, -40 C), 5% derate
-     - 0.098 ns
+     - 0.096 ns
    * - route and antenna violations
      - 0
 

@@ -16,7 +16,7 @@ PASWO is a 2.4 GHz event-calibrated LC oscillator for the uncertain-IF front end
 
 The full description of the IP, with its pins, sequences, curves, drift between events, layout and schematics, is the datasheet, `doc/datasheet.rst`.
 
-The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` on a clean clone of commit 01a5086 printed them (1,747 s on 8 cores, verdict SIGNOFF PASS for both configurations). That run is called the CI run below. The oscillator core (pair, tail, bank and fixed capacitor) is simulated from its extracted layout, capacitance only, and the buffer, prescaler and converter from their schematics with estimated wire loads, because they are not drawn. Sign-off reports such mixed runs as "on the schematic". Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` on a clean clone of commit c8c2ee3 printed them (`.ci/run` 1,556 s on 8 cores, verdict SIGNOFF PASS for both configurations). That run is called the CI run below. The oscillator core (pair, tail, bank and fixed capacitor) is simulated from its extracted layout, capacitance only, and the buffer, prescaler and converter from their schematics with estimated wire loads, because they are not drawn. Sign-off reports such mixed runs as "on the schematic". Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | View | State |
 |---|---|---|---|---|---|---|
@@ -31,12 +31,12 @@ The table gives every row of the specification with its worst figure at each cor
 | prescaler: wrong output periods at 3.0 GHz, 300 mV peak | 0 | | 0 (at 85 C) | | schematic | met |
 | supply_current: core, buffer, prescaler, converter | at most 11 mA | 9.784 | | | extracted core | met |
 | search_tt, search: wrong search steps, whole circuit with the logic co-simulated | 0 | 0 | 0 | 0 | extracted core | met |
-| calibration: distance of the calibrated frequency from its target across the band | at most 5 MHz | 2.666 | 2.980 | 2.641 | model | met |
-| model_agreement: model against transient frequency at codes 0, 64 and 127 | at most 0.2% | 0.053 | 0.079 | 0.055 | model and extracted core | met |
-| logic_bench: failed checks of the logic bench around the model | 0 | 0 of 885 | | | RTL | met |
+| calibration: distance of the calibrated frequency from its target across the band | at most 5 MHz | 2.547 | 2.791 | 2.642 | model | met |
+| model_agreement: model against transient frequency at codes 0, 64 and 127 | at most 0.2% | 0.052 | 0.093 | 0.054 | model and extracted core | met |
+| logic_bench: failed checks of the logic bench around the model | 0 | 0 of 959 | | | RTL | met |
 | logic_reset: outputs unknown after reset in Icarus | 0 | 0 | | | RTL | met |
-| setup_slack: worst setup slack at the slow cell library, 5% derate | at least 0 ns | 0.522 | | | routed logic | met |
-| hold_slack: worst hold slack at the fast cell library, 5% derate | at least 0 ns | 0.098 | | | routed logic | met |
+| setup_slack: worst setup slack at the slow cell library, 5% derate | at least 0 ns | 0.256 | | | routed logic | met |
+| hold_slack: worst hold slack at the fast cell library, 5% derate | at least 0 ns | 0.096 | | | routed logic | met |
 | derate: derate applied early and late | at least 5% | 5.0 | | | routed logic | met |
 | route_violations: detailed-route and antenna violations | 0 | 0 | | | routed logic | met |
 | phase_noise (stretch): at 1 MHz offset, estimate from .noise | at most -110 dBc/Hz | -124.9 | -126.0 | -124.3 | extracted core | met, gates nothing |
@@ -51,12 +51,13 @@ The project holds rows of its own from the design reviews. Their figures come fr
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| div_en_shift: frequency shift when DIV_EN falls, worst of codes 0, 64, 127 | at most 0.5 MHz | 0.078 | 0.065 | 0.056 | extracted core |
+| div_en_shift: frequency shift when DIV_EN falls, worst of codes 0, 64, 127 | at most 0.5 MHz | 0.074 | 0.063 | 0.051 | extracted core |
 | tail_headroom: lowest Vds - Vdsat of every tail and mirror device at code 0 | at least 50 mV | 183.4 | 98.3 | 277.2 | extracted core |
 | loop_gain: small-signal loop gain at code 127 | at least 2 | 3.077 | 2.906 | 3.275 | extracted core |
 | prescaler_low: wrong output periods at 1.95 GHz, 300 mV peak | 0 | 0 | 0 | 0 | schematic |
 | tail_at_div_en: tail current change when DIV_EN rises with the tank running | at most 5% | 0.73 | 1.90 | 0.88 | extracted core |
 | codestep_periods: wrong DIV4 periods after the settle, code 63 to 64 and back | 0 | 0 | 0 | 0 | extracted core |
+| calibration_bank: calibration error of the model fitted from the `ac` peaks alone, at typical | at most 5 MHz | 2.998 | | | model |
 
 Four planted faults run with every sign-off, each a patch applied to a copy. In `signoff/paswo.toml` one bit 3 unit with plates of three times the unit area must fail `calibration_bank` through the model (the calibration sweep at typical with the model fitted from the `ac` peaks alone, a two-minute bench where the full model bench takes eight), and a nearer-code choice with its sign reversed must fail `logic_bench`. In `signoff/paswo_core.toml` a bit 5 bank row drawn and netlisted as bit 6 must fail `core_step_max`, and an unconnected bank switch in the layout must fail LVS. The CI run caught all four.
 
