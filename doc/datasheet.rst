@@ -19,7 +19,7 @@ At each wake event the search logic paswo_cal counts the divided oscillator agai
                                                                                       |
     CLK 40 MHz --> paswo_cal: static /2, counter, search --> CODE[6:0], EN, DIV_EN <--+
 
-Every figure in this datasheet names the run that made it and its view. "Extracted" means the oscillator core simulated from its own Magic extraction (capacitance only) with the buffer, prescaler and converter from their schematics with estimated wire loads. "Model" means the real-number model of section 7, fitted at the same corner. The CI run is the sign-off run of ``make test`` on a clean clone of commit c8c2ee3, in which every row was met and both configurations ended SIGNOFF PASS.
+Every figure in this datasheet names the run that made it and its view. "Extracted" means the oscillator core simulated from its own Magic extraction (capacitance only) with the buffer, prescaler and converter from their schematics with estimated wire loads. "Model" means the real-number model of section 7, fitted at the same corner. The CI run is the sign-off run of ``make test`` on a clean clone of commit 3c7c556, in which every row was met and both configurations ended SIGNOFF PASS.
 
 2. Pins
 =======
@@ -211,13 +211,13 @@ The table gives every row of the specification with its worst figure at each cor
      - extracted
    * - calibration, distance from the target
      - at most 5 MHz
-     - 2.547
+     - 2.597
      - 2.791
-     - 2.642
+     - 2.662
      - model
    * - model_agreement, model against transient
      - at most 0.2%
-     - 0.0518
+     - 0.0526
      - 0.0926
      - 0.0539
      - model, extracted
@@ -279,7 +279,7 @@ The project holds rows of its own from the design reviews. Their figures come fr
      - at most 0.5 MHz
      - 0.074
      - 0.063
-     - 0.051
+     - 0.062
      - extracted
    * - tail_headroom, lowest Vds - Vdsat
      - at least 50 mV
@@ -301,9 +301,9 @@ The project holds rows of its own from the design reviews. Their figures come fr
      - schematic
    * - tail_at_div_en, tail change when DIV_EN rises
      - at most 5%
-     - 0.73
-     - 1.90
-     - 0.88
+     - 0.65
+     - 1.96
+     - 0.87
      - extracted
    * - codestep_periods, wrong DIV4 periods after the settle
      - 0
@@ -417,12 +417,12 @@ The swing and the supply current at each code come from the ``tran`` bench of th
      - 9.78
      - 9.76
    * - slow
-     - 467.2
+     - 466.9
      - 463.0
      - 455.8
-     - 8.51
-     - 8.59
-     - 8.54
+     - 8.50
+     - 8.60
+     - 8.55
    * - fast
      - 494.7
      - 477.1
@@ -478,7 +478,7 @@ The fitted parameters of the calibration state are below, from the ``model`` ben
      - 0.238%
      - 0.035%
 
-The comparison with transient frequency in the use state gives the table below. The calibration state agrees as closely, and the largest difference of either state is the row ``model_agreement`` (0.052%, 0.093% and 0.054% at typical, slow and fast).
+The comparison with transient frequency in the use state gives the table below. The calibration state agrees as closely, and the largest difference of either state is the row ``model_agreement`` (0.053%, 0.093% and 0.054% at typical, slow and fast).
 
 .. list-table::
    :header-rows: 1
@@ -489,20 +489,20 @@ The comparison with transient frequency in the use state gives the table below. 
      - Code 127, transient / model (GHz)
      - Largest difference
    * - tt
-     - 2.66707 / 2.66655
-     - 2.39285 / 2.39409
-     - 2.19485 / 2.19472
-     - 0.052% (code 64)
+     - 2.66707 / 2.66660
+     - 2.39285 / 2.39410
+     - 2.19485 / 2.19471
+     - 0.053% (code 64)
    * - slow
      - 2.61489 / 2.61247
      - 2.32721 / 2.32825
      - 2.12393 / 2.12424
      - 0.093% (code 0)
    * - fast
-     - 2.72133 / 2.72276
-     - 2.46362 / 2.46431
+     - 2.72132 / 2.72276
+     - 2.46366 / 2.46431
      - 2.27131 / 2.27110
-     - 0.052% (code 0)
+     - 0.053% (code 0)
 
 The calibration row runs paswo_cal against the model with the 640-cycle window. The targets lie every 1 MHz from the use-state frequency at code 0 down to that at code 127 of the corner, and on every 2 MHz channel from 2402 to 2480 MHz. The search counts the calibration-state frequency, and the error is the distance of the use-state frequency at the chosen code from the target.
 
@@ -521,7 +521,7 @@ The calibration row runs paswo_cal against the model with the 640-cycle window. 
    * - tt
      - 512
      - 2666 to 2195
-     - 2.547
+     - 2.597
      - 2664
      - 0
    * - slow
@@ -533,9 +533,9 @@ The calibration row runs paswo_cal against the model with the 640-cycle window. 
    * - fast
      - 491
      - 2722 to 2272
-     - 2.642
+     - 2.662
      - 2688
-     - 8
+     - 7
 
 The error stays under half the largest step plus one count. The DIV_EN shift moves the use state by less than 0.1 MHz from the counted state, because only the buffer's gate-drain capacitance carries the divider's state to the tank.
 

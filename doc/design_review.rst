@@ -200,12 +200,12 @@ The drawn core, the model, the logic bench and the flow were reviewed after they
      - The model bench fitted and judged slow and fast at 1.2 V, because the deck's own supply came after the corner's header.
      - serious for the figures
      - The corner's parameters follow the deck body, each deck prints its supply, and the bench refuses a mismatch (failure record F36).
-     - ``model.supply_ac_v`` and ``model.supply_tran_v`` at every corner, and ``tests/test_model_supply.py``, which runs ngspice on both orders.
+     - ``model.supply_ac_v`` and ``model.supply_tran_v`` at every corner (1.2000, 1.0800 and 1.3200 V at typical, slow and fast in the CI run of commit 3c7c556), and ``tests/test_model_supply.py``, which runs ngspice on both orders.
    * - W5
      - The flow timed div4 at 1.469 ns, the typical band top over four, with no clock uncertainty.
      - moderate
      - div4 at 1.333 ns (3.0 GHz over four) with 80 ps of uncertainty on div4 and div8 (failure record F37).
-     - Rows ``setup_slack`` and ``hold_slack``.
+     - Rows ``setup_slack`` and ``hold_slack`` (0.256 and 0.096 ns in the CI run).
    * - W6
      - Trapezoidal steps of 6 ps read a tank's frequency 0.084% low, and the datasheet put part of that difference down to large-signal operation.
      - moderate
@@ -215,12 +215,12 @@ The drawn core, the model, the logic bench and the flow were reviewed after they
      - With DIV4 stopped just after the window opened, the next read passed the previous window's count.
      - minor
      - ``seen`` comes from a toggle flipped by the edge that restarts the counter (failure record F38).
-     - Logic bench cases with DIV4 stopped at the opening of window 3, at the 4-cycle and the 640-cycle window, row ``logic_bench``.
+     - Logic bench cases with DIV4 stopped at the opening of window 3, at the 4-cycle and the 640-cycle window, row ``logic_bench`` (0 failures of 959 checks in the CI run).
    * - W8
      - Sign-off took 1,976 s in a clean-clone run and about 215 core-minutes.
      - minor
      - The bit 3 fault is judged through the project row ``calibration_bank``, the calibration sweep at typical with the model fitted from the ``ac`` peaks alone, and the transients of ``model``, ``tran`` and ``whole`` run shorter or with fewer time points (failure record F41).
-     - CI prints the wall time and the summed run time of sign-off.
+     - CI prints the wall time and the summed run time of sign-off (1,396 s and 156 core-minutes in the CI run, ``.ci/run`` 1,450 s).
    * - W9
      - ``tran``, ``codestep`` and ``model_tran`` start the tank through 40 fF from EN and its inverse for the whole run. Code 77 at typical reads 2.3491 GHz with them and 2.3547 GHz with a current pulse.
      - serious for span_low

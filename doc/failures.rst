@@ -195,7 +195,7 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
    * - F41
      - Sign-off used about 215 core-minutes in a clean-clone run, about 110 minutes on a machine with two cores.
      - The planted bit 3 fault ran the 10-minute model bench at all three corners, and the transients of ``model`` and ``tran`` ran 332 and 390 ns at 6 ps steps, which set their time because the step limit held almost every step (57,634 time points in 332 ns).
-     - The bit 3 fault is judged by the project row ``calibration_bank``: the same calibration sweep at typical, with the model fitted from the ``ac`` peaks alone, which runs in about two minutes. The project rows that use ``codestep`` come first, because sign-off queues its runs in the order of the rows. The model transient takes 16-period windows from 18 ns after each code change (228 ns), and ``tran`` 24-period windows (294 ns), with the settle of 60 ns after each code change kept. ``whole``, whose time points the local error sets, runs at reltol 4e-3, which took 22% fewer time points on its first 250 ns at typical, and ``codestep`` raises DIV_EN at 80 ns and ends at 425 ns, with 100 ns judged after each settle. A ``startup`` run cut from 175 to 135 ns read t90 1.5 ns shorter at slow, because its final amplitude was taken before the tank had settled, so ``startup`` keeps its 175 ns. CI prints the summed CPU time of sign-off beside its wall time.
+     - The bit 3 fault is judged by the project row ``calibration_bank``: the same calibration sweep at typical, with the model fitted from the ``ac`` peaks alone, which runs in about two minutes. The project rows that use ``codestep`` come first, because sign-off queues its runs in the order of the rows. The model transient takes 16-period windows from 18 ns after each code change (228 ns), and ``tran`` 24-period windows (294 ns), with the settle of 60 ns after each code change kept. ``whole``, whose time points the local error sets, runs at reltol 4e-3, which took 22% fewer time points on its first 250 ns at typical, and ``codestep`` raises DIV_EN at 80 ns and ends at 425 ns, with 100 ns judged after each settle. A ``startup`` run cut from 175 to 135 ns read t90 1.5 ns shorter at slow, because its final amplitude was taken before the tank had settled, so ``startup`` keeps its 175 ns. CI prints the summed CPU time of sign-off beside its wall time: 156 core-minutes and 1,396 s in the sign-off run of commit 3c7c556.
 
 2. Design points
 ================
@@ -214,4 +214,4 @@ The table gives the plan's design points that were missed once, or that no row c
      - The tail mirror gave 3.43 mA at slow instead of 4.0 mA, because its Vds (0.29 V) sat far below that of the reference diode (0.58 V) at L = 0.26 um. The 160 um pair and 5.5 mA tail give 2.47 at the ss_hot crossing and more elsewhere (``ac``, extracted core, ``make crossings``). Met, and held by the project row ``loop_gain``.
    * - D2
      - Gate and junction voltages of the pair within the kit's rating for sg13_lv devices.
-     - With the larger loop gain the tank swings 1.15 V differential peak at code 0 at slow and up to 1.35 V at ff with -40 C (``startup``, ``make crossings``), so each tank node peaks well above VDD. No bench compares the pair's Vgs and Vgd with the kit's rating, and sign-off does not check voltages across devices. It stays on the open list.
+     - With the larger loop gain the tank swings 1.15 V differential peak at code 0 at slow and up to 1.35 V at ff with -40 C (``startup``, ``make crossings``), so each tank node peaks well above VDD. No bench compares the pair's Vgs and Vgd with the kit's rating, and sign-off does not check voltages across devices. It stays on the open list as ``device_stress``, which the review of the drawn core widened to the bank's off-state switches and bias devices (design review, section 5, W1).

@@ -16,7 +16,7 @@ PASWO is a 2.4 GHz event-calibrated LC oscillator for the uncertain-IF front end
 
 The full description of the IP, with its pins, sequences, curves, drift between events, layout and schematics, is the datasheet, `doc/datasheet.rst`.
 
-The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` on a clean clone of commit c8c2ee3 printed them (`.ci/run` 1,556 s on 8 cores, verdict SIGNOFF PASS for both configurations). That run is called the CI run below. The oscillator core (pair, tail, bank and fixed capacitor) is simulated from its extracted layout, capacitance only, and the buffer, prescaler and converter from their schematics with estimated wire loads, because they are not drawn. Sign-off reports such mixed runs as "on the schematic". Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+The table gives every row of the specification with its worst figure at each corner, as the sign-off run of `make test` on a clean clone of commit 3c7c556 printed them (`.ci/run` 1,450 s on 8 cores, verdict SIGNOFF PASS for both configurations). That run is called the CI run below. The oscillator core (pair, tail, bank and fixed capacitor) is simulated from its extracted layout, capacitance only, and the buffer, prescaler and converter from their schematics with estimated wire loads, because they are not drawn. Sign-off reports such mixed runs as "on the schematic". Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | View | State |
 |---|---|---|---|---|---|---|
@@ -31,8 +31,8 @@ The table gives every row of the specification with its worst figure at each cor
 | prescaler: wrong output periods at 3.0 GHz, 300 mV peak | 0 | | 0 (at 85 C) | | schematic | met |
 | supply_current: core, buffer, prescaler, converter | at most 11 mA | 9.784 | | | extracted core | met |
 | search_tt, search: wrong search steps, whole circuit with the logic co-simulated | 0 | 0 | 0 | 0 | extracted core | met |
-| calibration: distance of the calibrated frequency from its target across the band | at most 5 MHz | 2.547 | 2.791 | 2.642 | model | met |
-| model_agreement: model against transient frequency at codes 0, 64 and 127 | at most 0.2% | 0.052 | 0.093 | 0.054 | model and extracted core | met |
+| calibration: distance of the calibrated frequency from its target across the band | at most 5 MHz | 2.597 | 2.791 | 2.662 | model | met |
+| model_agreement: model against transient frequency at codes 0, 64 and 127 | at most 0.2% | 0.053 | 0.093 | 0.054 | model and extracted core | met |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 of 959 | | | RTL | met |
 | logic_reset: outputs unknown after reset in Icarus | 0 | 0 | | | RTL | met |
 | setup_slack: worst setup slack at the slow cell library, 5% derate | at least 0 ns | 0.256 | | | routed logic | met |
@@ -51,11 +51,11 @@ The project holds rows of its own from the design reviews. Their figures come fr
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| div_en_shift: frequency shift when DIV_EN falls, worst of codes 0, 64, 127 | at most 0.5 MHz | 0.074 | 0.063 | 0.051 | extracted core |
+| div_en_shift: frequency shift when DIV_EN falls, worst of codes 0, 64, 127 | at most 0.5 MHz | 0.074 | 0.063 | 0.062 | extracted core |
 | tail_headroom: lowest Vds - Vdsat of every tail and mirror device at code 0 | at least 50 mV | 183.4 | 98.3 | 277.2 | extracted core |
 | loop_gain: small-signal loop gain at code 127 | at least 2 | 3.077 | 2.906 | 3.275 | extracted core |
 | prescaler_low: wrong output periods at 1.95 GHz, 300 mV peak | 0 | 0 | 0 | 0 | schematic |
-| tail_at_div_en: tail current change when DIV_EN rises with the tank running | at most 5% | 0.73 | 1.90 | 0.88 | extracted core |
+| tail_at_div_en: tail current change when DIV_EN rises with the tank running | at most 5% | 0.65 | 1.96 | 0.87 | extracted core |
 | codestep_periods: wrong DIV4 periods after the settle, code 63 to 64 and back | 0 | 0 | 0 | 0 | extracted core |
 | calibration_bank: calibration error of the model fitted from the `ac` peaks alone, at typical | at most 5 MHz | 2.998 | | | model |
 
@@ -86,7 +86,9 @@ The commands below cover the project. They need the IHP SG13G2 kit under `PDK_RO
 | `make plots SOURCE="..."` | redraws `doc/tuning.png` and `doc/calibration.png` from the logs of a sign-off run (`RUN`, default `build/signoff/paswo/spec`, which it runs first when its logs are missing), with SOURCE naming that run in each picture |
 | `make test` | runs the project's short tests (pytest and Icarus), then `signoff run` on each configuration in `signoff/`, and prints the wall time and the summed run time of sign-off |
 
-In the CI run the sign-off runs took 1,747 s on 8 cores: 1,236 s for the rows of `signoff/paswo.toml` and 510 s for its two planted faults, while the drawn core's configuration ran beside them. The longest single runs were `whole` at 13.3, 13.2 and 12.3 minutes at slow, fast and typical, `tran` at 10.2 to 10.8 minutes, `model` at 10.3 to 10.7 minutes and `flow` at 7.9 minutes, each on one core while up to eight ran at once. Sign-off shares its cores evenly among the planted faults of a configuration, so the bank row fault is judged in the drawn core's configuration, which leaves the bit 3 fault four cores for the model bench's three corners.
+In the CI run `.ci/run` took 1,450 s on 8 cores, of which sign-off took 1,396 s: 1,252 s for the rows of `signoff/paswo.toml` and 142 s for its two planted faults, while the drawn core's configuration ran beside them. Its runs used 156 core-minutes of CPU in all (about 140 for `signoff/paswo.toml` and 15 for `signoff/paswo_core.toml`, the user and system time of every process that sign-off started, which `make test` prints beside the wall time), so a machine with two cores needs about 80 minutes. The longest single runs were `whole` at 12.8, 11.9 and 11.6 minutes at slow, fast and typical, `tran` at 11.2 to 11.8 minutes, `model` at 7.9 to 10.0 minutes and `flow` at 8.9 minutes, each on one core while up to eight ran at once. Sign-off queues its runs in the order of the rows, the locked rows first, so the project's rows that use `codestep` stand first among its own. The planted bank fault is judged through the two-minute `model_bank` bench at typical, so the faults add little to the wall time.
+
+Two clean-clone runs of the same benches (commits c8c2ee3 and 3c7c556) gave transient frequencies that differ by up to 4e-6 relative, and so model figures that differ in their last digits (calibration at typical 2.547 and 2.597 MHz). The figures here are those of the later run.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds five items of the project's own, the cases of the review of the drawn core that wait for the core's redesign: device voltages above the kit's rating in the bank's off state, the band at both bounds of the extraction's parasitics, a floating dummy row, the start-up kick that the transient benches leave on the tank, and their integrator error.
 
