@@ -230,4 +230,4 @@ The drawn core, the model, the logic bench and the flow were reviewed after they
      - ``make`` on a fresh clone with an empty HOME stopped after 2 s, because ``whole`` did not build the layout.
      - serious for users
      - Every README command builds what it simulates (failure record F39).
-     - ``tests/test_readme_commands.py`` in CI, and ``make`` on a fresh clone with an empty HOME, which ran ``whole`` at typical with no wrong step.
+     - ``tests/test_readme_commands.py`` in CI, and ``make`` on a fresh clone of commit 3c7c556 with an empty HOME, which built the layout and ran ``whole`` at typical in 10.4 minutes with no wrong step.
