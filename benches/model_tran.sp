@@ -83,9 +83,10 @@ xflop   q qn div4 qn vdrv vdrv vss  sg13g2_dfrbp_1
 * Measures
 * ------------------------------------------------------------------------------
 * Each window holds 16 tank periods, four DIV4 periods, so the divider's
-* kickback on the tank averages out. The tank settles within about 10 ns of
-* a code change at slow, and the calibration window opens 18 ns after it,
-* the use window 3 ns after DIV_EN falls. The frequencies are printed as
+* kickback on the tank averages out. At slow, bit 6 switches about 8 ns after
+* its code edge and the tank settles about 10 ns later, so the calibration
+* window opens 18 ns after a code change and the use window 3 ns after DIV_EN
+* falls. The frequencies are printed as
 * tran_cal[CODE] and tran_use[CODE], and -1 marks a window without 16 periods.
 .control
 save v(lop) v(lon) v(sup)
@@ -126,7 +127,7 @@ end
 
 * supply of the run, which the model bench holds to the corner's
 let supply_avg = -1
-meas tran supply_avg avg v(sup) from=1n to=228n
+meas tran supply_avg avg v(sup)
 let supply_v = supply_avg
 print supply_v
 .endc
