@@ -169,7 +169,7 @@ CROSSINGS := ss_hot,ff_low_hot,ff_high_cold,ss_bcs,ff_wcs
 
 crossings: netlists rtl layout
 	@status=0; \
-	$(SIGNOFF) sim crossings/paswo_crossings.toml ac startup prescaler tran \
+	$(SIGNOFF) sim crossings/paswo_crossings.toml ac startup prescaler tran settle \
 	  --corner $(CROSSINGS) --samples 0 -j $$(nproc) --out build/crossings || status=$$?; \
 	$(PYTHON) tools/crossings_table.py --out doc/crossings.rst || status=1; \
 	exit $$status

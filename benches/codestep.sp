@@ -3,23 +3,14 @@ PASWO divider periods after the largest code step
 * codestep.sp : tail at DIV_EN and DIV4 periods after code steps
 * ==============================================================================
 
-.include ../spice/paswo.spice
-.include mixer_load.spice
+.include chain.spice
 
 .param vdd=1.2
+.param kick=40f
 .csparam supply={vdd}
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
-* ------------------------------------------------------------------------------
-vsup    sup     0       {vdd}
-rsup    sup     vdd     0.1
-vdrv    vdrv    0       {vdd}
-vss     vss     0       0
-iref    vdrv    iref    100u
-
-* ------------------------------------------------------------------------------
-* Enables and code through kit buffers
+* Enables and code
 * ------------------------------------------------------------------------------
 * The tank starts at code 63 with DIV_EN low. At 80 ns DIV_EN rises with the
 * tank running and the code held, as at an event that starts while osc_on
@@ -30,8 +21,6 @@ ven     en_s    0       pwl(0 0 2n 0 2.1n {vdd})
 ren     en_s    en_in   100
 vdiv    div_s   0       pwl(0 0 80n 0 80.1n {vdd})
 rdiv    div_s   div_in  100
-xben    en      en_in   vdrv vss  sg13g2_buf_1
-xbdiv   div_en  div_in  vdrv vss  sg13g2_buf_1
 
 vlow    low_s   0       pwl(0 {vdd} 125n {vdd} 125.1n 0 275n 0 275.1n {vdd})
 vhigh   high_s  0       pwl(0 0 125n 0 125.1n {vdd} 275n {vdd} 275.1n 0)
@@ -42,31 +31,6 @@ rcode3  low_s   c3_in   100
 rcode4  low_s   c4_in   100
 rcode5  low_s   c5_in   100
 rcode6  high_s  c6_in   100
-xb0     code0   c0_in   vdrv vss  sg13g2_buf_1
-xb1     code1   c1_in   vdrv vss  sg13g2_buf_1
-xb2     code2   c2_in   vdrv vss  sg13g2_buf_1
-xb3     code3   c3_in   vdrv vss  sg13g2_buf_1
-xb4     code4   c4_in   vdrv vss  sg13g2_buf_1
-xb5     code5   c5_in   vdrv vss  sg13g2_buf_1
-xb6     code6   c6_in   vdrv vss  sg13g2_buf_1
-
-* ------------------------------------------------------------------------------
-* Start-up kick
-* ------------------------------------------------------------------------------
-* A 40 fF kick from the EN edge starts the tank from about 20 mV, to shorten
-* the run. This bench judges no start-up figure.
-xinv    en_n    en_in   vdrv vss  sg13g2_inv_1
-ckickp  en      lop     40f
-ckickn  en_n    lon     40f
-
-* ------------------------------------------------------------------------------
-* PASWO and its loads
-* ------------------------------------------------------------------------------
-xdut    vdd vss iref en div_en code0 code1 code2 code3 code4 code5 code6 lop lon div4  paswo
-xmix    lop lon mixcm vss  mixer_load
-vmix    mix_s   0       0.4
-rmix    mix_s   mixcm   100
-xflop   q qn div4 qn vdrv vdrv vss  sg13g2_dfrbp_1
 
 * The judge counts tank edges inside each DIV4 period of this same run, so
 * the step limit only has to resolve each tank period, not its frequency.

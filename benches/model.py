@@ -18,6 +18,9 @@ from pathlib import Path
 
 import numpy as np
 
+from tran_figures import state_windows
+from whole_steps import BenchError as TableError, read_table as read_waveform
+
 ROOT = Path(__file__).resolve().parent.parent
 INDUCTANCE = 2.0e-9
 CODES = 128
@@ -89,6 +92,20 @@ def read_supply(text, deck, corner_vdd):
     if not abs(supply - corner_vdd) < 0.5e-3:
         raise BenchError(f"{deck} ran at {supply:.4f} V, the corner's supply is {corner_vdd:.4f} V")
     return supply
+
+
+def transient_table(path, codes, settles):
+    """Corrected window frequencies of model_tran.dat, keyed by state and code."""
+    try:
+        waveform = read_waveform(path, ("time", "diff", "enable", "divider", "code"))
+        windows = state_windows(waveform, codes, *settles)
+    except TableError as error:
+        raise BenchError(f"model_tran.dat: {error}") from None
+    table = {}
+    for code, start, cal, use in windows:
+        table["cal", code] = cal.corrected_hz
+        table["use", code] = use.corrected_hz
+    return table
 
 
 def read_table(text, tag, codes):
@@ -238,7 +255,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bank-only", action="store_true",
                         help="fit the bank from the ac peaks alone, with no transient, and run the calibration")
+    parser.add_argument("--enable-settle-ns", type=float, required=True,
+                        help="transient calibration window after EN (the tran bench's)")
+    parser.add_argument("--code-settle-ns", type=float, required=True,
+                        help="transient calibration window after a code change (the tran bench's)")
+    parser.add_argument("--use-settle-ns", type=float, required=True,
+                        help="transient use window after DIV_EN falls (the tran bench's)")
     args = parser.parse_args()
+    settles = (args.enable_settle_ns * 1e-9, args.code_settle_ns * 1e-9, args.use_settle_ns * 1e-9)
 
     # signoff's start-up file loads the kit's OSDI models and holds ngspice
     # to one thread, so no .spiceinit is written here
@@ -262,7 +286,7 @@ def main():
         else:
             tran_text = run_deck(ROOT / "benches/model_tran.sp", folder, includes, params)
             supply_tran = read_supply(tran_text, "model_tran.sp", corner_vdd)
-            transient = read_table(tran_text, "tran", TRAN_CODES)
+            transient = transient_table(folder / "model_tran.dat", TRAN_CODES, settles)
             parameters, quality = fit(peaks, transient)
         parameter_file = folder / "paswo_model.txt"
         write_parameters(parameters, parameter_file)

@@ -3,73 +3,36 @@ PASWO oscillator start-up from enable
 * startup.sp : enable to 90% amplitude at codes 0 and 127
 * ==============================================================================
 
-.include ../spice/wires/cml_buffer.spice
-.include ../spice/prescaler.spice
-.include ../spice/wires/cml2cmos.spice
-.include mixer_load.spice
+.include chain.spice
 
 .param vdd=1.2
+.param kick=2f
 .csparam supply={vdd}
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Enables and code
 * ------------------------------------------------------------------------------
-vdd    vdd    0      {vdd}
-vss    vss    0      0
-iref   vdd    iref   100u
+* EN rises at 5 ns with DIV_EN, as the search logic raises both at an event,
+* and the fixture's kick gives the idle tank about 1 mV differential at that
+* edge.
+ven     en_s    0       pulse(0 {vdd} 5n 100p 100p 1u 2u)
+ren     en_s    en_in   100
+rdiv    en_s    div_in  100
 
-* ------------------------------------------------------------------------------
-* Enable and start-up kick
-* ------------------------------------------------------------------------------
-* EN rises at 5 ns. The same edge drives 2 fF into LOP and the inverse edge
-* 2 fF into LON, so the idle tank gets about 1 mV differential at enable.
-ven    en_s   0      pulse(0 {vdd} 5n 100p 100p 1u 2u)
-ren    en_s   en     1k
-* DIV_EN rises with EN, as the search logic raises both at an event
-rdiv   en_s   div_en 1k
-vkickp kp_s   0      pulse(0 {vdd} 5n 100p 100p 1u 2u)
-vkickn kn_s   0      pulse({vdd} 0 5n 100p 100p 1u 2u)
-rkickp kp_s   kp     100
-rkickn kn_s   kn     100
-ckickp kp     lop    2f
-ckickn kn     lon    2f
-
-* ------------------------------------------------------------------------------
-* Code inputs
-* ------------------------------------------------------------------------------
-vcode0  c0  0  0
-vcode1  c1  0  0
-vcode2  c2  0  0
-vcode3  c3  0  0
-vcode4  c4  0  0
-vcode5  c5  0  0
-vcode6  c6  0  0
-rcode0  c0  code0  1k
-rcode1  c1  code1  1k
-rcode2  c2  code2  1k
-rcode3  c3  code3  1k
-rcode4  c4  code4  1k
-rcode5  c5  code5  1k
-rcode6  c6  code6  1k
-
-* ------------------------------------------------------------------------------
-* Tank, coil and loads
-* ------------------------------------------------------------------------------
-xcore   lop lon code0 code1 code2 code3 code4 code5 code6 en iref vdd vss  osc_core
-xcoil   lop lon vdd  coil
-
-xbuf    lop lon outp outn en iref vdd vss  cml_buffer
-xwbuf   lop lon outp outn en iref vss      cml_buffer_wires
-
-* divider chain, on, as while the search counts
-xdiv    outp outn d4p d4n div_en iref vdd vss  prescaler
-xconv   d4p d4n div4 div_en iref vdd vss       cml2cmos
-xwconv  d4p d4n div4 div_en iref vss           cml2cmos_wires
-
-* one mixer switch pair, held at 0.4 V
-xmix    lop lon mixcm vss  mixer_load
-vmix    mix_s  0      0.4
-rmix    mix_s  mixcm  100
+vcode0  c0      0       0
+vcode1  c1      0       0
+vcode2  c2      0       0
+vcode3  c3      0       0
+vcode4  c4      0       0
+vcode5  c5      0       0
+vcode6  c6      0       0
+rcode0  c0      c0_in   100
+rcode1  c1      c1_in   100
+rcode2  c2      c2_in   100
+rcode3  c3      c3_in   100
+rcode4  c4      c4_in   100
+rcode5  c5      c5_in   100
+rcode6  c6      c6_in   100
 
 * ------------------------------------------------------------------------------
 * Two transients

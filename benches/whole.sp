@@ -3,20 +3,11 @@ PASWO whole circuit with the search logic co-simulated
 * whole.sp : start-up and two search steps at transistor level
 * ==============================================================================
 
-.include ../spice/paswo.spice
-.include mixer_load.spice
+.include chain.spice
 
 .param vdd=1.2
+.param kick=2f
 .csparam half={vdd/2}
-
-* ------------------------------------------------------------------------------
-* Supplies and bias
-* ------------------------------------------------------------------------------
-vsup    sup     0       {vdd}
-rsup    sup     vdd     0.1
-vss     vss     0       0
-vbias   bias    0       {vdd}
-iref    bias    iref    100u
 
 * ------------------------------------------------------------------------------
 * Bench clock, reset and start
@@ -24,7 +15,7 @@ iref    bias    iref    100u
 * The clock passes through a kit buffer at transistor level to the logic.
 vclk    clk_s   0       pulse(0 {vdd} 5n 200p 200p 12.3n 25n)
 rclk    clk_s   clk_in  100
-xclk    clk_b   clk_in  vdd vss  sg13g2_buf_1
+xclk    clk_b   clk_in  vdrv vss  sg13g2_buf_1
 vrst    rst_s   0       pwl(0 0 3n 0 3.2n {vdd})
 rrst    rst_s   rst_a   100
 vstart  start_s 0       pwl(0 0 35n 0 35.2n {vdd} 65n {vdd} 65.2n 0)
@@ -46,42 +37,10 @@ acal    [clk rst_n start osc_on div4_d]
 .model  paswo_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/paswo_cal_whole.vvp"] delay=1p
 
 aout    [d6 d5 d4 d3 d2 d1 d0 osc_en div_en]
-+       [d6_a d5_a d4_a d3_a d2_a d1_a d0_a en_a div_en_a]  bridge_out
++       [c6_in c5_in c4_in c3_in c2_in c1_in c0_in en_in div_in]  bridge_out
 amon    [gate n12 n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0]
 +       [gate_a n12_a n11_a n10_a n9_a n8_a n7_a n6_a n5_a n4_a n3_a n2_a n1_a n0_a]  bridge_out
 .model  bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
-
-* ------------------------------------------------------------------------------
-* Kit buffers into the IP
-* ------------------------------------------------------------------------------
-xb0     code0   d0_a      vdd vss  sg13g2_buf_1
-xb1     code1   d1_a      vdd vss  sg13g2_buf_1
-xb2     code2   d2_a      vdd vss  sg13g2_buf_1
-xb3     code3   d3_a      vdd vss  sg13g2_buf_1
-xb4     code4   d4_a      vdd vss  sg13g2_buf_1
-xb5     code5   d5_a      vdd vss  sg13g2_buf_1
-xb6     code6   d6_a      vdd vss  sg13g2_buf_1
-xben    en      en_a      vdd vss  sg13g2_buf_1
-xbdiv   div_en  div_en_a  vdd vss  sg13g2_buf_1
-
-* ------------------------------------------------------------------------------
-* Start-up kick
-* ------------------------------------------------------------------------------
-* The rising EN edge drives 2 fF into LOP and its inverse 2 fF into LON, so
-* the idle tank gets about 1 mV differential at enable.
-xinv    en_n    en_a      vdd vss  sg13g2_inv_1
-ckickp  en      lop       2f
-ckickn  en_n    lon       2f
-
-* ------------------------------------------------------------------------------
-* PASWO and its loads
-* ------------------------------------------------------------------------------
-xdut    vdd vss iref en div_en code0 code1 code2 code3 code4 code5 code6 lop lon div4  paswo
-xmix    lop lon mixcm vss  mixer_load
-vmix    mix_s   0       0.4
-rmix    mix_s   mixcm   100
-* DIV4 clocks a kit flip-flop, as the static divide-by-2 of the logic does
-xflop   q qn div4 qn vdd vdd vss  sg13g2_dfrbp_1
 
 * ------------------------------------------------------------------------------
 * Run and table for the step judge
@@ -98,7 +57,7 @@ xflop   q qn div4 qn vdd vdd vss  sg13g2_dfrbp_1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(lop) v(lon) v(en) v(gate_a) v(d0_a) v(d1_a) v(d2_a) v(d3_a) v(d4_a) v(d5_a) v(d6_a)
+save v(lop) v(lon) v(en) v(gate_a) v(c0_in) v(c1_in) v(c2_in) v(c3_in) v(c4_in) v(c5_in) v(c6_in)
 + v(n0_a) v(n1_a) v(n2_a) v(n3_a) v(n4_a) v(n5_a) v(n6_a) v(n7_a) v(n8_a) v(n9_a) v(n10_a) v(n11_a) v(n12_a)
 tran 5p 680n 0 20p
 
@@ -109,8 +68,8 @@ let enable_ns = t_enable*1e9
 print enable_ns gate_ns
 
 let diff = v(lop) - v(lon)
-let code = (v(d0_a) gt half) + 2*(v(d1_a) gt half) + 4*(v(d2_a) gt half) + 8*(v(d3_a) gt half)
-+ + 16*(v(d4_a) gt half) + 32*(v(d5_a) gt half) + 64*(v(d6_a) gt half)
+let code = (v(c0_in) gt half) + 2*(v(c1_in) gt half) + 4*(v(c2_in) gt half) + 8*(v(c3_in) gt half)
++ + 16*(v(c4_in) gt half) + 32*(v(c5_in) gt half) + 64*(v(c6_in) gt half)
 let count = (v(n0_a) gt half) + 2*(v(n1_a) gt half) + 4*(v(n2_a) gt half) + 8*(v(n3_a) gt half)
 + + 16*(v(n4_a) gt half) + 32*(v(n5_a) gt half) + 64*(v(n6_a) gt half) + 128*(v(n7_a) gt half)
 + + 256*(v(n8_a) gt half) + 512*(v(n9_a) gt half) + 1024*(v(n10_a) gt half)

@@ -28,15 +28,31 @@ TOLERANCE   = 0.5e6
 REFERENCE_S = 300e-9
 PERIODS     = 20
 STEPS_S     = (3e-12, 6e-12)
+TO_63_S     = EN_S + 312e-9
+TO_64_S     = EN_S + 412e-9
+CODE63_HZ   = 2.40e9
+CODE64_HZ   = 2.39e9
+STEP_HZ     = 5e6
+STEP_TAU_S  = 8e-9
+STEP_REF_S  = 100e-9
 
 
-def synthetic(sign=1, tail_sign=1, end=EN_S + 320e-9, enable=None):
-    """A tank that starts at EN and approaches its final frequency and tail current exponentially."""
+def synthetic(sign=1, tail_sign=1, end=EN_S + 530e-9, enable=None):
+    """A tank that starts at EN and approaches its final frequency and tail current exponentially.
+
+    Code 63 follows at TO_63_S with a steady frequency, and code 64 at
+    TO_64_S, whose frequency approaches its own final value from the side
+    that sign gives.
+    """
     steps = np.random.default_rng(3).uniform(*STEPS_S, int(end / 4.4e-12))
     time = np.concatenate(([0.0], np.cumsum(steps)))
     time = time[time <= end]
     after = np.clip(time - EN_S, 0, None)
     frequency = FINAL_HZ + sign * DELTA_HZ * np.exp(-after / TAU_S)
+    frequency[time >= TO_63_S] = CODE63_HZ
+    stepped = time >= TO_64_S
+    frequency[stepped] = CODE64_HZ + sign * STEP_HZ * np.exp(-(time[stepped] - TO_64_S) / STEP_TAU_S)
+    code = 63.0 * (time >= TO_63_S) + 1.0 * (time >= TO_64_S)
 
     # Phase advanced as trapezoidal integration does, 2 atan(w h / 2) per step
     advance = 2 * np.arctan(math.pi * frequency[:-1] * np.diff(time)) * (time[:-1] >= EN_S)
@@ -45,7 +61,7 @@ def synthetic(sign=1, tail_sign=1, end=EN_S + 320e-9, enable=None):
     tail = TAIL_A + tail_sign * TAIL_DELTA * np.exp(-after / TAIL_TAU_S) + RIPPLE_A * np.sin(2 * phase)
     if enable is None:
         enable = np.clip((time - EN_S) / 100e-12 + 0.5, 0, 1)
-    return {"time": time, "diff": diff, "buffer_tail": tail, "enable": enable}
+    return {"time": time, "diff": diff, "buffer_tail": tail, "enable": enable, "code": code}
 
 
 def window_mean(sign, moment):
@@ -76,6 +92,10 @@ def test_settle_times_match_the_time_constants(sign, tail_sign):
     assert expected - 0.05e-9 <= settle.tail_settle_s <= expected + 1.5 * period
     assert settle.tail_a == pytest.approx(final, rel=1e-4)
 
+    half = PERIODS / CODE64_HZ / (2 * STEP_TAU_S)
+    expected = first_settled(STEP_HZ * math.sinh(half) / half, STEP_TAU_S, TOLERANCE, STEP_REF_S)
+    assert expected - 0.05e-9 <= settle.step_settle_s <= expected + 1.5 / CODE64_HZ
+
 
 def test_frequencies_are_the_window_means():
     settle = settle_figures.judge(synthetic())
@@ -99,8 +119,22 @@ def test_correction_is_the_largest_of_the_windows():
 # Records that cannot be judged
 # ------------------------------------------------------------------------------
 def test_record_ending_before_the_reference_fails():
+    table = synthetic()
+    table["code"][table["time"] >= EN_S + 290e-9] = 63
     with pytest.raises(BenchError):
-        settle_figures.judge(synthetic(end=EN_S + 302e-9))
+        settle_figures.judge(table)
+
+
+def test_record_ending_before_the_step_reference_fails():
+    with pytest.raises(BenchError):
+        settle_figures.judge(synthetic(end=TO_64_S + 90e-9))
+
+
+def test_missing_code_step_fails():
+    table = synthetic()
+    table["code"][table["time"] >= TO_64_S] = 63
+    with pytest.raises(BenchError):
+        settle_figures.judge(table)
 
 
 @pytest.mark.parametrize("level", [0.0, 1.0])
@@ -131,17 +165,19 @@ def test_main_prints_figures_and_writes_the_curve(tmp_path, capsys):
     assert settle_figures.main(["--table", str(tmp_path / "settle.dat")]) == 0
     printed = capsys.readouterr().out
     names = ("bias_settle_ns", "buffer_tail_settle_ns", "buffer_tail_ma", "f_settled_ghz", "f_at_20ns_ghz",
-             "f_at_50ns_ghz", "f_at_100ns_ghz", "integrator_correction_pct")
+             "f_at_50ns_ghz", "f_at_100ns_ghz", "integrator_correction_pct", "code_step_settle_ns",
+             "f_code64_ghz")
     figures = {name: float(re.search(rf"^{name} = (\S+)$", printed, re.M).group(1)) for name in names}
     assert figures["f_settled_ghz"] == pytest.approx(FINAL_HZ / 1e9, abs=1e-4)
     assert 150 < figures["bias_settle_ns"] < 200
+    assert figures["f_code64_ghz"] == pytest.approx(CODE64_HZ / 1e9, abs=1e-4)
 
     curve = np.loadtxt(tmp_path / "settle_curve.csv", delimiter=",", skiprows=1)
     assert curve.shape[1] == 2 and len(curve) > 700 and np.all(np.diff(curve[:, 0]) > 0)
 
 
 def test_garbled_and_missing_tables_fail(tmp_path, capsys):
-    (tmp_path / "garbled.dat").write_text("time diff buffer_tail enable\n1 2 x 4\n")
+    (tmp_path / "garbled.dat").write_text("time diff buffer_tail enable code\n1 2 x 4 0\n")
     for name in ("garbled.dat", "absent.dat"):
         assert settle_figures.main(["--table", str(tmp_path / name)]) == 1
         message = capsys.readouterr().err
