@@ -63,6 +63,9 @@ moves no charge on IREF} -390 540 0 0 0.2 0.2 {}
 T {M10: reference copy, 20 uA, a
 fifth of the IREF diode, gate
 never switched} -390 680 0 0 0.2 0.2 {}
+T {M24: replica of the oscillator
+tail switches, 25 uA/um, keeps
+the copy at 20 uA} -390 850 0 0 0.2 0.2 {}
 T {M20: PMOS diode,
 long for a close
 copy} -220 190 0 1 0.2 0.2 {}
@@ -77,7 +80,7 @@ T {M12: pulls the
 tail gate to VSS
 when disabled} 160 650 0 0 0.2 0.2 {}
 N -760 -480 560 -480 {}
-N -760 800 660 800 {}
+N -760 920 660 920 {}
 N -400 -360 -390 -360 {}
 N -390 -360 -390 -400 {}
 N -390 -400 -400 -400 {}
@@ -168,7 +171,7 @@ N 560 -390 560 -480 {}
 N 560 -130 560 110 {}
 N 560 -260 720 -260 {}
 N -320 110 660 110 {}
-N 660 110 660 800 {}
+N 660 110 660 920 {}
 N -720 -480 -720 170 {}
 N -720 170 0 170 {}
 N -600 300 -590 300 {}
@@ -184,13 +187,12 @@ N -660 500 -640 500 {}
 N -760 390 -660 390 {}
 N -600 330 -600 470 {}
 N -600 270 -600 170 {}
-N -600 530 -600 800 {}
+N -600 530 -600 920 {}
 N -400 300 -390 300 {}
 N -390 300 -390 260 {}
 N -390 260 -400 260 {}
 N -400 640 -390 640 {}
-N -390 640 -390 680 {}
-N -390 680 -400 680 {}
+N -390 640 -390 610 {}
 N -400 500 -390 500 {}
 N -390 500 -390 470 {}
 N -440 300 -460 300 {}
@@ -202,7 +204,6 @@ N -400 270 -400 170 {}
 N -400 330 -400 470 {}
 N -400 530 -400 610 {}
 N -760 640 -440 640 {}
-N -400 670 -400 800 {}
 N -200 300 -210 300 {}
 N -210 300 -210 260 {}
 N -210 260 -200 260 {}
@@ -224,13 +225,13 @@ N -20 520 -20 570 {}
 N -60 600 -80 600 {}
 N -80 600 -80 540 {}
 N -80 540 -20 540 {}
-N -20 630 -20 800 {}
+N -20 630 -20 920 {}
 N 160 600 170 600 {}
 N 170 600 170 640 {}
 N 170 640 160 640 {}
 N -20 520 160 520 {}
 N 160 520 160 570 {}
-N 160 630 160 800 {}
+N 160 630 160 920 {}
 N 160 520 240 520 {}
 N 240 520 240 20 {}
 N 240 20 -280 20 {}
@@ -243,13 +244,18 @@ N 100 600 120 600 {}
 N 100 740 200 740 {}
 N 200 740 200 -160 {}
 N 200 -160 240 -160 {}
+N -400 810 -390 810 {}
+N -390 810 -390 780 {}
+N -440 810 -470 810 {}
+N -400 840 -400 920 {}
+N -400 670 -400 780 {}
 C {devices/ipin.sym} -760 -160 0 0 {name=p100 lab=INP}
 C {devices/ipin.sym} -760 -60 0 0 {name=p101 lab=INN}
 C {devices/opin.sym} 720 -260 0 0 {name=p102 lab=OUT}
 C {devices/ipin.sym} -760 390 0 0 {name=p103 lab=DIV_EN}
 C {devices/iopin.sym} -760 640 0 1 {name=p104 lab=IREF}
 C {devices/iopin.sym} -760 -480 0 1 {name=p105 lab=VDD}
-C {devices/iopin.sym} -760 800 0 1 {name=p106 lab=VSS}
+C {devices/iopin.sym} -760 920 0 1 {name=p106 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 -160 0 0 {name=M1
 l=0.13u
 w=8u
@@ -437,3 +443,14 @@ spiceprefix=X
 C {devices/lab_pin.sym} -390 -205 0 1 {name=s1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -210 -205 0 0 {name=s2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -390 470 0 1 {name=s3 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 810 0 0 {name=M24
+l=0.13u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -390 610 0 1 {name=s4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -390 780 0 1 {name=s5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -470 810 0 0 {name=s6 sig_type=std_logic lab=VDD}

@@ -43,6 +43,8 @@ drain so that DIV_EN moves
 no charge on IREF} -690 600 0 0 0.2 0.2 {}
 T {reference copy, 20 uA, a fifth of the
 IREF diode, gate never switched} -690 740 0 0 0.2 0.2 {}
+T {replica of the oscillator tail switches,
+25 uA/um, keeps the copy at 20 uA} -690 890 0 0 0.2 0.2 {}
 T {PMOS diode,
 long for a
 close copy} -540 330 0 1 0.2 0.2 {}
@@ -72,7 +74,7 @@ the latch draws no charge from the reference of the oscillator tail.} -1080 -500
 T {MS unbalances the latch while DIV_EN is low, so every divider leaves the balanced point in the
 same phase. ENS stays high until the tails are biased, then MSN drains it and MS turns off.} -1080 -390 0 0 0.2 0.2 {}
 N -1080 -540 320 -540 {}
-N -1080 800 580 800 {}
+N -1080 950 580 950 {}
 N -380 -460 -380 -540 {}
 N 320 -460 320 -540 {}
 N -380 -400 -380 -340 {}
@@ -131,7 +133,7 @@ N 410 -80 400 -80 {}
 N 400 -150 400 -340 {}
 N 400 -90 400 220 {}
 N -260 220 580 220 {}
-N 580 220 580 800 {}
+N 580 220 580 950 {}
 N -1040 -540 -1040 300 {}
 N -1040 300 60 300 {}
 N -920 400 -910 400 {}
@@ -147,13 +149,12 @@ N -980 580 -960 580 {}
 N -1080 470 -980 470 {}
 N -920 430 -920 550 {}
 N -920 370 -920 300 {}
-N -920 610 -920 800 {}
+N -920 610 -920 950 {}
 N -700 400 -690 400 {}
 N -690 400 -690 360 {}
 N -690 360 -700 360 {}
 N -700 700 -690 700 {}
-N -690 700 -690 740 {}
-N -690 740 -700 740 {}
+N -690 700 -690 670 {}
 N -700 560 -690 560 {}
 N -690 560 -690 530 {}
 N -740 400 -760 400 {}
@@ -165,7 +166,6 @@ N -700 370 -700 300 {}
 N -700 430 -700 530 {}
 N -700 590 -700 670 {}
 N -1080 700 -740 700 {}
-N -700 730 -700 800 {}
 N -500 400 -510 400 {}
 N -510 400 -510 360 {}
 N -510 360 -500 360 {}
@@ -187,11 +187,11 @@ N -320 580 -320 630 {}
 N -360 660 -380 660 {}
 N -380 660 -380 600 {}
 N -380 600 -320 600 {}
-N -320 690 -320 800 {}
+N -320 690 -320 950 {}
 N -160 660 -150 660 {}
 N -150 660 -150 700 {}
 N -150 700 -160 700 {}
-N -160 690 -160 800 {}
+N -160 690 -160 950 {}
 N -320 580 -160 580 {}
 N -160 580 -160 630 {}
 N -920 550 -920 500 {}
@@ -208,10 +208,10 @@ N 50 620 50 660 {}
 N 50 660 40 660 {}
 N 40 370 40 300 {}
 N 40 430 40 590 {}
-N 40 650 40 800 {}
+N 40 650 40 950 {}
 N 40 520 160 520 {}
 N 160 520 160 600 {}
-N 160 660 160 800 {}
+N 160 660 160 950 {}
 N -760 470 -40 470 {}
 N -40 470 -40 400 {}
 N -40 400 0 400 {}
@@ -223,6 +223,11 @@ N 10 160 -380 160 {}
 N 160 520 340 520 {}
 N 340 520 340 -120 {}
 N 340 -120 360 -120 {}
+N -700 850 -690 850 {}
+N -690 850 -690 820 {}
+N -740 850 -770 850 {}
+N -700 880 -700 950 {}
+N -700 730 -700 820 {}
 C {devices/ipin.sym} -1080 -160 0 0 {name=p0 lab=D}
 C {devices/ipin.sym} -1080 -60 0 0 {name=p1 lab=DB}
 C {devices/ipin.sym} -1080 0 0 0 {name=p2 lab=CK}
@@ -232,7 +237,7 @@ C {devices/opin.sym} 540 -340 0 0 {name=p5 lab=QB}
 C {devices/ipin.sym} -1080 470 0 0 {name=p6 lab=DIV_EN}
 C {devices/iopin.sym} -1080 700 0 1 {name=p7 lab=IREF}
 C {devices/iopin.sym} -1080 -540 0 1 {name=p8 lab=VDD}
-C {devices/iopin.sym} -1080 800 0 1 {name=p9 lab=VSS}
+C {devices/iopin.sym} -1080 950 0 1 {name=p9 lab=VSS}
 C {sg13g2_pr/rppd.sym} 320 -430 0 0 {name=R1
 w=1e-6
 l=7e-6
@@ -414,3 +419,13 @@ C {devices/lab_pin.sym} -190 -205 0 0 {name=s2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -10 -205 0 0 {name=s3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 210 -205 0 1 {name=s4 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -690 530 0 1 {name=s5 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 850 0 0 {name=MRR
+l=0.13u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} -690 670 0 1 {name=s6 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -690 820 0 1 {name=s7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -770 850 0 0 {name=s8 sig_type=std_logic lab=VDD}
