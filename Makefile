@@ -102,14 +102,19 @@ build/pex/osc_core.spice: build/layout/osc_core.gds layout/extract.tcl
 # 0123abc", and RUN is its spec folder.
 RUN ?= build/signoff/paswo/spec
 
-PLOT_LOGS := $(foreach corner,tt slow fast,$(RUN)/ac/$(corner)/run.log $(RUN)/model/$(corner)/calibration.log)
+PLOT_LOGS := $(foreach corner,tt slow fast,$(RUN)/ac/$(corner)/run.log $(RUN)/model/$(corner)/calibration.log \
+               $(RUN)/settle/$(corner)/settle_curve.csv)
 
+# The plot scripts need matplotlib, which CI does not install.
 plots: $(PLOT_LOGS)
 	@test -n "$(SOURCE)" || { echo "error: set SOURCE to the run that made $(RUN)" >&2; exit 1; }
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || { echo "error: make plots needs matplotlib (pip install matplotlib)" >&2; exit 1; }
 	$(PYTHON) tools/plot_tuning.py --source "$(SOURCE)" -o doc/tuning.png \
 	  $(foreach corner,tt slow fast,$(corner)=$(RUN)/ac/$(corner)/run.log)
 	$(PYTHON) tools/plot_calibration.py --source "$(SOURCE)" -o doc/calibration.png \
 	  $(foreach corner,tt slow fast,$(corner)=$(RUN)/model/$(corner)/calibration.log)
+	$(PYTHON) tools/plot_settle.py --source "$(SOURCE)" -o doc/settle.png \
+	  $(foreach corner,tt slow fast,$(corner)=$(RUN)/settle/$(corner)/settle_curve.csv)
 
 # A fresh clone has no run to plot, so the logs come from a sign-off run,
 # which also writes the default RUN. Another RUN must exist already.
