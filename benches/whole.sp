@@ -32,11 +32,11 @@ abin    [clk_b rst_a start_a on_a div4] [clk rst_n start osc_on div4_d]  bridge_
 .model  bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 
 acal    [clk rst_n start osc_on div4_d]
-+       [d6 d5 d4 d3 d2 d1 d0 osc_en div_en busy done
++       [d6 d5 d4 d3 d2 d1 d0 osc_en_d div_en_d busy done
 +        n12 n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 gate]  paswo_cal
 .model  paswo_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/paswo_cal_whole.vvp"] delay=1p
 
-aout    [d6 d5 d4 d3 d2 d1 d0 osc_en div_en]
+aout    [d6 d5 d4 d3 d2 d1 d0 osc_en_d div_en_d]
 +       [c6_in c5_in c4_in c3_in c2_in c1_in c0_in en_in div_in]  bridge_out
 amon    [gate n12 n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0]
 +       [gate_a n12_a n11_a n10_a n9_a n8_a n7_a n6_a n5_a n4_a n3_a n2_a n1_a n0_a]  bridge_out
