@@ -86,14 +86,16 @@ build/layout/osc_core.gds: layout/osc_core.tcl
 pex: build/pex/osc_core.spice
 
 # The kit's MOS models add estimated fringe and overlap capacitance unless
-# pre_layout=0, which Magic leaves out of its netlist. The tail and its gate
-# take their schematic names, because the benches probe them.
+# pre_layout=0, which Magic leaves out of its netlist. The tail and the tail
+# source take their schematic names, because the benches probe them. Magic
+# writes the tail cell's nets as tail_0.NAME, or as tail_0/NAME while the cell
+# holds no label, so the patterns take both.
 build/pex/osc_core.spice: build/layout/osc_core.gds layout/extract.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1
 	sed -i -E -e '/^X.* sg13_lv_(n|p)mos /s/$$/ pre_layout=0/' \
-	  -e 's# tail_0/tail3\.S1 # TAIL #g; s# tail_0/tail3\.G # xtail.bias #g' $@
+	  -e 's# tail_0[./]tail3\.S1 # TAIL #g; s# tail_0[./]SOURCE # xtail.source #g' $@
 	@grep -q '^\.subckt osc_core LOP LON CODE0' $@ || { echo "error: magic wrote no osc_core netlist in port order" >&2; exit 1; }
-	@grep -q ' xtail\.bias ' $@ && grep -q ' TAIL ' $@ || { echo "error: the extracted core lacks its tail nets" >&2; exit 1; }
+	@grep -q ' xtail\.source ' $@ && grep -q ' TAIL ' $@ || { echo "error: the extracted core lacks its tail nets" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Datasheet curves from a sign-off run

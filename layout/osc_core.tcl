@@ -25,12 +25,15 @@ set tail_l       0.26   ;# same L as the reference for the ratio
 set ref_w        5.0    ;# reference diode, 100 uA at 20 uA/um
 set ref_nf       1
 set ref_l        0.26
-set enable_l     0.13   ;# enable switches and inverter, all minimum L
-set pass_n_w     2.0    ;# tail gate switch, settles the tail gate in ns
-set pass_p_w     4.0    ;# tail gate switch, PMOS half
-set off_w        1.0    ;# holds the tail gate at VSS when off
-set inverter_p_w 1.0    ;# enable inverter
-set inverter_n_w 0.5    ;# enable inverter
+set footer_w     220.0  ;# tail switch in the tail source, 55 fingers of the replica
+set footer_nf    55
+set footer_l     0.13
+set replica_w    4.0    ;# always-on copy of one switch finger, keeps the ratio
+set enable_l     0.13   ;# inverters, all minimum L
+set inverter_p_w 1.0    ;# enable inverter, keeps the EN pin light
+set inverter_n_w 0.5
+set driver_p_w   8.0    ;# switch driver, 0.6 pF of switch gate in under 1 ns
+set driver_n_w   4.0
 
 # ------------------------------------------------------------------------------
 # Output
@@ -615,16 +618,22 @@ proc draw_pair {} {
 }
 
 # ------------------------------------------------------------------------------
-# Tail mirror, enable switches and tail cap
+# Tail mirror, tail switch, enable inverters and tail cap
 # ------------------------------------------------------------------------------
-# The output device is split in two halves about the reference diode, with a
-# dummy at each end of the row. Sources meet on a Metal2 bar to VSS, drains on
-# Metal3 bars that rise to a Metal4 TAIL bar above the row. The enable
-# switches sit in a row below, under Metal3 buses for IREF, BIAS, ENB and EN.
-# The tail cap sits to the left, its top plate to TAIL, its bottom to VSS.
+# The mirror row holds MTAIL in two halves about the reference diode MREF, and
+# the switch row below it holds MSW in two halves about the replica MREP, which
+# sits under MREF. Both rows end in a dummy at each side. Mirror drains meet on
+# Metal3 bars that rise to a Metal4 TAIL bar above the rows, and every mirror
+# gate is on IREF. Each half's mirror sources and switch drains share a Metal2
+# sheet (SOURCE), and the switch sources share a Metal2 sheet over the VSS
+# rail, which leaves the block on a strap 6 um wide for the 5.5 mA tail
+# current. The enable inverter and the switch driver sit in a row at the
+# bottom, under Metal3 buses for ENL, ENB and EN. The tail cap sits to the
+# left, its top plate to TAIL, its bottom to VSS.
 proc draw_tail {} {
-    global tail_w tail_nf tail_l ref_w ref_nf ref_l tail_cap tail_anchor
-    global enable_l pass_n_w pass_p_w off_w inverter_p_w inverter_n_w
+    global tail_w tail_nf tail_l ref_w ref_nf ref_l tail_anchor
+    global footer_w footer_nf footer_l replica_w
+    global enable_l inverter_p_w inverter_n_w driver_p_w driver_n_w
     load tail
     set w [expr {$tail_w / $tail_nf}]
     set l $tail_l
@@ -636,7 +645,7 @@ proc draw_tail {} {
     set mid [expr {($s1 + $s2) / 2}]
     set gap 0.6
 
-    # row of dummy, half A, reference, half B, dummy
+    # mirror row: dummy, half A, reference, half B, dummy
     set parts [list [list dummy 1 $w $l] [list a $na $w $l] [list ref $ref_nf [expr {$ref_w / $ref_nf}] $ref_l] \
                     [list b $nb $w $l] [list dummy 1 $w $l]]
     set width [expr {-$gap}]
@@ -656,28 +665,32 @@ proc draw_tail {} {
     }
     set left [expr {-$width / 2}]
     set right [expr {$width / 2}]
+    set spine [list [expr {$left - 0.8}] [expr {$left - 0.4}]]
 
-    # sources and dummies to the VSS bar
+    # tap strip under the row, out to the VSS spine at the left end
+    set tap_y [expr {-$hh - 0.3}]
+    paint_tap ptapc $left [expr {$tap_y - 0.15}] $right [expr {$tap_y + 0.15}]
+    paint_box metal1 [lindex $spine 0] [expr {$tap_y - 0.2}] $right [expr {$tap_y + 0.2}]
+
+    # sources: each half to its SOURCE bar, the reference to REPLICA, and the
+    # dummies down to the tap strip
     set y1 [expr {$s1 + 0.05}]
     set y2 [expr {$mid - 0.1}]
     foreach index {0 1 2 3 4} {
         lassign [lindex $parts $index] name nf pw pl
         if {$name eq "dummy"} {
             dummy_cover $centre($index) 0 $pw $pl $nf
-            paint_box via1 [expr {$centre($index) - 0.15}] $y1 [expr {$centre($index) + 0.15}] $y2
+            paint_box metal1 [expr {$centre($index) - 0.3}] $tap_y [expr {$centre($index) + 0.3}] [expr {$s1 + 0.1}]
             continue
         }
         for {set k 0} {$k <= $nf} {incr k 2} {
             set xk [expr {$centre($index) + [strip_x $k $nf $pl]}]
             paint_strip_vias via1 $xk $y1 $y2
         }
+        set last [expr {$nf % 2 ? $nf - 1 : $nf}]
+        paint_box metal2 [expr {$centre($index) + [strip_x 0 $nf $pl] - 0.13}] $y1 \
+            [expr {$centre($index) + [strip_x $last $nf $pl] + 0.13}] $y2
     }
-    paint_box metal2 $left $y1 $right $y2
-
-    # tap strip under the row
-    set tap_y [expr {-$hh - 0.3}]
-    paint_tap ptapc $left [expr {$tap_y - 0.15}] $right [expr {$tap_y + 0.15}]
-    paint_box metal1 $left [expr {$tap_y - 0.2}] $right [expr {$tap_y + 0.2}]
 
     # drains: TAIL bars for the halves, an IREF bar for the reference
     set y3 [expr {$mid + 0.15}]
@@ -693,32 +706,31 @@ proc draw_tail {} {
             [expr {$centre($index) + [strip_x $last $nf $pl] + 0.13}] $y4
     }
 
-    # reference: drain to gate on Metal1, and IREF down on Metal4
+    # reference: drain to gate on Metal1, and IREF down on Metal4 to its bus
     lassign [lindex $parts 2] name nf pw pl
     lassign [strip_y $pw] r1 r2
     lassign [gate_y $pw] rg1 rg2
     set xr [expr {$centre(2) + [strip_x 1 $nf $pl]}]
+    set xs [expr {$centre(2) + [strip_x 0 $nf $pl]}]
     paint_box metal1 [expr {$xr - 0.13}] [expr {$r2 - 0.1}] [expr {$xr + 0.13}] $rg2
     paint_box via3 [expr {$xr - 0.15}] $y3 [expr {$xr + 0.15}] [expr {$y3 + 0.3}]
-    set bus_top [expr {-$hh - 0.6}]
-    paint_box metal4 [expr {$xr - 0.15}] [expr {$bus_top - 0.3}] [expr {$xr + 0.15}] [expr {$y3 + 0.3}]
+    set bus_y(IREF) [expr {$tap_y - 0.6}]
+    paint_box metal4 [expr {$xr - 0.15}] $bus_y(IREF) [expr {$xr + 0.15}] [expr {$y3 + 0.3}]
 
-    # gate bars thickened, output gates to the BIAS bar
+    # gate bars thickened and joined on a Metal2 bar, all on IREF
     foreach index {1 2 3} {
         lassign [lindex $parts $index] name nf pw pl
         lassign [gate_y $pw] pg1 pg2
         set x1 [expr {$centre($index) + [strip_x 0 $nf $pl]}]
         set x2 [expr {$centre($index) + [strip_x $nf $nf $pl]}]
         paint_box metal1 $x1 $pg1 $x2 [expr {$pg2 + 0.2}]
-        if {$name eq "ref"} continue
         for {set k 0} {$k < $nf} {incr k 4} {
             set xk [expr {$centre($index) + [strip_x $k $nf $pl] + [finger_pitch $pl] / 2}]
             paint_box via1 [expr {$xk - 0.15}] [expr {$pg1 + 0.03}] [expr {$xk + 0.15}] [expr {$pg2 + 0.17}]
         }
     }
-    set bias_y1 [expr {$g1 + 0.03}]
-    set bias_y2 [expr {$g2 + 0.17}]
-    paint_box metal2 [expr {$centre(1) + [strip_x 0 $na $l]}] $bias_y1 [expr {$centre(3) + [strip_x $nb $nb $l]}] $bias_y2
+    paint_box metal2 [expr {$centre(1) + [strip_x 0 $na $l]}] [expr {$g1 + 0.03}] \
+        [expr {$centre(3) + [strip_x $nb $nb $l]}] [expr {$g2 + 0.17}]
 
     # TAIL: drain bars up to a Metal4 bar above the row
     set tail_y1 [expr {$g2 + 0.8}]
@@ -733,91 +745,219 @@ proc draw_tail {} {
     }
     paint_box metal4 $left $tail_y1 $right $tail_y2
 
-    # enable switches: name type w l, strip 0, strip 1, gate (up nets on buses)
-    set switches [subst {
-        {mpn  sg13_lv_nmos $pass_n_w     $enable_l BIAS IREF EN}
-        {moff sg13_lv_nmos $off_w        $enable_l VSS  BIAS ENB}
-        {min  sg13_lv_nmos $inverter_n_w $enable_l VSS  ENB  EN}
-        {mpp  sg13_lv_pmos $pass_p_w     $enable_l IREF BIAS ENB}
-        {mip  sg13_lv_pmos $inverter_p_w $enable_l VDD  ENB  EN}
-    }]
-    set switch_hh 0.0
-    foreach device $switches {
-        set switch_hh [expr {max($switch_hh, [mos_half_h [lindex $device 2]])}]
+    # switch row: dummy, half A, replica, half B, dummy, with the replica
+    # centred under the reference. Its top clears the IREF bus by the replica
+    # gate's via stack.
+    set sw [expr {$footer_w / $footer_nf}]
+    set sl $footer_l
+    set sa [expr {$footer_nf / 2}]
+    set sb [expr {$footer_nf - $sa}]
+    set switch_parts [list [list dummy 1 $sw $sl] [list a $sa $sw $sl] [list replica 1 $replica_w $sl] \
+                           [list b $sb $sw $sl] [list dummy 1 $sw $sl]]
+    set ys [expr {$bus_y(IREF) - 0.4 - $sw / 2 - 0.85}]
+    set sc(2) $centre(2)
+    foreach index {1 0} {
+        set inner [lindex $switch_parts [expr {$index + 1}]]
+        set outer [lindex $switch_parts $index]
+        set sc($index) [expr {$sc([expr {$index + 1}]) - [mos_half_w [lindex $inner 1] $sl] - $gap \
+                              - [mos_half_w [lindex $outer 1] $sl]}]
     }
-    set buses {IREF BIAS ENB EN}
+    foreach index {3 4} {
+        set inner [lindex $switch_parts [expr {$index - 1}]]
+        set outer [lindex $switch_parts $index]
+        set sc($index) [expr {$sc([expr {$index - 1}]) + [mos_half_w [lindex $inner 1] $sl] + $gap \
+                              + [mos_half_w [lindex $outer 1] $sl]}]
+    }
+    foreach index {0 1 2 3 4} {
+        lassign [lindex $switch_parts $index] name nf pw pl
+        place_mos sg13_lv_nmos switch$index $sc($index) $ys $pw $pl $nf
+    }
+    set row_left [expr {$sc(0) - [mos_half_w 1 $sl]}]
+    set row_right [expr {$sc(4) + [mos_half_w 1 $sl]}]
+    set sh [mos_half_h $sw]
+    lassign [strip_y $sw] t1 t2
+    lassign [gate_y $sw] e1 e2
+    set smid [expr {$ys + ($t1 + $t2) / 2}]
+    set t1 [expr {$ys + $t1}]
+    set t2 [expr {$ys + $t2}]
+    set e1 [expr {$ys + $e1}]
+    set e2 [expr {$ys + $e2}]
+
+    # VSS rail under the switch row, with taps
+    set rail_y [expr {$ys - $sh - 0.9}]
+    paint_tap ptapc $row_left [expr {$rail_y - 0.3}] $row_right $rail_y
+    paint_box metal1 [lindex $spine 0] [expr {$rail_y - 0.4}] $row_right [expr {$rail_y + 0.4}]
+    paint_box via1 [expr {$row_left + 0.3}] [expr {$rail_y + 0.05}] [expr {$row_right - 0.3}] [expr {$rail_y + 0.35}]
+
+    # switch sources and the replica source on a Metal2 sheet down over the
+    # rail, dummies on Metal1 down to it
+    set v1 [expr {$t1 + 0.05}]
+    set v2 [expr {$smid - 0.1}]
+    foreach index {0 1 2 3 4} {
+        lassign [lindex $switch_parts $index] name nf pw pl
+        if {$name eq "dummy"} {
+            dummy_cover $sc($index) $ys $pw $pl $nf
+            paint_box metal1 [expr {$sc($index) - 0.3}] $rail_y [expr {$sc($index) + 0.3}] [expr {$t1 + 0.1}]
+            continue
+        }
+        for {set k 0} {$k <= $nf} {incr k 2} {
+            paint_strip_vias via1 [expr {$sc($index) + [strip_x $k $nf $pl]}] $v1 $v2
+        }
+    }
+    set sheet_x1 [expr {$sc(1) + [strip_x 0 $sa $sl] - 0.13}]
+    set sheet_x2 [expr {$sc(3) + [strip_x $sb $sb $sl] + 0.13}]
+    paint_box metal2 $sheet_x1 [expr {$rail_y - 0.4}] $sheet_x2 $v2
+
+    # switch drains to a Metal3 bar over the whole row; the replica drain
+    # leaves on Metal2 for REPLICA
+    set v3 [expr {$smid + 0.15}]
+    set v4 [expr {$t2 - 0.05}]
+    foreach index {1 3} {
+        lassign [lindex $switch_parts $index] name nf pw pl
+        for {set k 1} {$k <= $nf} {incr k 2} {
+            paint_strip_vias {via1 via2} [expr {$sc($index) + [strip_x $k $nf $pl]}] $v3 $v4
+        }
+    }
+    set last [expr {$sb % 2 ? $sb : $sb - 1}]
+    paint_box metal3 [expr {$sc(1) + [strip_x 1 $sa $sl] - 0.13}] $v3 \
+        [expr {$sc(3) + [strip_x $last $sb $sl] + 0.13}] $v4
+    set xd [expr {$sc(2) + [strip_x 1 1 $sl]}]
+    paint_strip_vias via1 $xd $v3 $v4
+
+    # REPLICA: reference source down, across and into the replica drain
+    set jog_y $bus_y(IREF)
+    paint_box metal2 [expr {$xs - 0.13}] [expr {$jog_y - 0.15}] [expr {$xs + 0.13}] $y2
+    paint_box metal2 [expr {$xs - 0.13}] [expr {$jog_y - 0.15}] [expr {$xd + 0.13}] [expr {$jog_y + 0.15}]
+    paint_box metal2 [expr {$xd - 0.13}] $v3 [expr {$xd + 0.13}] [expr {$jog_y + 0.15}]
+
+    # SOURCE: one Metal2 sheet per half from the switch drains up into the
+    # mirror sources, clear of the ENL vias at the row ends
+    set ga [expr {$sc(1) + [strip_x 0 $sa $sl] + [finger_pitch $sl] / 2}]
+    set gb [expr {$sc(3) + [strip_x [expr {$sb - 1}] $sb $sl] + [finger_pitch $sl] / 2}]
+    set last [expr {$sa % 2 ? $sa : $sa - 1}]
+    set a1 [expr {$sc(1) + [strip_x 1 $sa $sl] - 0.13}]
+    set a2 [expr {$sc(1) + [strip_x $last $sa $sl] + 0.13}]
+    set last [expr {$sb % 2 ? $sb : $sb - 1}]
+    set b1 [expr {$sc(3) + [strip_x 1 $sb $sl] - 0.13}]
+    set b2 [expr {$sc(3) + [strip_x $last $sb $sl] + 0.13}]
+    paint_box metal2 $a1 $v3 $a2 $v4
+    paint_box metal2 [expr {$ga + 0.45}] [expr {$v4 - 0.3}] $a2 $y2
+    paint_box metal2 $b1 $v3 $b2 $v4
+    paint_box metal2 $b1 [expr {$v4 - 0.3}] [expr {$gb - 0.45}] $y2
+    set label_x [expr {($a1 + $a2) / 2}]
+    box values ${label_x}um ${jog_y}um ${label_x}um ${jog_y}um
+    box grow c 0.05um
+    label SOURCE c metal2
+
+    # switch gates: A and B to ENL at the outer ends on Metal2 over the
+    # dummies, the replica to VDD on a via stack up to Metal4
+    foreach index {1 2 3} {
+        lassign [lindex $switch_parts $index] name nf pw pl
+        paint_box metal1 [expr {$sc($index) + [strip_x 0 $nf $pl]}] $e1 \
+            [expr {$sc($index) + [strip_x $nf $nf $pl]}] [expr {$e2 + 0.2}]
+    }
+    set enl_x(a) [expr {$row_left - 0.5}]
+    set enl_x(b) [expr {$row_right + 0.5}]
+    foreach side {a b} gx [list $ga $gb] {
+        paint_box via1 [expr {$gx - 0.15}] [expr {$e1 + 0.03}] [expr {$gx + 0.15}] [expr {$e2 + 0.17}]
+        paint_box metal2 [expr {min($gx, $enl_x($side)) - 0.15}] [expr {$e1 + 0.03}] \
+            [expr {max($gx, $enl_x($side)) + 0.15}] [expr {$e2 + 0.17}]
+    }
+    set vx [expr {$sc(2) - 0.4}]
+    set stack_y1 [expr {$e2 + 0.3}]
+    set stack_y2 [expr {$e2 + 0.65}]
+    paint_box metal1 [expr {$vx - 0.15}] $e1 [expr {$sc(2) + [strip_x 0 1 $sl]}] [expr {$e2 + 0.2}]
+    paint_box metal1 [expr {$vx - 0.15}] $e1 [expr {$vx + 0.15}] $stack_y2
+    paint_stack {metal2 metal3} [expr {$vx - 0.2}] [expr {$stack_y1 - 0.1}] [expr {$vx + 0.2}] $stack_y2
+    paint_stack {via1 via2 via3} [expr {$vx - 0.15}] $stack_y1 [expr {$vx + 0.15}] $stack_y2
+
+    # buses under the VSS rail, ENL down from both row ends
+    set buses {ENL ENB EN}
     set index 0
     foreach net $buses {
-        set bus_y($net) [expr {$bus_top - 0.3 - $index * 0.6}]
+        set bus_y($net) [expr {$rail_y - 0.85 - $index * 0.6}]
         incr index
     }
-    set ys [expr {$bus_y(EN) - 0.6 - $switch_hh}]
-    set rail_y [expr {$ys - $switch_hh - 0.8}]
     set bus_left [expr {$left - 3.0}]
-    foreach net $buses {
-        paint_box metal3 $bus_left [expr {$bus_y($net) - 0.15}] [expr {$right - 1.0}] [expr {$bus_y($net) + 0.15}]
-    }
+    paint_box metal3 $bus_left [expr {$bus_y(IREF) - 0.15}] [expr {$xr + 0.15}] [expr {$bus_y(IREF) + 0.15}]
     paint_box via3 [expr {$xr - 0.15}] [expr {$bus_y(IREF) - 0.15}] [expr {$xr + 0.15}] [expr {$bus_y(IREF) + 0.15}]
+    paint_box metal3 $bus_left [expr {$bus_y(ENL) - 0.15}] [expr {$enl_x(b) + 0.15}] [expr {$bus_y(ENL) + 0.15}]
+    foreach side {a b} {
+        set x $enl_x($side)
+        paint_box metal2 [expr {$x - 0.15}] [expr {$bus_y(ENL) - 0.15}] [expr {$x + 0.15}] [expr {$e2 + 0.17}]
+        paint_box via2 [expr {$x - 0.15}] [expr {$bus_y(ENL) - 0.15}] [expr {$x + 0.15}] [expr {$bus_y(ENL) + 0.15}]
+    }
 
+    # inverters: name type w l, strip 0, strip 1, gate (up nets on buses)
+    set inverters [subst {
+        {min sg13_lv_nmos $inverter_n_w $enable_l VSS ENB EN}
+        {mdn sg13_lv_nmos $driver_n_w   $enable_l VSS ENL ENB}
+        {mip sg13_lv_pmos $inverter_p_w $enable_l VDD ENB EN}
+        {mdp sg13_lv_pmos $driver_p_w   $enable_l VDD ENL ENB}
+    }]
+    set inverter_hh 0.0
+    foreach device $inverters {
+        set inverter_hh [expr {max($inverter_hh, [mos_half_h [lindex $device 2]])}]
+    }
+    set yi [expr {$bus_y(EN) - 0.6 - $inverter_hh}]
+    set low_y [expr {$yi - $inverter_hh - 0.8}]
     set x [expr {$left + 1.5}]
-    foreach device $switches {
-        lassign $device name type sw sl net0 net1 gnet
+    foreach device $inverters {
+        lassign $device name type iw il net0 net1 gnet
         if {$type eq "sg13_lv_pmos" && ![info exists well_x]} {
             set x [expr {$x + 1.5}]
             set well_x [expr {$x - 1.6}]
         }
-        place_mos $type $name $x $ys $sw $sl 1
-        lassign [strip_y $sw] d1 d2
-        lassign [gate_y $sw] e1 e2
+        place_mos $type $name $x $yi $iw $il 1
+        lassign [strip_y $iw] d1 d2
+        lassign [gate_y $iw] f1 f2
         foreach k {0 1} net [list $net0 $net1] {
-            set xk [expr {$x + [strip_x $k 1 $sl]}]
+            set xk [expr {$x + [strip_x $k 1 $il]}]
             if {$net eq "VSS" || $net eq "VDD"} {
-                paint_box metal1 [expr {$xk - 0.13}] [expr {$rail_y}] [expr {$xk + 0.13}] [expr {$ys + $d1 + 0.1}]
+                paint_box metal1 [expr {$xk - 0.13}] $low_y [expr {$xk + 0.13}] [expr {$yi + $d1 + 0.1}]
             } else {
-                set vy [expr {$ys + $d2 - 0.35}]
+                set vy [expr {$yi + $d2 - 0.35}]
                 paint_box via1 [expr {$xk - 0.13}] $vy [expr {$xk + 0.13}] [expr {$vy + 0.3}]
                 paint_box metal2 [expr {$xk - 0.13}] $vy [expr {$xk + 0.13}] [expr {$bus_y($net) + 0.15}]
                 paint_box via2 [expr {$xk - 0.13}] [expr {$bus_y($net) - 0.15}] [expr {$xk + 0.13}] [expr {$bus_y($net) + 0.15}]
             }
         }
         set gx [expr {$x - 0.8}]
-        paint_box metal1 [expr {$gx - 0.15}] [expr {$ys + $e1}] [expr {$x + [strip_x 0 1 $sl]}] [expr {$ys + $e2}]
-        paint_box via1 [expr {$gx - 0.15}] [expr {$ys + $e1 - 0.07}] [expr {$gx + 0.15}] [expr {$ys + $e2 + 0.07}]
-        paint_box metal2 [expr {$gx - 0.15}] [expr {$ys + $e1 - 0.07}] [expr {$gx + 0.15}] [expr {$bus_y($gnet) + 0.15}]
+        paint_box metal1 [expr {$gx - 0.15}] [expr {$yi + $f1}] [expr {$x + [strip_x 0 1 $il]}] [expr {$yi + $f2}]
+        paint_box via1 [expr {$gx - 0.15}] [expr {$yi + $f1 - 0.07}] [expr {$gx + 0.15}] [expr {$yi + $f2 + 0.07}]
+        paint_box metal2 [expr {$gx - 0.15}] [expr {$yi + $f1 - 0.07}] [expr {$gx + 0.15}] [expr {$bus_y($gnet) + 0.15}]
         paint_box via2 [expr {$gx - 0.15}] [expr {$bus_y($gnet) - 0.15}] [expr {$gx + 0.15}] [expr {$bus_y($gnet) + 0.15}]
         set x [expr {$x + 2.6}]
     }
     set well_x2 [expr {$x - 1.0}]
+    foreach net {ENB EN} {
+        paint_box metal3 $bus_left [expr {$bus_y($net) - 0.15}] $well_x2 [expr {$bus_y($net) + 0.15}]
+    }
 
-    # rails: VSS with taps under the NMOS, VDD with taps in the PMOS well
-    paint_box metal1 [expr {$left - 1.0}] [expr {$rail_y - 0.4}] [expr {$well_x - 0.5}] $rail_y
-    paint_tap ptapc [expr {$left - 0.8}] [expr {$rail_y - 0.35}] [expr {$well_x - 0.7}] [expr {$rail_y - 0.05}]
-    paint_box nwell $well_x [expr {$rail_y - 0.9}] $well_x2 [expr {$bus_y(EN) - 0.2}]
-    paint_box metal1 [expr {$well_x + 0.2}] [expr {$rail_y - 0.4}] [expr {$well_x2 - 0.2}] $rail_y
-    paint_tap nsc [expr {$well_x + 0.4}] [expr {$rail_y - 0.35}] [expr {$well_x2 - 0.4}] [expr {$rail_y - 0.05}]
+    # inverter rails: VSS with taps under the NMOS, VDD with taps in the PMOS
+    # well, carried on Metal1 to the replica's VDD stack
+    paint_box metal1 [lindex $spine 0] [expr {$low_y - 0.4}] [expr {$well_x - 0.5}] $low_y
+    paint_tap ptapc [expr {$left - 0.2}] [expr {$low_y - 0.35}] [expr {$well_x - 0.7}] [expr {$low_y - 0.05}]
+    paint_box nwell $well_x [expr {$low_y - 0.9}] $well_x2 [expr {$bus_y(EN) - 0.2}]
+    paint_box metal1 [expr {$well_x + 0.2}] [expr {$low_y - 0.4}] [expr {$vx + 0.15}] $low_y
+    paint_tap nsc [expr {$well_x + 0.4}] [expr {$low_y - 0.35}] [expr {$well_x2 - 0.4}] [expr {$low_y - 0.05}]
+    paint_box metal4 [expr {$vx - 0.15}] [expr {$low_y - 0.4}] [expr {$vx + 0.15}] $stack_y2
+    paint_stack {metal2 metal3} [expr {$vx - 0.2}] [expr {$low_y - 0.45}] [expr {$vx + 0.2}] $low_y
+    paint_stack {via1 via2 via3} [expr {$vx - 0.15}] [expr {$low_y - 0.35}] [expr {$vx + 0.15}] [expr {$low_y - 0.05}]
 
-    # BIAS bus up to the output gates at the left end of the row
-    set bx [expr {$left - 1.2}]
-    paint_box metal2 [expr {$bx - 0.15}] [expr {$bus_y(BIAS) - 0.15}] [expr {$bx + 0.15}] $bias_y2
-    paint_box via2 [expr {$bx - 0.15}] [expr {$bus_y(BIAS) - 0.15}] [expr {$bx + 0.15}] [expr {$bus_y(BIAS) + 0.15}]
-    paint_box metal2 $bx $bias_y1 [expr {$centre(1) + [strip_x 0 $na $l]}] $bias_y2
+    # VSS spine down the left end, joining the tap strip and both rails
+    paint_box metal1 [lindex $spine 0] [expr {$low_y - 0.4}] [lindex $spine 1] [expr {$tap_y + 0.2}]
 
-    # tap strip down to the switches' VSS rail at the left end
-    set lx [expr {$left - 0.65}]
-    paint_box metal1 $lx [expr {$tap_y - 0.2}] $left [expr {$tap_y + 0.2}]
-    paint_box metal2 $lx [expr {$rail_y - 0.4}] [expr {$lx + 0.3}] [expr {$tap_y + 0.2}]
-    paint_box via1 $lx [expr {$tap_y - 0.2}] [expr {$lx + 0.3}] [expr {$tap_y + 0.2}]
-    paint_box via1 $lx [expr {$rail_y - 0.4}] [expr {$lx + 0.3}] $rail_y
-
-    # row sources to the tap strip at the right end
-    set vx [expr {$right - 0.3}]
-    paint_box metal2 $vx [expr {$tap_y - 0.2}] [expr {$vx + 0.3}] $y2
-    paint_box via1 $vx [expr {$tap_y - 0.2}] [expr {$vx + 0.3}] [expr {$tap_y + 0.2}]
+    # VSS strap 6 um wide from the switch sheet down past the inverters
+    set strap_x1 [expr {$sc(2) + 2.0}]
+    set strap_x2 [expr {$strap_x1 + 6.0}]
+    set bottom [expr {$low_y - 0.9}]
+    paint_box metal2 $strap_x1 $bottom $strap_x2 [expr {$rail_y - 0.4}]
 
     set tail_anchor [dict create left $bus_left right $right top $tail_y2 tail [list $tail_y1 $tail_y2] \
-        vss [list [expr {$rail_y - 0.4}] $rail_y] vdd_x [list [expr {$well_x + 0.2}] [expr {$well_x2 - 0.2}]] \
-        vss_x [list [expr {$left - 1.0}] [expr {$well_x - 0.5}]] \
-        iref $bus_y(IREF) en $bus_y(EN) bottom [expr {$rail_y - 0.9}] tap $tap_y]
+        vss [list [expr {$low_y - 0.4}] $low_y] vdd_x [list [expr {$well_x + 0.2}] [expr {$well_x2 - 0.2}]] \
+        vss_x [list [lindex $spine 0] [expr {$well_x - 0.5}]] strap [list $strap_x1 $strap_x2] \
+        iref $bus_y(IREF) en $bus_y(EN) bottom $bottom tap $tap_y]
 }
 
 # ------------------------------------------------------------------------------
@@ -927,17 +1067,20 @@ paint_stack {via1 via2 via3 via4} $plate_x [expr {$ctail_y + 0.3}] [expr {$plate
 paint_box metal1 $plate_x $rail_y1 [expr {$plate_x + 1.0}] [expr {$ctail_y + 1.3}]
 paint_box metal1 $plate_x $rail_y1 [expr {$tail_x + [lindex [dict get $tail_anchor vss_x] 0] + 0.5}] $rail_y2
 
-# supplies of the tail block on Metal3 to the bank trunks, run below xcfn so
-# that they pass under neither fixed cap's bottom plate
-set vss_line [expr {min($rail_y1 - 1.5, $fixed_y(n) - 1.5)}]
-set vss_x [expr {$tail_x + [lindex [dict get $tail_anchor vss_x] 1] - 1.0}]
-paint_box metal2 $vss_x [expr {$vss_line - 0.2}] [expr {$vss_x + 0.5}] $rail_y2
-paint_box via1 $vss_x $rail_y1 [expr {$vss_x + 0.5}] $rail_y2
-paint_box via2 $vss_x [expr {$vss_line - 0.2}] [expr {$vss_x + 0.5}] [expr {$vss_line + 0.2}]
-paint_box metal3 $vss_x [expr {$vss_line - 0.2}] -0.8 [expr {$vss_line + 0.2}]
-paint_box via2 -1.8 [expr {$vss_line - 0.2}] -0.8 [expr {$vss_line + 0.2}]
+# supplies of the tail block on Metal3 to the bank trunks, run below the LON
+# strap: the switch current on a strap 6 um wide into the VSS trunk beside its
+# port, and VDD on a line above it
+set strap_y1 1.0
+set strap_y2 [expr {$strap_y1 + 6.0}]
+lassign [dict get $tail_anchor strap] strap_x1 strap_x2
+set strap_x1 [expr {$tail_x + $strap_x1}]
+set strap_x2 [expr {$tail_x + $strap_x2}]
+paint_box metal2 $strap_x1 $strap_y1 $strap_x2 [expr {$tail_y + [dict get $tail_anchor bottom]}]
+paint_box via2 [expr {$strap_x1 + 0.2}] [expr {$strap_y1 + 0.2}] [expr {$strap_x2 - 0.2}] [expr {$strap_y2 - 0.2}]
+paint_box metal3 $strap_x1 $strap_y1 -0.8 $strap_y2
+paint_box via2 -1.8 [expr {$strap_y1 + 0.2}] -0.8 [expr {$strap_y2 - 0.2}]
 
-set vdd_line [expr {$vss_line - 1.0}]
+set vdd_line [expr {$strap_y2 + 1.2}]
 set vdd_x [expr {$tail_x + [lindex [dict get $tail_anchor vdd_x] 0] + 0.2}]
 paint_box metal2 $vdd_x [expr {$vdd_line - 0.2}] [expr {$vdd_x + 0.5}] $rail_y2
 paint_box via1 $vdd_x $rail_y1 [expr {$vdd_x + 0.5}] $rail_y2
