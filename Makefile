@@ -22,6 +22,9 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: netlists rtl whole
 
+# A recipe that fails, such as the extraction check, leaves no target behind
+.DELETE_ON_ERROR:
+
 # ------------------------------------------------------------------------------
 # Tool and kit checks
 # ------------------------------------------------------------------------------
