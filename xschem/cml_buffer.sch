@@ -20,10 +20,12 @@ divider reactance} -290 -170 0 0 0.2 0.2 {}
 T {gate bias,
 9.9 k} 200 -170 0 0 0.2 0.2 {}
 T {bias divider,
-4.1 k} -880 -190 0 0 0.2 0.2 {}
+2.4 k} -880 -190 0 0 0.2 0.2 {}
 T {bias divider,
-33.5 k, VB
-near 0.89 VDD} -880 -60 0 0 0.2 0.2 {}
+33.5 k, VB near
+0.93 VDD, lifts the
+tail above its
+switch drop} -880 -60 0 0 0.2 0.2 {}
 T {opens the
 divider when
 disabled} -580 80 0 0 0.2 0.2 {}
@@ -215,7 +217,7 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} -700 -170 0 0 {name=R5
 w=0.5e-6
-l=7.7e-6
+l=4.5e-6
 model=rppd
 body=VSS
 spiceprefix=X
