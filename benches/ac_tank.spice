@@ -62,3 +62,9 @@ iac     lon  lop  dc 0 ac 1
 * Direct Newton fails on this operating point at every code and gmin stepping
 * then costs a second each, so the deck starts with a short gmin ramp instead.
 .option noopiter gminsteps=5
+
+* With the core's enable low, the tail's source sits between two devices
+* that are both off, so its voltage is set by leakage alone and at -40 C the
+* operating point can fail to converge. A 1 Tohm shunt on every node defines
+* it and loads the tank by 1 pS against its 3 mS.
+.option rshunt=1e12

@@ -41,7 +41,7 @@ The analog top level ``paswo`` has the pins below.
      - 100 uA reference current into the pin; every bias is mirrored from it
    * - EN
      - input
-     - CMOS, oscillator and buffer on; low turns their tails and bias mirrors off
+     - CMOS, oscillator and buffer on; low opens the switches in their tail sources, while the mirror gates stay biased from IREF
    * - DIV_EN
      - input
      - CMOS, prescaler and converter on; raised only while the logic calibrates
@@ -101,7 +101,7 @@ The search logic ``paswo_cal`` has the pins below. ``clk`` and ``div4`` are unre
 3. Operating modes and sequences
 ================================
 
-PASWO has three modes. In the off mode EN and DIV_EN are low, and the tails and bias mirrors of every block are off. In the calibration mode both are high and paswo_cal counts DIV4. In the use mode EN is high with DIV_EN low, so the prescaler and converter are off while the tank and buffer run at the code found.
+PASWO has three modes. In the off mode EN and DIV_EN are low, and the tail of every block is off. Only the IREF diode carries current, and the tail mirror gates of the core and the buffer stay at its voltage, so the tank's bias needs no settling when EN rises. In the calibration mode both are high and paswo_cal counts DIV4. In the use mode EN is high with DIV_EN low, so the prescaler and converter are off while the tank and buffer run at the code found.
 
 A calibration event begins with a start pulse. The logic raises osc_en and div_en and waits 8 clk cycles (200 ns) for the tank to start. For each bit from 6 down to 0 it sets the bit, waits 2 clk cycles for the bank and the amplitude to settle, opens the counter for one window and compares the count with the target. A count above the target means the frequency is too high, so the bit is kept. After bit 0 the code c and c + 1 bracket the target, and one more window measures the code of the two that was not measured yet. The code whose count lies nearer the target is kept, and a tie keeps c. Targets above f(0) end at code 0 and targets below f(127) end at code 127. The target count is f_target x T_window / 8, so one count is 0.5 MHz at RF with the default window.
 
@@ -446,7 +446,7 @@ The model ``rtl/paswo_osc_model.sv`` reads like its equations.
     d(code) = d_0 + d_slope * code                       (transient, codes 16 and 112)
     f(code) = (1 - d(code)) / (2 pi sqrt(L C(code)))     (L = 2 nH)
 
-Each parameter has a value for the calibration state (DIV_EN high) and one for the use state (DIV_EN low). The ``model`` bench fits them at each corner. It runs ``ac`` at all 128 codes in both states, fits the fixed and per-bit capacitances by least squares, and takes d(code) from transients of the whole chain at codes 16 and 112, with the prescaler and converter running and then stopped. It then compares the model with transient frequency at codes 0, 64 and 127, which are never fitting codes, in both states. Every deck of the bench runs at the corner's supply, prints it, and the bench stops when it differs from the corner's. The model drives DIV4 as the converter does, at two tank periods a half cycle, from the rising edge of EN, and holds it low while DIV_EN is low. Start-up is not modelled, because the logic waits 200 ns before its first window (section 6).
+Each parameter has a value for the calibration state (DIV_EN high) and one for the use state (DIV_EN low). The ``model`` bench fits them at each corner. It runs ``ac`` at all 128 codes in both states, fits the fixed and per-bit capacitances by least squares, and takes d(code) from transients of the whole chain at codes 16 and 112, with the prescaler and converter running and then stopped. The transient is that of the ``tran`` bench: its 24-period windows open 64 ns after EN, 60 ns after a code reaches the pins and 12 ns after DIV_EN falls, and each window is corrected for the phase that trapezoidal integration loses at every step the run took. It then compares the model with transient frequency at codes 0, 64 and 127, which are never fitting codes, in both states. Every deck of the bench runs at the corner's supply, prints it, and the bench stops when it differs from the corner's. The model drives DIV4 as the converter does, at two tank periods a half cycle, from the rising edge of EN, and holds it low while DIV_EN is low. Start-up is not modelled, because the logic waits 200 ns before its first window (section 6).
 
 The fitted parameters of the calibration state are below, from the ``model`` bench of the CI run. Those of the use state differ by less than 0.01% in capacitance and 0.004 points in d. The bank fit column is the largest distance of the fitted tank frequency from the ``ac`` peak over the 128 codes.
 
@@ -542,7 +542,7 @@ The error stays under half the largest step plus one count. The DIV_EN shift mov
 8. Drift between events
 =======================
 
-Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (the two ``signoff sim`` runs of ``make drift``, run on the tree of commit 77104c2, whose circuits, layout and tran bench are those of the CI run, extracted core). Each sensitivity is the change between the two ends of its range divided by the range.
+Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (the two ``signoff sim`` runs of ``make drift`` on commit 31b5510, whose circuits, layout and tran bench are those of the CI run, extracted core). Each sensitivity is the change between the two ends of its range divided by the range.
 
 .. list-table::
    :header-rows: 1
@@ -555,30 +555,30 @@ Between events the oscillator runs open-loop, so a change of temperature or supp
      - f at 1.32 V (GHz)
      - Supply (MHz/V)
    * - 0
-     - 2.66753
-     - 2.66593
-     - -12.8 (-4.8 ppm/K)
-     - 2.66873
-     - 2.66591
-     - -11.8
+     - 2.67716
+     - 2.67543
+     - -13.8 (-5.2 ppm/K)
+     - 2.67673
+     - 2.67683
+     - +0.4
    * - 64
-     - 2.39407
-     - 2.39157
-     - -20.0 (-8.4 ppm/K)
-     - 2.39404
-     - 2.39197
-     - -8.6
+     - 2.40178
+     - 2.39862
+     - -25.3 (-10.5 ppm/K)
+     - 2.40045
+     - 2.39988
+     - -2.4
    * - 127
-     - 2.19624
-     - 2.19348
-     - -22.1 (-10.1 ppm/K)
-     - 2.19605
-     - 2.19387
-     - -9.1
+     - 2.20405
+     - 2.20049
+     - -28.4 (-12.9 ppm/K)
+     - 2.20303
+     - 2.20149
+     - -6.4
 
-The frequencies are those of the use state. The lumped coil of the benches has no temperature coefficient, so these figures hold the drift of the transistors and the cap_cmim bank only, and a drawn coil adds its own.
+The frequencies are those of the use state. The lumped coil of the benches has no temperature coefficient, so these figures hold the drift of the transistors and the cap_cmim bank only, and a drawn coil adds its own. The earlier figures of this section (up to -22.1 kHz/K and -11.8 MHz/V, commit 77104c2) were read from transients with the 40 fF kick on the EN pin, the tail bias of the transmission gates and no integrator correction. Which of these moved the supply figure at code 0 from -11.8 to +0.4 MHz/V was not separated.
 
-The calibration leaves at most 2.67 MHz of error at typical (model). With the 5 MHz limit, the remaining budget sets how far temperature or supply may move before a new event is needed, as the table shows for the worst code.
+The calibration leaves at most {{cal_tt}} MHz of error at typical (model). With the 5 MHz limit, the remaining budget sets how far temperature or supply may move before a new event is needed, as the table shows for the worst code.
 
 .. list-table::
    :header-rows: 1
@@ -587,11 +587,11 @@ The calibration leaves at most 2.67 MHz of error at typical (model). With the 5 
      - Worst sensitivity
      - Change that uses the remaining budget
    * - temperature
-     - -22.1 kHz/K (code 127)
-     - 105 K
+     - -28.4 kHz/K (code 127)
+     - {{temp_budget}} K
    * - supply
-     - -11.8 MHz/V (code 0)
-     - 197 mV
+     - -6.4 MHz/V (code 127)
+     - {{vdd_budget}} mV
 
 With a regulated supply, as in the published receiver, the supply term is small, so temperature sets the recalibration interval. The logic costs one event of 129.0 us for each recalibration.
 
@@ -626,7 +626,7 @@ The published receiver (doctoral dissertation on reconfigurable wake-up receiver
 10. Layout
 ==========
 
-The oscillator core (pair, tail mirror, bank and fixed capacitors) is drawn by ``layout/osc_core.tcl`` in Magic. The pair is common-centroid with dummies, the tail mirror is interdigitated, and the bank is an 8 x 16 array of identical units with each bit spread symmetrically about the centre and a ring of dummy units. The cell measures 316.9 x 178.8 um. Its DRC with the kit's KLayout deck has no error and its LVS matches the schematic in the CI run.
+The oscillator core (pair, tail mirror, bank and fixed capacitors) is drawn by ``layout/osc_core.tcl`` in Magic. The pair is common-centroid with dummies, the tail mirror is interdigitated about its reference diode with a row of tail switches below it, whose replica finger sits under the diode, and the bank is an 8 x 16 array of identical units with each bit spread symmetrically about the centre and a ring of dummy units. The cell measures 316.9 x 178.8 um. Its DRC with the kit's KLayout deck has no error and its LVS matches the schematic in the CI run.
 
 .. image:: osc_core_layout.png
    :alt: Layout of osc_core
@@ -672,13 +672,13 @@ Each leaf cell is an xschem schematic, drawn by ``make schematic-png``. The leve
    * - osc_pair
      - NMOS cross-coupled pair, 160 um in 80 fingers a side
    * - osc_tail
-     - tail mirror from IREF (5.5 mA), enable switch and tail capacitor
+     - reference diode and tail mirror (5.5 mA) with a switch in the tail's source, the switch's replica in the diode's source, the switch driver and the tail capacitor
    * - bank_unit
      - one bank unit: two cap_cmim plates and their NMOS switch
    * - bank_bias
      - DC paths for the unit nodes, on and off
    * - cml_buffer
-     - capacitive divider to a lower common mode, differential pair, rppd loads, tail mirror
+     - capacitive divider to a lower common mode, differential pair, rppd loads, tail mirror switched in its source
    * - cml_latch, cml_latch_low
      - CML D-latches of the first and second divide-by-2 stages
    * - cml2cmos
@@ -704,13 +704,12 @@ Each leaf cell is an xschem schematic, drawn by ``make schematic-png``. The leve
 12. Open items
 ==============
 
-Every row of the specification is met in the CI run. The items below are not covered, and the open list ``signoff/pending`` holds the first five.
+Every row of the specification is met in the CI run. The items below are not covered, and the open list ``signoff/pending`` holds the first three.
 
 - The bank's off-state switches and bias devices see more than the kit's 1.5 V for sg13_lv at code 0, up to 1.78 V at fast in a design review's check over every MOS, and the bias pull-up drains are forward biased by up to 0.46 V. No bench of the project measures device voltages yet.
-- The band is met with the extraction's devices at ``pre_layout=0``, which drops the kit's estimate of gate-to-contact and fringe capacitance that Magic does not extract. With ``pre_layout=1`` code 0 gives 2.5544 GHz at slow (``ac``), under the 2.58 GHz row, so the band is not yet shown at both bounds.
+- The band is met with the extraction's devices at ``pre_layout=0``, which drops the kit's estimate of gate-to-contact and fringe capacitance that Magic does not extract. With ``pre_layout=1`` code 0 gave 2.5544 GHz at slow (``ac``, before the tail was redrawn), under the 2.58 GHz row, so the band is not yet shown at both bounds. At ``pre_layout=0`` the crossing ss, 1.08 V, -40 C with passives bcs reads 2.29526 GHz at code 127, 0.2% inside the 2.30 GHz row (``make crossings`` on commit 9115df4).
 - The pair's lower dummy row floats in the extraction.
-- ``tran``, ``codestep`` and the model bench's transient start the tank through 40 fF from EN and its inverse, which stay on the tank and the EN pin for the whole run, and their trapezoidal steps of 6 ps read the frequency about 0.08% low. The transient frequencies of sections 5 and 7 carry both effects.
-- The buffer, prescaler and converter are simulated from their schematics with estimated wire loads, because they are not drawn. Antenna and density rules were not run on the drawn core.
+- The buffer, prescaler and converter are simulated from their schematics with estimated wire loads, because they are not drawn. Antenna and density rules were not run on the drawn core, and the current density of its VSS port and trunk (Metal2, 1 um wide, which carries the tail's 5.5 mA next to the port) was not checked against the kit's electromigration rules.
 - The drift figures of section 8 were run at typical process only, and the coil in every bench is a lumped model without temperature coefficient.
 - The flow times the logic at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, which are the ones the kit has, with one nominal parasitic extraction for both.
 - A change of target or win_sel during an event is not tested, and the datasheet requires both to be held.

@@ -170,7 +170,7 @@ The model, the logic bench and the flow were checked while they were built, by r
 5. Review of the drawn core and the model
 =========================================
 
-The drawn core, the model, the logic bench and the flow were reviewed after they landed, by reading the netlists, the layout script, the extraction and the benches and by running the project's benches unchanged or with one parameter moved. The table gives each case with its severity, its fix and what covers it. Five of the ten cases are repaired below. The other five change the core, its extraction or the transient benches, and they stand on the open list (``signoff/pending``) until the core is redrawn. No limit of the specification was eased.
+The drawn core, the model, the logic bench and the flow were reviewed after they landed, by reading the netlists, the layout script, the extraction and the benches and by running the project's benches unchanged or with one parameter moved. The table gives each case with its severity, its fix and what covers it. Seven of the ten cases are repaired below. The other three change the core and its extraction, and they stand on the open list (``signoff/pending``) until the core is redrawn. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -209,8 +209,8 @@ The drawn core, the model, the logic bench and the flow were reviewed after they
    * - W6
      - Trapezoidal steps of 6 ps read a tank's frequency 0.084% low, and the datasheet put part of that difference down to large-signal operation.
      - moderate
-     - Not repaired yet.
-     - Open item ``integrator_error``.
+     - Repaired. ``tran`` and the model bench's transient correct each window for the phase that trapezoidal integration loses in every step the run took (``benches/tank_frequency.py``), and the datasheet no longer puts the difference from the impedance peak down to large-signal operation alone.
+     - ``tests/test_tank_frequency.py`` on an ideal tank in ngspice, which holds the corrected frequency within 0.005% at 6 ps and 1 ps (the run that wrote the test read 0.0843% low at 6 ps and 5e-6% off after the correction). ``tran`` at typical at 6 ps against the same deck at 1.5 ps, both corrected, agreed within 0.0013% at codes 0, 64 and 127 (run once outside CI, on a hand-edited extraction of the new tail before it was drawn).
    * - W7
      - With DIV4 stopped just after the window opened, the next read passed the previous window's count.
      - minor
@@ -224,10 +224,35 @@ The drawn core, the model, the logic bench and the flow were reviewed after they
    * - W9
      - ``tran``, ``codestep`` and ``model_tran`` start the tank through 40 fF from EN and its inverse for the whole run. Code 77 at typical reads 2.3491 GHz with them and 2.3547 GHz with a current pulse.
      - serious for span_low
-     - Not repaired yet.
-     - Open item ``transient_kick``.
+     - Repaired. Every transient bench includes one fixture (``benches/chain.spice``) with the supplies, the kit drivers, the mixer load and a kick that moves a set charge from LON to LOP while the bench's EN drive rises and carries no current after it. The span rows and the model were run again on it.
+     - ``tests/test_transient_fixture.py``, which refuses a bench element on an IP net and checks the kick's charge in ngspice. Rows ``span_high`` and ``span_low`` in the CI run, and ``make crossings`` on commit 9115df4, where span_low at ss, 1.08 V, -40 C with passives bcs reads 2.29526 GHz against 2.30.
    * - W10
      - ``make`` on a fresh clone with an empty HOME stopped after 2 s, because ``whole`` did not build the layout.
      - serious for users
      - Every README command builds what it simulates (failure record F39).
      - ``tests/test_readme_commands.py`` in CI, and ``make`` on a fresh clone of commit 3c7c556 with an empty HOME, which built the layout and ran ``whole`` at typical in 10.4 minutes with no wrong step.
+
+6. Review of the landed main-command and model-supply change
+============================================================
+
+The landing that repaired W4, W5, W7, W8 and W10 was rerun from a clean clone, and held-out transients (a 0.5 ns current kick, steps of 1.5 to 3 ps, windows of 20 periods) found one more case in the core and measured how far the model stood from a clean transient. The table gives the case and the finding with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W11
+     - At ss, 1.08 V, -40 C with passives wcs, code 0, the tank read 2.64225 GHz 30 ns after EN, 2.62756 GHz at 70 ns and 2.6225 GHz from 250 ns on, while typical and fast settled by 30 ns. The tail gates of ``osc_tail`` and ``cml_buffer`` reached the IREF diode through transmission gates passing about 0.58 V, so 80 ns after EN the core's tail current was 6% and the buffer's 14% below their final values. A receiver that cycles the oscillator per packet saw 20 MHz of drift in the first 150 ns, and ``tran`` and ``model_tran`` read code 0 on an unsettled tank at slow.
+     - serious
+     - The mirror gates stay on the IREF diode, and each tail is switched in its source by an NMOS with its source at VSS and its gate driven rail to rail by local inverters. An always-on copy of one switch finger sits in the diode's source and in the source of every 20 uA reference copy, so every ratio holds with the switch drop (failure records F42 to F44 and F46). The transient windows open 64 ns after EN and 60 ns after a code reaches the pins, which the rows ``bias_settle`` and ``code_step_settle`` bound.
+     - Rows ``bias_settle`` (at most 50 ns; {{bias_settle}} ns at typical, slow and fast in the CI run) and ``code_step_settle`` (at most 40 ns; {{code_step_settle}} ns), and ``make crossings`` on commit 9115df4 (7.95 to 12.85 ns and 10.3 to 29.6 ns at the five crossings).
+   * - M7
+     - The model fitted at slow read 0.586%, 0.265% and 0.164% low against clean transients at codes 23, 77 and 101, against the 0.2% of the agreement row. The kick of W9 accounted for 0.22% at code 23, the integrator error of W6 for 0.06% and the settling of W11 for 0.09%.
+     - serious for the figures
+     - The model is fitted and judged on transients that carry none of the three errors.
+     - Row ``model_agreement`` ({{model_agreement}}% at typical, slow and fast in the CI run).

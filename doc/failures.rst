@@ -197,6 +197,51 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - The planted bit 3 fault ran the 10-minute model bench at all three corners, and the transients of ``model`` and ``tran`` ran 332 and 390 ns at 6 ps steps, which set their time because the step limit held almost every step (57,634 time points in 332 ns).
      - The bit 3 fault is judged by the project row ``calibration_bank``: the same calibration sweep at typical, with the model fitted from the ``ac`` peaks alone, which runs in about two minutes. The project rows that use ``codestep`` come first, because sign-off queues its runs in the order of the rows. The model transient takes 16-period windows from 18 ns after each code change (228 ns), and ``tran`` 24-period windows (294 ns), with the settle of 60 ns after each code change kept. ``whole``, whose time points the local error sets, runs at reltol 4e-3, which took 22% fewer time points on its first 250 ns at typical, and ``codestep`` raises DIV_EN at 80 ns and ends at 425 ns, with 100 ns judged after each settle. A ``startup`` run cut from 175 to 135 ns read t90 1.5 ns shorter at slow, because its final amplitude was taken before the tank had settled, so ``startup`` keeps its 175 ns. CI prints the summed CPU time of sign-off beside its wall time: 156 core-minutes and 1,396 s in the sign-off run of commit 3c7c556.
 
+   * - F42
+     - At ss, 1.08 V, -40 C the tank frequency moved by about 20 MHz over the first 150 ns after EN and settled only after about 250 ns (design review, section 6, W11).
+     - The core's and the buffer's tail gates reached the IREF diode through transmission gates that pass about 0.58 V, where neither device has gate drive when slow and cold, so the 1.1 pF core tail gate and the buffer's tail gate settled for over 100 ns.
+     - The mirror gates stay on the IREF diode, and each tail is switched in its source by an NMOS whose source is at VSS and whose gate swings rail to rail from a local driver. The diode has an always-on copy of one switch finger in its source, so the ratios hold with the switch drop. The ``settle`` bench gives 12.1 ns at slow (``signoff sim`` of ``settle`` at slow on commit b1cef73), held by the row ``bias_settle``.
+
+   * - F43
+     - With the replica in the diode's source, the converter's tail headroom fell from about 98 mV to 60 mV at slow (``tran`` on a hand-edited netlist).
+     - The replica lifts the IREF node by about 18 mV. The 20 uA reference copies of both latches and the converter had their sources at VSS, so they carried about 20% more current.
+     - Each copy has the same always-on device in its source (0.8 um, the replica's current density). The converter's headroom is back at 89.8 mV at slow.
+
+   * - F44
+     - The EN pin took about 3 ns to rise from the kit buffer of the benches, and the tank's start-up kick fired 2.3 ns before EN reached VDD/2.
+     - The new tail switches (about 0.6 pF of gate in the core) hung on the EN pin.
+     - The core and the buffer each drive their switch from two local inverters, so the pin sees only a small inverter input.
+
+   * - F45
+     - ``tran`` stopped at slow with "code 64: the calibration window ends 2.6 ns after DIV_EN falls".
+     - The windows are now placed from the code at the IP's pins, and bit 6 reaches its pin 4.4 ns after its bench edge at slow, so the 60 ns settle left too little of the code's hold.
+     - Each code is held for 105 ns, with DIV_EN falling 80 ns after the code edge, and the figure script refuses a window that runs into the next state.
+
+   * - F46
+     - The buffer's tail headroom read 38.9 mV at the crossing ss, 1.08 V, 85 C with passives wcs, against 50 mV (``make crossings`` on commit 21a0d7b).
+     - The tail switch takes about 16.5 mV of the tail's Vds. A gate bypass on IREF gave 38.2 mV, and a switch twice as wide gave 29.9 mV, because it carries more current once its drop falls below the replica's.
+     - The buffer's bias divider lifts the input common mode from 0.89 to 0.93 VDD (R5 4.5 um in place of 7.7 um), which raises the tail node. The crossing gives 67.2 mV and slow 104 mV with the swing unchanged (``make crossings`` on commit 9115df4).
+
+   * - F47
+     - xschem wrote no netlist of osc_tail and reported "Net shorted: ENL - REPLICA".
+     - The REPLICA label sat on the crossing ENL wire.
+     - The label moved off the crossing.
+
+   * - F48
+     - The extraction check stopped with "the extracted core lacks its tail nets".
+     - The SOURCE label lay beside the tail's source sheet rather than on it, so the net took a device terminal's name, and once the tail cell held a label Magic wrote its nets as ``tail_0.NAME`` rather than ``tail_0/NAME``.
+     - The label sits on the Metal2 sheet, and the renaming accepts either separator.
+
+   * - F49
+     - DRC of the new tail block found Metal2 and Metal3 areas under the minimum (M2.d, M3.d) and a Metal2 notch and spacing error (M2.b, M2.e).
+     - The via-stack pads of the replica's gate were 0.105 um2 against 0.144 um2, and the SOURCE sheet stopped 0.065 um short of the outer switch-drain pads beside the ENL vias.
+     - Explicit 0.4 x 0.45 um pads, and each SOURCE sheet split into a lower box over the pads and an upper box clear of the vias.
+
+   * - F50
+     - In the clean-clone CI run of commit 31b5510, the planted bank row fault's ``ac`` at slow hung for over 20 minutes in the operating point with the core's enable low, and the run was stopped.
+     - With EN low the tail's source lies between the open switch and the tail device, whose gate stays at the IREF voltage, so only leakage sets its voltage. At -40 C gmin and source stepping failed and the transient operating point did not finish. The clean core had converged at every corner by chance.
+     - ``ac_tank.spice`` puts a 1 Tohm shunt on every node (``rshunt``), which loads the tank by 1 pS. The clean ``ac`` at slow gives the same figures as before (5.876 and 1.890 MHz, loop gain 2.9232), and the faulted copy finishes in about a minute.
+
 2. Design points
 ================
 

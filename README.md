@@ -78,19 +78,19 @@ The commands below cover the project. They need the IHP SG13G2 kit under `PDK_RO
 | `make` | netlists every xschem cell, builds the logic and the drawn core's layout and extraction, and runs the whole circuit at the typical corner, printing each search step (trial code, count, decision) with the bench's own frequency for the window |
 | `make layout` | draws osc_core with Magic (`layout/osc_core.tcl`), writes its schematic for LVS and its merged extraction for the benches (`layout/extract.tcl`) |
 | `make schematic-png` | draws every leaf schematic into `doc/schematics/` as a PNG, with xschem under Xvfb (Debian package xvfb) |
-| `make crossings` | runs `ac`, `startup`, `prescaler` and `tran` once at each crossing of the ranges and rewrites `doc/crossings.rst`, failures too |
+| `make crossings` | runs `ac`, `startup`, `prescaler`, `tran` and `settle` once at each crossing of the ranges and rewrites `doc/crossings.rst`, failures too |
 | `make flow` | runs the OpenROAD flow of paswo_cal from synthesis to routing in `build/flow`, then prints its setup slack at the slow cell library, its hold slack at the fast one and its route violations |
 | `make flow-png` | redraws `doc/paswo_cal_layout.png` from the last flow run |
 | `make model` | fits the real-number model at the typical corner and runs the calibration sweep through the search logic (`signoff sim` of the `model` bench) |
 | `make drift` | runs `tran` at typical process at -40 and 85 C and at 1.08 and 1.32 V, for the drift figures of the datasheet |
-| `make plots SOURCE="..."` | redraws `doc/tuning.png` and `doc/calibration.png` from the logs of a sign-off run (`RUN`, default `build/signoff/paswo/spec`, which it runs first when its logs are missing), with SOURCE naming that run in each picture |
+| `make plots SOURCE="..."` | redraws `doc/tuning.png`, `doc/calibration.png` and `doc/settle.png` from the logs of a sign-off run (`RUN`, default `build/signoff/paswo/spec`, which it runs first when its logs are missing), with SOURCE naming that run in each picture; needs matplotlib (`pip install matplotlib`), which CI does not install |
 | `make test` | runs the project's short tests (pytest and Icarus), then `signoff run` on each configuration in `signoff/`, and prints the wall time and the summed run time of sign-off |
 
 In the CI run `.ci/run` took 1,450 s on 8 cores, of which sign-off took 1,396 s: 1,252 s for the rows of `signoff/paswo.toml` and 142 s for its two planted faults, while the drawn core's configuration ran beside them. Its runs used 156 core-minutes of CPU in all (about 140 for `signoff/paswo.toml` and 15 for `signoff/paswo_core.toml`, the user and system time of every process that sign-off started, which `make test` prints beside the wall time), so a machine with two cores needs about 80 minutes. The longest single runs were `whole` at 12.8, 11.9 and 11.6 minutes at slow, fast and typical, `tran` at 11.2 to 11.8 minutes, `model` at 7.9 to 10.0 minutes and `flow` at 8.9 minutes, each on one core while up to eight ran at once. Sign-off queues its runs in the order of the rows, the locked rows first, so the project's rows that use `codestep` stand first among its own. The planted bank fault is judged through the two-minute `model_bank` bench at typical, so the faults add little to the wall time.
 
 Two clean-clone runs of the same benches (commits c8c2ee3 and 3c7c556) gave transient frequencies that differ by up to 4e-6 relative, and so model figures that differ in their last digits (calibration at typical 2.547 and 2.597 MHz). The figures here are those of the later run.
 
-`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds five items of the project's own, the cases of the review of the drawn core that wait for the core's redesign: device voltages above the kit's rating in the bank's off state, the band at both bounds of the extraction's parasitics, a floating dummy row, the start-up kick that the transient benches leave on the tank, and their integrator error.
+`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds three items of the project's own, the cases of the review of the drawn core that wait for the bank's redesign: device voltages above the kit's rating in the bank's off state, the band at both bounds of the extraction's parasitics, and a floating dummy row.
 
 The model bench (`benches/model.py`) is a command bench that lists the blocks it simulates. At each corner it runs `benches/model_ac.sp` and `benches/model_tran.sp` on the corner's models and netlists from sign-off, fits the model's parameters, and runs the search logic against the model in Verilator (`benches/tb_model_calibration.sv`), because Icarus took about 5 s for each calibration event. The corner's parameters follow each deck's own, as sign-off places them after a plain deck, and each deck prints its supply, which the bench holds to the corner's. The bench `model_bank` runs the same script with `--bank-only`: it fits the model from the `ac` peaks alone, with no large-signal shift, and runs the same calibration sweep at typical in about two minutes, which is where the planted bank fault is judged. The logic bench (`tests/rtl/tb_paswo_cal_logic.sv`) runs in Icarus around the model's typical parameters.
 
@@ -111,7 +111,7 @@ The repository is laid out as the table shows.
 | `layout/` | the Magic script of the drawn core and its extraction script |
 | `rtl/` | paswo_cal, the real-number model paswo_osc_model, and their Makefile |
 | `flow/` | the OpenROAD flow settings of paswo_cal, its SDC and its slack and route violation report |
-| `benches/` | ngspice testbenches, the co-simulation wrapper, the judges of the whole-circuit and code-step testbenches, and the model bench with its decks and calibration testbench |
+| `benches/` | ngspice testbenches with their shared transient fixture (`chain.spice`) and impedance fixture (`ac_tank.spice`), the co-simulation wrapper, the figure scripts of the transient testbenches with the tank frequency measurement they share (`tank_frequency.py`), and the model bench with its decks and calibration testbench |
 | `signoff/` | the sign-off configurations, the locked limits and the open list |
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `tests/` | pytest and Icarus tests, and planted faults in `tests/faults/` |
