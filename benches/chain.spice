@@ -50,3 +50,7 @@ rmix    mix_s   mixcm   100
 
 * DIV4 clocks a kit flip-flop, as the static divide-by-2 of the logic does
 xflop   q qn div4 qn vdrv vdrv vss  sg13g2_dfrbp_1
+
+* While EN is low only leakage sets the tail sources, as in the ac fixture,
+* so every node gets a 1 Tohm shunt for the operating point.
+.option rshunt=1e12
