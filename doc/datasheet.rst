@@ -19,7 +19,7 @@ At each wake event the search logic paswo_cal counts the divided oscillator agai
                                                                                       |
     CLK 40 MHz --> paswo_cal: static /2, counter, search --> CODE[6:0], EN, DIV_EN <--+
 
-Every figure in this datasheet names the run that made it and its view. "Extracted" means the oscillator core simulated from its own Magic extraction (capacitance only) with the buffer, prescaler and converter from their schematics with estimated wire loads. "Model" means the real-number model of section 7, fitted at the same corner. The CI run is the sign-off run of ``make test`` on a clean clone of commit 3c7c556, in which every row was met and both configurations ended SIGNOFF PASS.
+Every figure in this datasheet names the run that made it and its view. "Extracted" means the oscillator core simulated from its own Magic extraction (capacitance only) with the buffer, prescaler and converter from their schematics with estimated wire loads. "Model" means the real-number model of section 7, fitted at the same corner. The CI run is the sign-off run of ``make test`` on a clean clone of commit 72c46f6, in which every row was met and both configurations ended SIGNOFF PASS.
 
 2. Pins
 =======
@@ -127,7 +127,7 @@ The event times below were measured by the logic bench around the model (``logic
      - 80 MHz
      - 1.8 us
 
-With the shorter windows one count alone is 5 MHz or more, so only the 640-cycle window can meet the calibration limit. The shorter windows serve tests and the whole-circuit bench. With osc_on high the oscillator stays on across an event and after it, and the code found is held. With osc_on cycled for each packet the tank restarts from the held code in the start-up time of section 6, and no new event is needed until the drift of section 8 has used the error budget.
+With the shorter windows one count alone is 5 MHz or more, so only the 640-cycle window can meet the calibration limit. The shorter windows serve tests and the whole-circuit bench. With osc_on high the oscillator stays on across an event and after it, and the code found is held. With osc_on cycled for each packet the tank restarts from the held code in the start-up and settling times of section 6, and no new event is needed until the drift of section 8 has used the error budget.
 
 4. Electrical characteristics
 =============================
@@ -145,51 +145,51 @@ The table gives every row of the specification with its worst figure at each cor
      - View
    * - span_high, transient frequency at code 0
      - at least 2.58 GHz
-     - 2.6671
-     - 2.6149
-     - 2.7213
+     - 2.6767
+     - 2.6210
+     - 2.7338
      - extracted
    * - span_low, transient frequency at code 127
      - at most 2.30 GHz
-     - 2.1948
-     - 2.1239
-     - 2.2713
+     - 2.2022
+     - 2.1312
+     - 2.2788
      - extracted
    * - step_max, largest code step
      - at most 7 MHz
      - 5.654
-     - 5.877
-     - 5.402
+     - 5.876
+     - 5.403
      - extracted
    * - monotonic, smallest code step
      - at least 0.05 MHz
-     - 1.691
+     - 1.692
      - 1.890
      - 1.463
      - extracted
    * - step_max_mismatch, 10 samples
      - at most 7 MHz
-     - 5.541 to 5.735
+     - 5.565 to 5.750
      - 
      - 
      - extracted
    * - monotonic_mismatch, 10 samples
      - at least 0.05 MHz
-     - 1.431 to 1.985
+     - 1.451 to 1.907
      - 
      - 
      - extracted
    * - startup, EN to 90% amplitude from 1 mV
      - at most 200 ns
      - 
-     - 59.55
+     - 13.16
      - 
      - extracted
    * - swing, differential peak at the prescaler input
      - at least 300 mV
-     - 467.8
-     - 455.8
-     - 466.2
+     - 462.8
+     - 455.0
+     - 450.3
      - extracted
    * - prescaler, wrong periods at 3.0 GHz, 300 mV peak
      - 0
@@ -199,7 +199,7 @@ The table gives every row of the specification with its worst figure at each cor
      - schematic
    * - supply_current, core, buffer, prescaler, converter
      - at most 11 mA
-     - 9.784
+     - 9.687
      - 
      - 
      - extracted
@@ -211,15 +211,15 @@ The table gives every row of the specification with its worst figure at each cor
      - extracted
    * - calibration, distance from the target
      - at most 5 MHz
-     - 2.597
-     - 2.791
-     - 2.662
+     - 2.757
+     - 2.718
+     - 2.621
      - model
    * - model_agreement, model against transient
      - at most 0.2%
-     - 0.0526
-     - 0.0926
-     - 0.0539
+     - 0.0792
+     - 0.1279
+     - 0.0619
      - model, extracted
    * - logic_bench, failed checks
      - 0
@@ -259,9 +259,9 @@ The table gives every row of the specification with its worst figure at each cor
      - routed logic
    * - phase_noise (stretch), 1 MHz offset, estimate
      - at most -110 dBc/Hz
-     - -124.9
-     - -126.0
-     - -124.3
+     - -124.8
+     - -125.6
+     - -124.2
      - extracted
 
 The project holds rows of its own from the design reviews. Their figures come from the same run.
@@ -277,21 +277,21 @@ The project holds rows of its own from the design reviews. Their figures come fr
      - View
    * - div_en_shift, shift when DIV_EN falls
      - at most 0.5 MHz
-     - 0.074
-     - 0.063
-     - 0.062
+     - 0.040
+     - 0.059
+     - 0.034
      - extracted
    * - tail_headroom, lowest Vds - Vdsat
      - at least 50 mV
-     - 183.4
-     - 98.3
+     - 179.4
+     - 89.7
      - 277.2
      - extracted
    * - loop_gain, small-signal, code 127
      - at least 2
-     - 3.077
-     - 2.906
-     - 3.275
+     - 3.056
+     - 2.923
+     - 3.217
      - extracted
    * - prescaler_low, wrong periods at 1.95 GHz
      - 0
@@ -301,9 +301,9 @@ The project holds rows of its own from the design reviews. Their figures come fr
      - schematic
    * - tail_at_div_en, tail change when DIV_EN rises
      - at most 5%
-     - 0.65
-     - 1.96
-     - 0.87
+     - 1.25
+     - 2.52
+     - 1.01
      - extracted
    * - codestep_periods, wrong DIV4 periods after the settle
      - 0
@@ -311,9 +311,21 @@ The project holds rows of its own from the design reviews. Their figures come fr
      - 0
      - 0
      - extracted
+   * - bias_settle, EN to the frequency within 0.5 MHz of its settled value
+     - at most 50 ns
+     - 10.36
+     - 12.09
+     - 8.31
+     - extracted
+   * - code_step_settle, code 63 to 64 to the frequency within 0.5 MHz
+     - at most 40 ns
+     - 16.33
+     - 20.77
+     - 13.04
+     - extracted
    * - calibration_bank, calibration error, model fitted from ac alone
      - at most 5 MHz
-     - 2.998
+     - 2.806
      - 
      - 
      - model
@@ -331,9 +343,9 @@ The drawn core has a configuration of its own, ``signoff/paswo_core.toml``, with
      - View
    * - core_step_max, largest code step of the drawn core
      - at most 7 MHz
-     - 5.653
+     - 5.655
      - 5.877
-     - 5.402
+     - 5.404
      - extracted by sign-off
    * - DRC, kit's KLayout deck
      - no error
@@ -356,7 +368,7 @@ The tuning curve is the tank's impedance peak with the core biased, on the extra
 .. image:: tuning.png
    :alt: Frequency and code step against code at the three corners
 
-The table gives the impedance-peak frequencies of the ``ac`` bench and the transient frequencies of the ``tran`` bench at the ends of the range, from the CI run (extracted). The transient frequency lies within 0.6% of the peak. Large-signal operation moves it a little away from the small-signal peak, and the transient bench's start-up kick and integrator error move it too (section 12), so the difference is not large-signal operation alone.
+The table gives the impedance-peak frequencies of the ``ac`` bench and the transient frequencies of the ``tran`` bench at the ends of the range, from the CI run (extracted). The transient is read in 24-period windows once the tank has settled, with nothing of the bench left on the tank, and each window is corrected for the phase that trapezoidal integration loses at every step (the correction is about 0.08%, and a run at a quarter of the step agreed within 0.002% at typical, once, outside CI, on a hand-edited extraction of the new tail before it was drawn). The transient lies up to 0.9% above the small-signal peak, most at code 127 of the slow corner and least at fast, where code 0 lies 0.06% below it. With the bench's own errors removed, that difference is the core's operation at full swing against its small-signal bias point.
 
 .. list-table::
    :header-rows: 1
@@ -369,33 +381,64 @@ The table gives the impedance-peak frequencies of the ``ac`` bench and the trans
      - Largest step (MHz)
      - Smallest step (MHz)
    * - tt
-     - 2.6688
+     - 2.6689
      - 2.1899
-     - 2.6671
-     - 2.1948
+     - 2.6767
+     - 2.2022
      - 5.654
-     - 1.691
+     - 1.692
    * - slow
-     - 2.6069
+     - 2.6068
      - 2.1123
-     - 2.6149
-     - 2.1239
-     - 5.877
+     - 2.6210
+     - 2.1312
+     - 5.876
      - 1.890
    * - fast
-     - 2.7353
-     - 2.2760
-     - 2.7213
-     - 2.2713
-     - 5.402
+     - 2.7355
+     - 2.2761
+     - 2.7338
+     - 2.2788
+     - 5.403
      - 1.463
 
-Under mismatch (10 samples at typical, extracted) the largest step lies between 5.541 and 5.735 MHz and the smallest between 1.431 and 1.985 MHz, so every code stays monotonic.
+Under mismatch (10 samples at typical, extracted) the largest step lies between 5.565 and 5.750 MHz and the smallest between 1.451 and 1.907 MHz, so every code stays monotonic.
 
-6. Start-up, swing, current and phase noise
-===========================================
+6. Start-up, settling, swing, current and phase noise
+=====================================================
 
-Start-up is measured from the rising edge of EN with a 1 mV differential imbalance applied at that edge, to 90% of the final differential amplitude. The ``startup`` bench gives 59.55 ns at slow, 1.08 V and -40 C (extracted), against a limit of 200 ns. The logic's 200 ns start-up wait therefore covers the slowest start with margin, and a tank cycled per packet is usable the same time after EN rises.
+Start-up is measured from the rising edge of EN with a 1 mV differential imbalance applied at that edge, to 90% of the final differential amplitude. The ``startup`` bench gives 13.16 ns at slow, 1.08 V and -40 C (extracted), against a limit of 200 ns, and 7.63 ns at code 0. Before the tail was redrawn the same start took 59.55 ns, most of it spent while the tail current came up through its transmission gate. With the current present within a nanosecond of EN, the amplitude grows from 1 mV with a time constant under 1 ns at a loop gain near 3. The logic's 200 ns start-up wait therefore covers the slowest start with a wide margin.
+
+The tail mirrors of the core and the buffer keep their gates on the IREF diode while EN is low, and EN closes a switch in each tail's source, so the bias is in place when the tank starts. The ``settle`` bench starts the tank from the same 1 mV at code 0 with DIV_EN high and reads its frequency in 20-period windows. The settling time runs from EN at VDD/2 until every later window lies within 0.5 MHz of the window 300 ns after EN (row ``bias_settle``, at most 50 ns, a quarter of the logic's start-up wait). The same bench steps the code from 63 to 64, the step of the most units, and times the frequency from the code at the pins to 0.5 MHz of its value 100 ns later (row ``code_step_settle``, at most 40 ns). It also gives the time at which the buffer's tail current, averaged over each tank period, stays within 1% of its value at 300 ns. The table gives the CI run's figures (extracted), and at the five crossings of the ranges (slow and fast process against the other supply, temperature and passives) the figures lie between 7.95 and 12.85 ns for the frequency, 7.3 and 9.6 ns for the buffer tail, and 10.3 and 29.6 ns for the code step (``make crossings`` on commit 9115df4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency settled (ns)
+     - Frequency 20 ns after EN, from its settled value (MHz)
+     - Buffer tail settled (ns)
+     - Code 63 to 64 settled (ns)
+   * - tt
+     - 10.36
+     - -0.016
+     - 6.43
+     - 16.33
+   * - slow
+     - 12.09
+     - -0.071
+     - 8.08
+     - 20.77
+   * - fast
+     - 8.31
+     - -0.011
+     - 9.23
+     - 13.04
+
+The picture shows the frequency against time after EN at the three corners of the CI run. Before the tail was redrawn the slow corner read 20 MHz high 30 ns after EN and settled only after about 250 ns, because each tail gate reached the IREF diode through a transmission gate with almost no gate drive when slow and cold (design review, section 6, W11). A tank cycled per packet is now usable at its calibrated frequency a few tens of nanoseconds after EN rises.
+
+.. image:: settle.png
+   :alt: Tank frequency against time after EN at the three corners
 
 The swing and the supply current at each code come from the ``tran`` bench of the CI run, in the calibration state with the prescaler and converter running (extracted). The swing is the differential peak at the prescaler input, and the current is that of the core, buffer, prescaler and converter together.
 
@@ -410,30 +453,30 @@ The swing and the supply current at each code come from the ``tran`` bench of th
      - Current, code 64 (mA)
      - Current, code 127 (mA)
    * - tt
-     - 489.5
-     - 475.4
-     - 467.8
-     - 9.77
-     - 9.78
-     - 9.76
+     - 474.2
+     - 462.8
+     - 471.7
+     - 9.66
+     - 9.69
+     - 9.69
    * - slow
-     - 466.9
-     - 463.0
-     - 455.8
-     - 8.50
-     - 8.60
-     - 8.55
+     - 455.0
+     - 478.0
+     - 488.0
+     - 8.54
+     - 8.56
+     - 8.53
    * - fast
-     - 494.7
-     - 477.1
-     - 466.2
-     - 10.83
-     - 10.86
-     - 10.86
+     - 479.2
+     - 456.5
+     - 450.3
+     - 10.63
+     - 10.67
+     - 10.68
 
-The current limit of 11 mA applies at typical. At fast, 1.32 V and 85 C the same circuits draw 10.86 mA.
+The current limit of 11 mA applies at typical. At fast, 1.32 V and 85 C the same circuits draw 10.68 mA.
 
-The phase noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The ``noise`` bench takes the tank's noise current density from ``.noise`` of the core and coil and converts it with the linear tank model L(df) = i_n^2 Rp^2 (f0 / (2 Q df))^2 / Vpeak^2, with Vpeak from the transient swing. It gives -124.9, -126.0 and -124.3 dBc/Hz at 1 MHz offset at typical, slow and fast, against the stretch target of -110 dBc/Hz. The estimate leaves out the noise that the pair's switching folds onto the carrier, so it is a bound from below on the phase noise, not a prediction of it.
+The phase noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The ``noise`` bench takes the tank's noise current density from ``.noise`` of the core and coil and converts it with the linear tank model L(df) = i_n^2 Rp^2 (f0 / (2 Q df))^2 / Vpeak^2, with Vpeak from the transient swing. It gives -124.8, -125.6 and -124.2 dBc/Hz at 1 MHz offset at typical, slow and fast, against the stretch target of -110 dBc/Hz. The estimate leaves out the noise that the pair's switching folds onto the carrier, so it is a bound from below on the phase noise, not a prediction of it.
 
 7. Calibration
 ==============
@@ -448,7 +491,7 @@ The model ``rtl/paswo_osc_model.sv`` reads like its equations.
 
 Each parameter has a value for the calibration state (DIV_EN high) and one for the use state (DIV_EN low). The ``model`` bench fits them at each corner. It runs ``ac`` at all 128 codes in both states, fits the fixed and per-bit capacitances by least squares, and takes d(code) from transients of the whole chain at codes 16 and 112, with the prescaler and converter running and then stopped. The transient is that of the ``tran`` bench: its 24-period windows open 64 ns after EN, 60 ns after a code reaches the pins and 12 ns after DIV_EN falls, and each window is corrected for the phase that trapezoidal integration loses at every step the run took. It then compares the model with transient frequency at codes 0, 64 and 127, which are never fitting codes, in both states. Every deck of the bench runs at the corner's supply, prints it, and the bench stops when it differs from the corner's. The model drives DIV4 as the converter does, at two tank periods a half cycle, from the rising edge of EN, and holds it low while DIV_EN is low. Start-up is not modelled, because the logic waits 200 ns before its first window (section 6).
 
-The fitted parameters of the calibration state are below, from the ``model`` bench of the CI run. Those of the use state differ by less than 0.01% in capacitance and 0.004 points in d. The bank fit column is the largest distance of the fitted tank frequency from the ``ac`` peak over the 128 codes.
+The fitted parameters of the calibration state are below, from the ``model`` bench of the CI run. Those of the use state differ by less than 0.02% in capacitance and 0.005 points in d. The bank fit column is the largest distance of the fitted tank frequency from the ``ac`` peak over the 128 codes.
 
 .. list-table::
    :header-rows: 1
@@ -460,25 +503,25 @@ The fitted parameters of the calibration state are below, from the ``model`` ben
      - d(127)
      - Bank fit
    * - tt
-     - 1776.8
+     - 1776.7
      - 6.800
-     - 0.121%
-     - -0.194%
+     - -0.212%
+     - -0.518%
      - 0.039%
    * - slow
-     - 1862.0
+     - 1862.1
      - 7.684
-     - -0.174%
-     - -0.536%
+     - -0.369%
+     - -0.882%
      - 0.044%
    * - fast
-     - 1691.6
+     - 1691.4
      - 5.928
-     - 0.489%
-     - 0.238%
+     - 0.051%
+     - -0.071%
      - 0.035%
 
-The comparison with transient frequency in the use state gives the table below. The calibration state agrees as closely, and the largest difference of either state is the row ``model_agreement`` (0.053%, 0.093% and 0.054% at typical, slow and fast).
+The comparison with transient frequency in the use state gives the table below. The calibration state agrees as closely, and the largest difference of either state is the row ``model_agreement`` (0.079%, 0.128% and 0.062% at typical, slow and fast). A negative d means that the transient lies above the impedance peak. The line through codes 16 and 112 misses code 0 at slow by 0.13%, within the row, so the model keeps its linear d(code).
 
 .. list-table::
    :header-rows: 1
@@ -489,20 +532,20 @@ The comparison with transient frequency in the use state gives the table below. 
      - Code 127, transient / model (GHz)
      - Largest difference
    * - tt
-     - 2.66707 / 2.66660
-     - 2.39285 / 2.39410
-     - 2.19485 / 2.19471
-     - 0.053% (code 64)
+     - 2.67667 / 2.67560
+     - 2.40011 / 2.40202
+     - 2.20218 / 2.20181
+     - 0.079% (code 64)
    * - slow
-     - 2.61489 / 2.61247
-     - 2.32721 / 2.32825
-     - 2.12393 / 2.12424
-     - 0.093% (code 0)
+     - 2.62095 / 2.61760
+     - 2.33320 / 2.33452
+     - 2.13116 / 2.13148
+     - 0.128% (code 0)
    * - fast
-     - 2.72132 / 2.72276
-     - 2.46366 / 2.46431
-     - 2.27131 / 2.27110
-     - 0.053% (code 0)
+     - 2.73378 / 2.73507
+     - 2.47219 / 2.47371
+     - 2.27883 / 2.27821
+     - 0.062% (code 64)
 
 The calibration row runs paswo_cal against the model with the 640-cycle window. The targets lie every 1 MHz from the use-state frequency at code 0 down to that at code 127 of the corner, and on every 2 MHz channel from 2402 to 2480 MHz. The search counts the calibration-state frequency, and the error is the distance of the use-state frequency at the chosen code from the target.
 
@@ -519,22 +562,22 @@ The calibration row runs paswo_cal against the model with the 640-cycle window. 
      - At target (MHz)
      - Code chosen
    * - tt
-     - 512
-     - 2666 to 2195
-     - 2.597
-     - 2664
-     - 0
+     - 514
+     - 2675 to 2202
+     - 2.757
+     - 2600
+     - 15
    * - slow
-     - 528
-     - 2612 to 2125
-     - 2.791
-     - 2594
-     - 3
+     - 526
+     - 2617 to 2132
+     - 2.718
+     - 2589
+     - 5
    * - fast
-     - 491
-     - 2722 to 2272
-     - 2.662
-     - 2688
+     - 497
+     - 2735 to 2279
+     - 2.621
+     - 2700
      - 7
 
 The error stays under half the largest step plus one count. The DIV_EN shift moves the use state by less than 0.1 MHz from the counted state, because only the buffer's gate-drain capacitance carries the divider's state to the tank.
@@ -542,7 +585,7 @@ The error stays under half the largest step plus one count. The DIV_EN shift mov
 8. Drift between events
 =======================
 
-Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (the two ``signoff sim`` runs of ``make drift`` on commit 31b5510, whose circuits, layout and tran bench are those of the CI run, extracted core). Each sensitivity is the change between the two ends of its range divided by the range.
+Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (the two ``signoff sim`` runs of ``make drift`` on commit 31b5510, whose circuits and layout are those of the CI run and whose ``tran`` bench differs from it only by the 1 Tohm node shunt of failure record F50, extracted core). Each sensitivity is the change between the two ends of its range divided by the range.
 
 .. list-table::
    :header-rows: 1
@@ -578,7 +621,7 @@ Between events the oscillator runs open-loop, so a change of temperature or supp
 
 The frequencies are those of the use state. The lumped coil of the benches has no temperature coefficient, so these figures hold the drift of the transistors and the cap_cmim bank only, and a drawn coil adds its own. The earlier figures of this section (up to -22.1 kHz/K and -11.8 MHz/V, commit 77104c2) were read from transients with the 40 fF kick on the EN pin, the tail bias of the transmission gates and no integrator correction. Which of these moved the supply figure at code 0 from -11.8 to +0.4 MHz/V was not separated.
 
-The calibration leaves at most {{cal_tt}} MHz of error at typical (model). With the 5 MHz limit, the remaining budget sets how far temperature or supply may move before a new event is needed, as the table shows for the worst code.
+The calibration leaves at most 2.76 MHz of error at typical (model). With the 5 MHz limit, the remaining budget sets how far temperature or supply may move before a new event is needed, as the table shows for the worst code.
 
 .. list-table::
    :header-rows: 1
@@ -588,10 +631,10 @@ The calibration leaves at most {{cal_tt}} MHz of error at typical (model). With 
      - Change that uses the remaining budget
    * - temperature
      - -28.4 kHz/K (code 127)
-     - {{temp_budget}} K
+     - 79 K
    * - supply
      - -6.4 MHz/V (code 127)
-     - {{vdd_budget}} mV
+     - 350 mV
 
 With a regulated supply, as in the published receiver, the supply term is small, so temperature sets the recalibration interval. The logic costs one event of 129.0 us for each recalibration.
 

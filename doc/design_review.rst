@@ -205,7 +205,7 @@ The drawn core, the model, the logic bench and the flow were reviewed after they
      - The flow timed div4 at 1.469 ns, the typical band top over four, with no clock uncertainty.
      - moderate
      - div4 at 1.333 ns (3.0 GHz over four) with 80 ps of uncertainty on div4 and div8 (failure record F37).
-     - Rows ``setup_slack`` and ``hold_slack`` (0.256 and 0.096 ns in the CI run).
+     - Rows ``setup_slack`` and ``hold_slack`` (0.256 and 0.096 ns in the CI run of commit 3c7c556).
    * - W6
      - Trapezoidal steps of 6 ps read a tank's frequency 0.084% low, and the datasheet put part of that difference down to large-signal operation.
      - moderate
@@ -215,17 +215,17 @@ The drawn core, the model, the logic bench and the flow were reviewed after they
      - With DIV4 stopped just after the window opened, the next read passed the previous window's count.
      - minor
      - ``seen`` comes from a toggle flipped by the edge that restarts the counter (failure record F38).
-     - Logic bench cases with DIV4 stopped at the opening of window 3, at the 4-cycle and the 640-cycle window, row ``logic_bench`` (0 failures of 959 checks in the CI run).
+     - Logic bench cases with DIV4 stopped at the opening of window 3, at the 4-cycle and the 640-cycle window, row ``logic_bench`` (0 failures of 959 checks in the CI run of commit 3c7c556).
    * - W8
      - Sign-off took 1,976 s in a clean-clone run and about 215 core-minutes.
      - minor
      - The bit 3 fault is judged through the project row ``calibration_bank``, the calibration sweep at typical with the model fitted from the ``ac`` peaks alone, and the transients of ``model``, ``tran`` and ``whole`` run shorter or with fewer time points (failure record F41).
-     - CI prints the wall time and the summed run time of sign-off (1,396 s and 156 core-minutes in the CI run, ``.ci/run`` 1,450 s).
+     - CI prints the wall time and the summed run time of sign-off (1,396 s and 156 core-minutes in the CI run of commit 3c7c556, ``.ci/run`` 1,450 s, and 486 s and 44 core-minutes in that of commit 72c46f6).
    * - W9
      - ``tran``, ``codestep`` and ``model_tran`` start the tank through 40 fF from EN and its inverse for the whole run. Code 77 at typical reads 2.3491 GHz with them and 2.3547 GHz with a current pulse.
      - serious for span_low
      - Repaired. Every transient bench includes one fixture (``benches/chain.spice``) with the supplies, the kit drivers, the mixer load and a kick that moves a set charge from LON to LOP while the bench's EN drive rises and carries no current after it. The span rows and the model were run again on it.
-     - ``tests/test_transient_fixture.py``, which refuses a bench element on an IP net and checks the kick's charge in ngspice. Rows ``span_high`` and ``span_low`` in the CI run, and ``make crossings`` on commit 9115df4, where span_low at ss, 1.08 V, -40 C with passives bcs reads 2.29526 GHz against 2.30.
+     - ``tests/test_transient_fixture.py``, which refuses a bench element on an IP net and checks the kick's charge in ngspice. Rows ``span_high`` and ``span_low`` in the CI run of commit 72c46f6 (2.6210 GHz at slow and 2.2788 GHz at fast), and ``make crossings`` on commit 9115df4, where span_low at ss, 1.08 V, -40 C with passives bcs reads 2.29526 GHz against 2.30.
    * - W10
      - ``make`` on a fresh clone with an empty HOME stopped after 2 s, because ``whole`` did not build the layout.
      - serious for users
@@ -250,9 +250,9 @@ The landing that repaired W4, W5, W7, W8 and W10 was rerun from a clean clone, a
      - At ss, 1.08 V, -40 C with passives wcs, code 0, the tank read 2.64225 GHz 30 ns after EN, 2.62756 GHz at 70 ns and 2.6225 GHz from 250 ns on, while typical and fast settled by 30 ns. The tail gates of ``osc_tail`` and ``cml_buffer`` reached the IREF diode through transmission gates passing about 0.58 V, so 80 ns after EN the core's tail current was 6% and the buffer's 14% below their final values. A receiver that cycles the oscillator per packet saw 20 MHz of drift in the first 150 ns, and ``tran`` and ``model_tran`` read code 0 on an unsettled tank at slow.
      - serious
      - The mirror gates stay on the IREF diode, and each tail is switched in its source by an NMOS with its source at VSS and its gate driven rail to rail by local inverters. An always-on copy of one switch finger sits in the diode's source and in the source of every 20 uA reference copy, so every ratio holds with the switch drop (failure records F42 to F44 and F46). The transient windows open 64 ns after EN and 60 ns after a code reaches the pins, which the rows ``bias_settle`` and ``code_step_settle`` bound.
-     - Rows ``bias_settle`` (at most 50 ns; {{bias_settle}} ns at typical, slow and fast in the CI run) and ``code_step_settle`` (at most 40 ns; {{code_step_settle}} ns), and ``make crossings`` on commit 9115df4 (7.95 to 12.85 ns and 10.3 to 29.6 ns at the five crossings).
+     - Rows ``bias_settle`` (at most 50 ns; 10.36, 12.09 and 8.31 ns at typical, slow and fast in the CI run of commit 72c46f6) and ``code_step_settle`` (at most 40 ns; 16.33, 20.77 and 13.04 ns), and ``make crossings`` on commit 9115df4 (7.95 to 12.85 ns and 10.3 to 29.6 ns at the five crossings).
    * - M7
      - The model fitted at slow read 0.586%, 0.265% and 0.164% low against clean transients at codes 23, 77 and 101, against the 0.2% of the agreement row. The kick of W9 accounted for 0.22% at code 23, the integrator error of W6 for 0.06% and the settling of W11 for 0.09%.
      - serious for the figures
      - The model is fitted and judged on transients that carry none of the three errors.
-     - Row ``model_agreement`` ({{model_agreement}}% at typical, slow and fast in the CI run).
+     - Row ``model_agreement`` (0.079%, 0.128% and 0.062% at typical, slow and fast in the CI run of commit 72c46f6).
