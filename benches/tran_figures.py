@@ -7,10 +7,11 @@
 The deck writes tran.dat (wrdata, single scale, vector names) with the
 columns time, diff (LOP - LON), prescaler (BUFP - BUFN), supply_current,
 core_room, buffer_room, converter_room (Vds - Vdsat of the tail devices),
-enable and divider (EN and DIV_EN over VDD) and code (the code at the pins). Each code gets a
-calibration window that opens a settle time after the code reached the pins
-(after EN for the first code) and a use window that opens a settle time
-after DIV_EN falls. Frequencies are corrected for the integrator's error.
+enable and divider (EN and DIV_EN over VDD) and code (the code at the
+pins). Each code gets a calibration window that opens a settle time after
+the code reached the pins (after EN for the first code) and a use window
+that opens a settle time after DIV_EN falls. Frequencies are corrected for
+the integrator's error.
 """
 
 import argparse
