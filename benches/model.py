@@ -255,14 +255,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bank-only", action="store_true",
                         help="fit the bank from the ac peaks alone, with no transient, and run the calibration")
-    parser.add_argument("--enable-settle-ns", type=float, required=True,
+    parser.add_argument("--enable-settle-ns", type=float,
                         help="transient calibration window after EN (the tran bench's)")
-    parser.add_argument("--code-settle-ns", type=float, required=True,
+    parser.add_argument("--code-settle-ns", type=float,
                         help="transient calibration window after a code change (the tran bench's)")
-    parser.add_argument("--use-settle-ns", type=float, required=True,
+    parser.add_argument("--use-settle-ns", type=float,
                         help="transient use window after DIV_EN falls (the tran bench's)")
     args = parser.parse_args()
-    settles = (args.enable_settle_ns * 1e-9, args.code_settle_ns * 1e-9, args.use_settle_ns * 1e-9)
+    settles = (args.enable_settle_ns, args.code_settle_ns, args.use_settle_ns)
+    if args.bank_only and any(value is not None for value in settles):
+        parser.error("--bank-only runs no transient, so it takes no settle times")
+    if not args.bank_only and any(value is None for value in settles):
+        parser.error("the transient windows need --enable-settle-ns, --code-settle-ns and --use-settle-ns")
+    settles = None if args.bank_only else tuple(value * 1e-9 for value in settles)
 
     # signoff's start-up file loads the kit's OSDI models and holds ngspice
     # to one thread, so no .spiceinit is written here
