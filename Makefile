@@ -17,7 +17,7 @@ RTL          := $(wildcard rtl/*.sv)
 CORE_LEAVES  := $(addprefix build/xschem/,$(addsuffix .spice,osc_pair osc_tail bank_unit bank_bias))
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl whole crossings test pytest rtltest signoff tools clean layout lvs-netlist pex layout-png plots model drift \
+.PHONY: all netlists rtl whole crossings mismatch test pytest rtltest signoff tools clean layout lvs-netlist pex layout-png plots model drift \
         schematic-png flow flow-png
 
 all: netlists rtl whole
@@ -93,12 +93,13 @@ pex: build/pex/osc_core.spice
 # source take their schematic names, because the benches probe them. Magic
 # writes the tail cell's nets as tail_0.NAME, or as tail_0/NAME while the cell
 # holds no label, so the patterns take both.
-build/pex/osc_core.spice: build/layout/osc_core.gds layout/extract.tcl
+build/pex/osc_core.spice: build/layout/osc_core.gds layout/extract.tcl tools/check_floating_nets.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1
 	sed -i -E -e '/^X.* sg13_lv_(n|p)mos /s/$$/ pre_layout=0/' \
 	  -e 's# tail_0[./]tail3\.S1 # TAIL #g; s# tail_0[./]SOURCE # xtail.source #g' $@
 	@grep -q '^\.subckt osc_core LOP LON CODE0' $@ || { echo "error: magic wrote no osc_core netlist in port order" >&2; exit 1; }
 	@grep -q ' xtail\.source ' $@ && grep -q ' TAIL ' $@ || { echo "error: the extracted core lacks its tail nets" >&2; exit 1; }
+	$(PYTHON) tools/check_floating_nets.py $@
 
 # ------------------------------------------------------------------------------
 # Datasheet curves from a sign-off run
@@ -169,6 +170,23 @@ model: netlists rtl layout
 drift: netlists rtl layout
 	$(SIGNOFF) sim $(CONFIG) tran --corner tt --at temp=-40,85 --samples 0 -j 2 --out build/drift/temp
 	$(SIGNOFF) sim $(CONFIG) tran --corner tt --at vdd=1.08,1.32 --samples 0 -j 2 --out build/drift/vdd
+
+# ------------------------------------------------------------------------------
+# Code steps under mismatch at slow and fast, outside CI
+# ------------------------------------------------------------------------------
+# ac with mismatch samples at both extreme corners, tabled in doc/mismatch.rst
+# with every failed run listed. The old run folder is removed first, so a
+# sign-off call that never starts cannot leave an earlier run to be tabled.
+MISMATCH_SAMPLES ?= 30
+MISMATCH_JOBS    ?= $(shell nproc)
+
+mismatch: netlists rtl layout
+	@rm -rf build/mismatch; status=0; \
+	$(SIGNOFF) sim $(CONFIG) ac --corner slow,fast --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
+	  --out build/mismatch || status=$$?; \
+	$(PYTHON) tools/mismatch_table.py --config $(CONFIG) --run build/mismatch --corners slow,fast \
+	  --samples $(MISMATCH_SAMPLES) --out doc/mismatch.rst || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Crossings of the ranges, outside CI

@@ -747,11 +747,10 @@ Each leaf cell is an xschem schematic, drawn by ``make schematic-png``. The leve
 12. Open items
 ==============
 
-Every row of the specification is met in the CI run. The items below are not covered, and the open list ``signoff/pending`` holds the first three.
+Every row of the specification is met in the CI run. The items below are not covered, and the open list ``signoff/pending`` holds the first two.
 
 - The bank's off-state switches and bias devices see more than the kit's 1.5 V for sg13_lv at code 0, up to 1.78 V at fast in a design review's check over every MOS, and the bias pull-up drains are forward biased by up to 0.46 V. No bench of the project measures device voltages yet.
 - The band is met with the extraction's devices at ``pre_layout=0``, which drops the kit's estimate of gate-to-contact and fringe capacitance that Magic does not extract. With ``pre_layout=1`` code 0 gave 2.5544 GHz at slow (``ac``, before the tail was redrawn), under the 2.58 GHz row, so the band is not yet shown at both bounds. At ``pre_layout=0`` the crossing ss, 1.08 V, -40 C with passives bcs reads 2.29526 GHz at code 127, 0.2% inside the 2.30 GHz row (``make crossings`` on commit 9115df4).
-- The pair's lower dummy row floats in the extraction.
 - The buffer, prescaler and converter are simulated from their schematics with estimated wire loads, because they are not drawn. Antenna and density rules were not run on the drawn core, and the current density of its VSS port and trunk (Metal2, 1 um wide, which carries the tail's 5.5 mA next to the port) was not checked against the kit's electromigration rules.
 - The drift figures of section 8 were run at typical process only, and the coil in every bench is a lumped model without temperature coefficient.
 - The flow times the logic at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, which are the ones the kit has, with one nominal parasitic extraction for both.

@@ -170,7 +170,7 @@ The model, the logic bench and the flow were checked while they were built, by r
 5. Review of the drawn core and the model
 =========================================
 
-The drawn core, the model, the logic bench and the flow were reviewed after they landed, by reading the netlists, the layout script, the extraction and the benches and by running the project's benches unchanged or with one parameter moved. The table gives each case with its severity, its fix and what covers it. Seven of the ten cases are repaired below. The other three change the core and its extraction, and they stand on the open list (``signoff/pending``) until the core is redrawn. No limit of the specification was eased.
+The drawn core, the model, the logic bench and the flow were reviewed after they landed, by reading the netlists, the layout script, the extraction and the benches and by running the project's benches unchanged or with one parameter moved. The table gives each case with its severity, its fix and what covers it. Eight of the ten cases are repaired below. The other two change the core and its extraction, and they stand on the open list (``signoff/pending``) until the core is redrawn. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -194,8 +194,8 @@ The drawn core, the model, the logic bench and the flow were reviewed after they
    * - W3
      - The pair's lower dummy row floats in the extraction. ``ac`` at slow under mismatch sample 13 stops on a singular matrix at that node.
      - serious
-     - Not repaired yet. Every dummy is to be tied to its rail, and the build is to refuse such a net.
-     - Open item ``floating_dummy``.
+     - Repaired. The tie from each tap row of the pair now runs into its dummy row's Metal1 sheet, and every dummy of the core is on VSS. The extraction stops on a net that is no port and touches only capacitors, gates and shorted dummies (``tools/check_floating_nets.py``).
+     - The check at the end of ``make layout``, which refused the old extraction at ``pair_0/pair-1.G``, and ``tests/test_floating_nets.py``. ``ac`` at slow ran every one of mismatch samples 1 to 13 on the redrawn core.
    * - W4
      - The model bench fitted and judged slow and fast at 1.2 V, because the deck's own supply came after the corner's header.
      - serious for the figures

@@ -598,14 +598,17 @@ proc draw_pair {} {
     }
     set pair_spine [list $spine_in $spine_out $bottom $top]
 
-    # taps beyond the dummy rows, joined to the dummies' sheets
+    # taps beyond the dummy rows, joined to the dummies' sheets. The sheet
+    # starts at the strip bottoms below a row but at the gate bar above it,
+    # so each tie runs 0.1 um into the sheet from its own side. A tie drawn
+    # to the device box alone left the lower row floating.
     foreach row [list -1 $rows] dir {-1 1} {
         set y [expr {$row * $pitch + $dir * ($hh + 0.6)}]
         set pair_tap([expr {$dir < 0 ? "low" : "high"}]) $y
         paint_tap ptapc [expr {-$hw}] [expr {$y - 0.15}] $hw [expr {$y + 0.15}]
         paint_box metal1 [expr {-$hw}] [expr {$y - 0.2}] $hw [expr {$y + 0.2}]
-        set cover [expr {$row * $pitch + $dir * ($hh - 0.07)}]
-        paint_box metal1 [expr {-$hw + 0.02}] [expr {min($y, $cover)}] [expr {$hw - 0.02}] [expr {max($y, $cover)}]
+        set sheet [expr {$dir < 0 ? $row * $pitch + $s1 + 0.1 : $row * $pitch + $hh - 0.17}]
+        paint_box metal1 [expr {-$hw + 0.02}] [expr {min($y, $sheet)}] [expr {$hw - 0.02}] [expr {max($y, $sheet)}]
     }
 
     # TAIL spines down past the lower tap, joined on Metal4

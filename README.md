@@ -80,9 +80,10 @@ The commands below cover the project. They need the IHP SG13G2 kit under `PDK_RO
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem cell, builds the logic and the drawn core's layout and extraction, and runs the whole circuit at the typical corner, printing each search step (trial code, count, decision) with the bench's own frequency for the window |
-| `make layout` | draws osc_core with Magic (`layout/osc_core.tcl`), writes its schematic for LVS and its merged extraction for the benches (`layout/extract.tcl`) |
+| `make layout` | draws osc_core with Magic (`layout/osc_core.tcl`), writes its schematic for LVS and its merged extraction for the benches (`layout/extract.tcl`), and stops on an extracted net with no DC path (`tools/check_floating_nets.py`) |
 | `make schematic-png` | draws every leaf schematic into `doc/schematics/` as a PNG, with xschem under Xvfb (Debian package xvfb) |
 | `make crossings` | runs `ac`, `startup`, `prescaler`, `tran` and `settle` once at each crossing of the ranges and rewrites `doc/crossings.rst`, failures too |
+| `make mismatch` | runs `ac` with 30 mismatch samples (`MISMATCH_SAMPLES`) at the slow and at the fast corner and rewrites `doc/mismatch.rst`, failed runs too |
 | `make flow` | runs the OpenROAD flow of paswo_cal from synthesis to routing in `build/flow`, then prints its setup slack at the slow cell library, its hold slack at the fast one and its route violations |
 | `make flow-png` | redraws `doc/paswo_cal_layout.png` from the last flow run |
 | `make model` | fits the real-number model at the typical corner and runs the calibration sweep through the search logic (`signoff sim` of the `model` bench) |
@@ -94,7 +95,7 @@ In the CI run `.ci/run` took 517 s on 8 cores, of which sign-off took 486 s: 408
 
 Two clean-clone runs of the same benches at earlier commits (c8c2ee3 and 3c7c556) gave transient frequencies that differed by up to 4e-6 relative, so model figures can differ in their last digits between runs.
 
-`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds three items of the project's own, the cases of the review of the drawn core that wait for the bank's redesign: device voltages above the kit's rating in the bank's off state, the band at both bounds of the extraction's parasitics, and a floating dummy row.
+`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds two items of the project's own, the cases of the review of the drawn core that wait for the bank's redesign: device voltages above the kit's rating in the bank's off state and the band at both bounds of the extraction's parasitics.
 
 The model bench (`benches/model.py`) is a command bench that lists the blocks it simulates. At each corner it runs `benches/model_ac.sp` and `benches/model_tran.sp` on the corner's models and netlists from sign-off, fits the model's parameters, and runs the search logic against the model in Verilator (`benches/tb_model_calibration.sv`), because Icarus took about 5 s for each calibration event. The corner's parameters follow each deck's own, as sign-off places them after a plain deck, and each deck prints its supply, which the bench holds to the corner's. The bench `model_bank` runs the same script with `--bank-only`: it fits the model from the `ac` peaks alone, with no large-signal shift, and runs the same calibration sweep at typical in about two minutes, which is where the planted bank fault is judged. The logic bench (`tests/rtl/tb_paswo_cal_logic.sv`) runs in Icarus around the model's typical parameters.
 
@@ -122,4 +123,4 @@ The repository is laid out as the table shows.
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `tests/` | pytest and Icarus tests, and planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table, the design failures, the crossings table, the plots, and the schematic pictures in `doc/schematics/` that `make schematic-png` writes |
-| `tools/` | the generator of the bank netlist, the crossings table writer, the plot scripts, the schematic picture script, and `compare_netlists.py`, which compares the leaf schematics with those of an earlier revision |
+| `tools/` | the generator of the bank netlist, the floating net check of the extraction, the crossings and mismatch table writers, the plot scripts, the schematic picture script, and `compare_netlists.py`, which compares the leaf schematics with those of an earlier revision |
