@@ -173,13 +173,13 @@ drift: netlists rtl layout
 # ------------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
 # ------------------------------------------------------------------------------
-# Each block's shortest bench once at every crossing, tabled in doc/crossings.rst
-# whether its rows are met or not.
+# Each block's shortest bench and the device voltages once at every crossing,
+# tabled in doc/crossings.rst whether their rows are met or not.
 CROSSINGS := ss_hot,ff_low_hot,ff_high_cold,ss_bcs,ff_wcs
 
 crossings: netlists rtl layout
 	@status=0; \
-	$(SIGNOFF) sim crossings/paswo_crossings.toml ac startup prescaler tran settle \
+	$(SIGNOFF) sim crossings/paswo_crossings.toml ac startup prescaler tran settle stress \
 	  --corner $(CROSSINGS) --samples 0 -j $$(nproc) --out build/crossings || status=$$?; \
 	$(PYTHON) tools/crossings_table.py --out doc/crossings.rst || status=1; \
 	exit $$status

@@ -50,7 +50,7 @@ The analog top level ``paswo`` has the pins below.
      - CMOS bank code; code 0 is the highest frequency
    * - LOP, LON
      - output
-     - tank nodes to the mixer (rated with one mixer switch pair, sg13_lv_nmos W = 10 um, L = 0.13 um per side)
+     - tank nodes to the mixer (rated with one mixer switch pair, sg13_lv_nmos W = 10 um, L = 0.13 um per side, with the mixer's common mode at 0.6 V)
    * - DIV4
      - output
      - CMOS square wave at RF/4, low while DIV_EN is low
@@ -359,6 +359,49 @@ The drawn core has a configuration of its own, ``signoff/paswo_core.toml``, with
      -
      -
      - layout
+
+The rows ``device_stress`` and ``junction_forward`` hold the voltages across every MOS of the IP and of the rated mixer pair. The ``stress`` bench reads each device from the netlist it simulates and takes its terminal voltages over 24-period windows at codes 0 and 127 in both states, placed as in ``tran``. It then steps the code from 64 to 63 with DIV_EN low, which turns bit 6 off and bits 0 to 5 on, and follows every junction for 60 ns. The rows are not met yet and have no CI figures. The table gives the figures of ``signoff sim`` runs of the bench on the core of commit 3fd73bf with the mixer's common mode at 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - device_stress, largest \|Vgs\|, \|Vgd\| or \|Vds\|
+     - at most 1.5 V
+     - 1.595
+     - 1.383
+     - 1.792
+   * - junction_forward, largest forward bias of a source or drain junction
+     - at most 0.3 V
+     - 0.395
+     - 0.304
+     - 0.473
+   * - largest voltage across the mixer pair
+     -
+     - 1.283
+     - 1.049
+     - 1.516
+   * - largest forward bias in the 5 ns after the code step
+     -
+     - 0.390
+     - 0.365
+     - 0.432
+   * - time until no junction is forward biased by more than 0.3 V after the code step
+     -
+     - 1.23 ns
+     - 1.23 ns
+     - more than 60 ns
+   * - tank common mode and highest tank voltage, code 0, use state
+     -
+     - 1.195, 1.883
+     - 1.075, 1.650
+     - 1.315, 2.116
+
+The largest voltage is drain to source of a bank pull-down of bit 4 at code 0, whose unit node swings about VDD while the pull-down's gate and source sit at 0 V, and the largest forward bias is on the drain of that unit's pull-up PMOS, whose N-well is at VDD. After the code step the forward bias peaks on the pull-ups of bits 0 and 1 as those bits turn on, and at fast the junctions of the off units stay above 0.3 V on every tank peak after it, as in the steady states. The mixer pair sees the tank's peak less its common mode, so at fast it exceeds 1.5 V by 16 mV.
 
 5. Tuning
 =========
@@ -749,7 +792,7 @@ Each leaf cell is an xschem schematic, drawn by ``make schematic-png``. The leve
 
 Every row of the specification is met in the CI run. The items below are not covered, and the open list ``signoff/pending`` holds the first three.
 
-- The bank's off-state switches and bias devices see more than the kit's 1.5 V for sg13_lv at code 0, up to 1.78 V at fast in a design review's check over every MOS, and the bias pull-up drains are forward biased by up to 0.46 V. No bench of the project measures device voltages yet.
+- The bank's off-state switches and bias devices see more than the kit's 1.5 V for sg13_lv at code 0, and the bias pull-up drains are forward biased on every tank peak, so the rows ``device_stress`` and ``junction_forward`` are not met (section 4). The mixer pair sees 1.516 V at fast with its common mode at 0.6 V.
 - The band is met with the extraction's devices at ``pre_layout=0``, which drops the kit's estimate of gate-to-contact and fringe capacitance that Magic does not extract. With ``pre_layout=1`` code 0 gave 2.5544 GHz at slow (``ac``, before the tail was redrawn), under the 2.58 GHz row, so the band is not yet shown at both bounds. At ``pre_layout=0`` the crossing ss, 1.08 V, -40 C with passives bcs reads 2.29526 GHz at code 127, 0.2% inside the 2.30 GHz row (``make crossings`` on commit 9115df4).
 - The pair's lower dummy row floats in the extraction.
 - The buffer, prescaler and converter are simulated from their schematics with estimated wire loads, because they are not drawn. Antenna and density rules were not run on the drawn core, and the current density of its VSS port and trunk (Metal2, 1 um wide, which carries the tail's 5.5 mA next to the port) was not checked against the kit's electromigration rules.

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ("tran", "codestep", "model_tran", "whole", "startup", "settle")
+BENCHES = ("tran", "codestep", "model_tran", "whole", "startup", "settle", "stress")
 IP_NETS = {"lop", "lon", "en", "div_en", "iref", "div4"} | {f"code{bit}" for bit in range(7)}
 # Fixture elements allowed on the IP's nets: the IP, its rated loads, the
 # kit drivers, the bias source and the kick, which carries current only

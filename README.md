@@ -82,7 +82,7 @@ The commands below cover the project. They need the IHP SG13G2 kit under `PDK_RO
 | `make` | netlists every xschem cell, builds the logic and the drawn core's layout and extraction, and runs the whole circuit at the typical corner, printing each search step (trial code, count, decision) with the bench's own frequency for the window |
 | `make layout` | draws osc_core with Magic (`layout/osc_core.tcl`), writes its schematic for LVS and its merged extraction for the benches (`layout/extract.tcl`) |
 | `make schematic-png` | draws every leaf schematic into `doc/schematics/` as a PNG, with xschem under Xvfb (Debian package xvfb) |
-| `make crossings` | runs `ac`, `startup`, `prescaler`, `tran` and `settle` once at each crossing of the ranges and rewrites `doc/crossings.rst`, failures too |
+| `make crossings` | runs `ac`, `startup`, `prescaler`, `tran`, `settle` and `stress` once at each crossing of the ranges and rewrites `doc/crossings.rst`, failures too |
 | `make flow` | runs the OpenROAD flow of paswo_cal from synthesis to routing in `build/flow`, then prints its setup slack at the slow cell library, its hold slack at the fast one and its route violations |
 | `make flow-png` | redraws `doc/paswo_cal_layout.png` from the last flow run |
 | `make model` | fits the real-number model at the typical corner and runs the calibration sweep through the search logic (`signoff sim` of the `model` bench) |
@@ -94,11 +94,13 @@ In the CI run `.ci/run` took 517 s on 8 cores, of which sign-off took 486 s: 408
 
 Two clean-clone runs of the same benches at earlier commits (c8c2ee3 and 3c7c556) gave transient frequencies that differed by up to 4e-6 relative, so model figures can differ in their last digits between runs.
 
-`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds three items of the project's own, the cases of the review of the drawn core that wait for the bank's redesign: device voltages above the kit's rating in the bank's off state, the band at both bounds of the extraction's parasitics, and a floating dummy row.
+`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list, `signoff/pending`, which CI prints. The open list holds the rows `device_stress` and `junction_forward`, which the bank's off state fails, and two items of the project's own, the cases of the review of the drawn core that wait for the bank's redesign: the band at both bounds of the extraction's parasitics, and a floating dummy row.
 
 The model bench (`benches/model.py`) is a command bench that lists the blocks it simulates. At each corner it runs `benches/model_ac.sp` and `benches/model_tran.sp` on the corner's models and netlists from sign-off, fits the model's parameters, and runs the search logic against the model in Verilator (`benches/tb_model_calibration.sv`), because Icarus took about 5 s for each calibration event. The corner's parameters follow each deck's own, as sign-off places them after a plain deck, and each deck prints its supply, which the bench holds to the corner's. The bench `model_bank` runs the same script with `--bank-only`: it fits the model from the `ac` peaks alone, with no large-signal shift, and runs the same calibration sweep at typical in about two minutes, which is where the planted bank fault is judged. The logic bench (`tests/rtl/tb_paswo_cal_logic.sv`) runs in Icarus around the model's typical parameters.
 
-Every transient bench (`tran`, `settle`, `startup`, `codestep`, `whole` and the model's transient) includes one fixture, `benches/chain.spice`, with the supplies, the kit buffers that drive EN, DIV_EN and the code, the rated mixer load, the flip-flop on DIV4 and the start-up kick. The kick is a current source that moves a set charge from LON to LOP while the bench's own EN drive rises and carries nothing afterwards, so no bench element stays on the tank or the IP's pins. `tran` and the model's transient place their 24-period windows from the edges of the run, 64 ns after EN, 60 ns after a code reaches the pins and 12 ns after DIV_EN falls, which the rows `bias_settle` and `code_step_settle` bound, and correct each window for the phase that trapezoidal integration loses at every step the run took (`benches/tank_frequency.py`). The correction is about 0.08% at the 6 ps steps, and a `tran` run at 1.5 ps agreed with it within 0.002% at typical (once, outside CI, on a hand-edited extraction of the new tail before it was drawn).
+Every transient bench (`tran`, `settle`, `startup`, `codestep`, `whole`, `stress` and the model's transient) includes one fixture, `benches/chain.spice`, with the supplies, the kit buffers that drive EN, DIV_EN and the code, the rated mixer load, the flip-flop on DIV4 and the start-up kick. The kick is a current source that moves a set charge from LON to LOP while the bench's own EN drive rises and carries nothing afterwards, so no bench element stays on the tank or the IP's pins. `tran` and the model's transient place their 24-period windows from the edges of the run, 64 ns after EN, 60 ns after a code reaches the pins and 12 ns after DIV_EN falls, which the rows `bias_settle` and `code_step_settle` bound, and correct each window for the phase that trapezoidal integration loses at every step the run took (`benches/tank_frequency.py`). The correction is about 0.08% at the 6 ps steps, and a `tran` run at 1.5 ps agreed with it within 0.002% at typical (once, outside CI, on a hand-edited extraction of the new tail before it was drawn).
+
+The stress bench (`benches/stress.py`) is a command bench as well. It reads every sg13_lv MOS below the IP and the mixer pair from the netlist it simulates, so it judges the extraction and, with `--schematic`, the schematic alike. It runs `benches/stress.sp` on the fixture and prints the largest voltage between two terminals of any device, the largest junction forward bias, the largest voltage of each group of devices with the device and terminals that gave it, and the forward bias after bit 6 turns off. Outside the core a device's group is its cell. Inside it the pair has its gate and one side on LOP or LON, a bank switch has both sides on bank unit nodes (the inner plates of the bank's cap_cmim), a bank bias device has one side on a unit node or its gate on a CODE pin, a device with drain, gate and source on one net is a dummy, and the rest form the tail group. The extraction's net names hold '/' and '-', which ngspice reads as operators in `let` and `meas`, so the bench saves each net with `.save v(NET)`, which takes any name, and reads the binary raw file itself. It took 81 s at slow and 89 s at fast.
 
 The benches simulate the drawn core from a Magic extraction of its own in which parallel fingers and bias devices are merged into one device with M, because Magic's netlist of single fingers holds 769 devices against about 165 in the schematic, which would have made the transient benches several times slower (an estimate from the device count, not a run). It is extracted from the same GDS that `signoff/paswo_core.toml` checks with DRC and LVS, and sign-off refuses it when it is not an extraction of the schematic (seen while the bank fault was built with the layout patched alone). The two extractions were compared once by running `ac` at typical on each, on the layout before its last retune, and gave the same figures (2.643 GHz at code 0 and 4.53 MHz for the largest step).
 
