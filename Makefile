@@ -89,13 +89,16 @@ build/layout/osc_core.gds: layout/osc_core.tcl
 pex: build/pex/osc_core.spice
 
 # The kit's MOS models add estimated fringe and overlap capacitance unless
-# pre_layout=0, which Magic leaves out of its netlist. The tail and the tail
-# source take their schematic names, because the benches probe them. Magic
-# writes the tail cell's nets as tail_0.NAME, or as tail_0/NAME while the cell
-# holds no label, so the patterns take both.
+# pre_layout=0. Magic extracts metal-to-poly coupling but no contact
+# sidewalls, so the truth lies between the two, and every device takes the
+# bound from the parameter prelayout, 0 unless a bench sets it. The tail and
+# the tail source take their schematic names, because the benches probe them.
+# Magic writes the tail cell's nets as tail_0.NAME, or as tail_0/NAME while
+# the cell holds no label, so the patterns take both.
 build/pex/osc_core.spice: build/layout/osc_core.gds layout/extract.tcl tools/check_floating_nets.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1
-	sed -i -E -e '/^X.* sg13_lv_(n|p)mos /s/$$/ pre_layout=0/' \
+	sed -i -E -e '/^X.* sg13_lv_(n|p)mos /s/$$/ pre_layout={prelayout}/' \
+	  -e '0,/^\.subckt osc_core /s//.param prelayout=0\n&/' \
 	  -e 's# tail_0[./]tail3\.S1 # TAIL #g; s# tail_0[./]SOURCE # xtail.source #g' $@
 	@grep -q '^\.subckt osc_core LOP LON CODE0' $@ || { echo "error: magic wrote no osc_core netlist in port order" >&2; exit 1; }
 	@grep -q ' xtail\.source ' $@ && grep -q ' TAIL ' $@ || { echo "error: the extracted core lacks its tail nets" >&2; exit 1; }

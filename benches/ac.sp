@@ -12,6 +12,10 @@ PASWO tank frequency against code
 * loop gain can turn the pair off while the buffer still loads the tank
 .include ac_tank.spice
 
+* Bound of the extraction's parasitics: the kit's pre_layout of every MOS
+.param prelayout=0
+.csparam bound={prelayout}
+
 * ------------------------------------------------------------------------------
 * Sweep of every code
 * ------------------------------------------------------------------------------
@@ -44,6 +48,7 @@ end
 * Figures
 * ------------------------------------------------------------------------------
 setplot const
+echo "pre_layout = $&bound"
 if vecmin(freq) > 0
   let step = (freq[0,126] - freq[1,127])/1e6
   let max_step = vecmax(step)

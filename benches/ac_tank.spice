@@ -52,10 +52,10 @@ xconv   d4p d4n div4 div_en iref vdd vss       cml2cmos
 xwconv  d4p d4n div4 div_en iref vss           cml2cmos_wires
 
 * one mixer switch pair
-* The port is rated with the mixer's common mode at 0.6 V, which keeps that
-* pair within the kit's 1.5 V for sg13_lv up to a tank peak of 2.1 V.
+* The port is rated with the mixer's common mode at 0.7 V, which keeps that
+* pair within the kit's 1.5 V for sg13_lv up to a tank peak of 2.2 V.
 xmix    lop lon mixcm vss  mixer_load
-vmix    mix_s  0      0.6
+vmix    mix_s  0      0.7
 rmix    mix_s  mixcm  100
 
 * unit differential test current

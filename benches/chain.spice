@@ -44,10 +44,10 @@ bkick   lon     lop     i={kick/vdd}*max(ddt(v(en_in)), 0)
 xdut    vdd vss iref en div_en code0 code1 code2 code3 code4 code5 code6 lop lon div4  paswo
 
 * one mixer switch pair
-* The port is rated with the mixer's common mode at 0.6 V, which keeps that
-* pair within the kit's 1.5 V for sg13_lv up to a tank peak of 2.1 V.
+* The port is rated with the mixer's common mode at 0.7 V, which keeps that
+* pair within the kit's 1.5 V for sg13_lv up to a tank peak of 2.2 V.
 xmix    lop lon mixcm vss  mixer_load
-vmix    mix_s   0       0.6
+vmix    mix_s   0       0.7
 rmix    mix_s   mixcm   100
 
 * DIV4 clocks a kit flip-flop, as the static divide-by-2 of the logic does

@@ -9,6 +9,10 @@ PASWO transient of the whole analog chain at codes 0, 64 and 127
 .param kick=40f
 .csparam supply={vdd}
 
+* Bound of the extraction's parasitics: the kit's pre_layout of every MOS
+.param prelayout=0
+.csparam bound={prelayout}
+
 * ------------------------------------------------------------------------------
 * Enables and code
 * ------------------------------------------------------------------------------
@@ -72,6 +76,7 @@ let enable = v(en)/supply
 let divider = v(div_en)/supply
 let code = 63*(v(code0) gt 0.5*supply) + 64*(v(code6) gt 0.5*supply)
 wrdata tran.dat diff prescaler supply_current core_room buffer_room converter_room enable divider code
+echo "pre_layout = $&bound"
 .endc
 
 .end

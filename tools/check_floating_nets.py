@@ -129,6 +129,8 @@ def read_netlist(path):
             current = None
         elif keyword == ".end":
             break
+        elif keyword == ".param" and current is None:
+            continue
         elif current is None:
             raise NetlistError(f"line {number}: '{words[0]}' outside a subcircuit")
         else:
