@@ -14,7 +14,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS     := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 RTL          := $(wildcard rtl/*.sv)
 
-CORE_LEAVES  := $(addprefix build/xschem/,$(addsuffix .spice,osc_pair osc_tail bank_unit bank_bias))
+CORE_LEAVES  := $(addprefix build/xschem/,$(addsuffix .spice,osc_pair osc_tail bank_unit bank_bias bank_rail))
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists rtl whole crossings mismatch test pytest rtltest signoff tools clean layout lvs-netlist pex layout-png plots model drift \
@@ -39,11 +39,16 @@ tools:
 # ------------------------------------------------------------------------------
 netlists: tools $(NETLISTS)
 
+# xschem writes a cell's parameter defaults (the symbol's template, less its
+# name) on the .subckt line only where the cell is netlisted as a child, so
+# they are added here to the cell netlisted as the top level.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc Makefile | tools
 	@mkdir -p build/xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*" >&2; exit 1; }
+	@params=$$(sed -n -E 's/^template="name=[^ "]*(.*)"$$/\1/p' xschem/$*.sym); \
+	if [ -n "$$params" ]; then sed -i -E "s/^(\.subckt $* .*[^ ]) *$$/\1$$params/" $@; fi
 
 # ------------------------------------------------------------------------------
 # Schematic pictures for the datasheet
@@ -132,7 +137,7 @@ layout-png: doc/osc_core_layout.png
 
 doc/osc_core_layout.png: build/layout/osc_core.gds tools/draw_layout.py
 	$(PYTHON_EXE) tools/draw_layout.py $< $@ \
-	  --caption "osc_core, 316.9 x 178.8 um, drawn by layout/osc_core.tcl at commit $$(git rev-parse --short HEAD)"
+	  --caption "osc_core, 316.9 x 181.6 um, drawn by layout/osc_core.tcl at commit $$(git rev-parse --short HEAD)"
 
 # ------------------------------------------------------------------------------
 # Logic

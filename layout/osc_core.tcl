@@ -5,16 +5,24 @@
 # ------------------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------------------
+# unit_cap_l holds the bank unit plate length of bits 0 to 6, the same list as
+# PLATE_LENGTHS in tools/gen_osc_bank.py. The lengths even out the carries of
+# the drawn bank, so they are retuned from each new extraction.
 set unit_cap_w   3.52   ;# bank unit cap_cmim width, fixed by the unit strip
-set unit_cap_l   3.84   ;# bank unit cap_cmim length, sets the LSB
-set fixed_cap    14.5   ;# fixed tank cap_cmim side, centres the band
+set unit_cap_l   {4.105 4.14 4.13 4.075 4.07 4.13 4.11}
+set fixed_cap    13.7   ;# fixed tank cap_cmim side, centres the band
 set tail_cap     20.0   ;# tail cap_cmim side, shunts tail noise
 set switch_w     2.0    ;# bank switch finger width, on-resistance against Q
 set switch_nf    2
 set switch_l     0.13
 set pull_w       0.15   ;# bank bias pull devices, weak DC hold only
 set pulldown_l   0.5
-set pullup_l     2.0
+set pullup_l     0.5    ;# source on VR, recharges an off node within the code settle
+set rail_w       4.0    ;# VR diodes, 0.6 MOhm at VR when slow and cold
+set rail_l       0.5
+set decap_w      18.0   ;# VR decoupling, six devices of about 1.6 pF
+set decap_l      7.5
+set decap_count  6
 set pair_w       160.0  ;# each pair device, loop gain above 2 at code 127 slow
 set pair_nf      80     ;# 2 um fingers
 set pair_l       0.13
@@ -92,11 +100,11 @@ proc add_port {name layer x1 y1 x2 y2} {
 
 # Places a cell in the slot whose lower left is x y, flipped left to right
 # and/or upside down within the slot.
-proc place_cell {cell name x y {flip_x 0} {flip_y 0}} {
-    global unit_w unit_h
+proc place_cell {cell name x y height {flip_x 0} {flip_y 0}} {
+    global unit_w
     set orient [lindex {0 h v 180} [expr {$flip_x + 2 * $flip_y}]]
     set x [expr {$x + $flip_x * $unit_w}]
-    set y [expr {$y + $flip_y * $unit_h}]
+    set y [expr {$y + $flip_y * $height}]
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0 $orient
     identify $name
@@ -111,10 +119,21 @@ proc place_cell {cell name x y {flip_x 0} {flip_y 0}} {
 # count, so one set per unit merges back to the schematic in LVS.
 # Nodes leave on Metal4 at fixed x through the strip edge at y = 0:
 # SW at 2.55 and 8.09, A at 3.75, B at 6.89. The strip is drawn for a unit
-# cap 3.52 um wide, while its length sets the unit's height.
+# cap 3.52 um wide, while the plate length of its bit sets the unit's height.
+# The pull-up sources meet on a Metal2 rail VR along the strip, below the A
+# and B columns, while the pull-up N-well stays on the VDD rail and its taps.
 set unit_w 10.64
 set cap_y  6.4
-set unit_h [expr {$cap_y + $unit_cap_l + 1.5}]
+
+proc plate_length {bit} {
+    global unit_cap_l
+    return [lindex $unit_cap_l $bit]
+}
+
+proc slot_height {bit} {
+    global cap_y
+    return [expr {$cap_y + [plate_length $bit] + 1.5}]
+}
 
 # Paints a rectangle and its mirror about the unit's vertical centre line.
 proc paint_mirrored {layer x1 y1 x2 y2} {
@@ -128,26 +147,42 @@ proc draw_rails {} {
     paint_box nwell  0   0    $unit_w 2.4
     paint_box metal1 0   0.2  $unit_w 0.6
     paint_tap nsc    0.5 0.25 [expr {$unit_w - 0.5}] 0.55
+    paint_box metal2 0   0.76 $unit_w 1.06
     paint_box metal1 0   2.8  $unit_w 3.2
     paint_tap ptapc  0.5 2.85 [expr {$unit_w - 0.5}] 3.15
 }
 
-proc draw_caps {} {
-    global unit_w unit_cap_w unit_cap_l cap_y
-    place_device cap_cmim ca 0.3 $cap_y w $unit_cap_w l $unit_cap_l
-    place_device cap_cmim cb [expr {$unit_w / 2 + 0.3}] $cap_y w $unit_cap_w l $unit_cap_l
+# The generator grows its plate by half the length each way from the centre,
+# and Magic snaps each half to the 5 nm grid, so a length of an odd number of
+# 5 nm steps would come out 5 nm long. Such a plate is generated 5 nm short
+# instead, and its far edge and the bottom plate around it are painted on.
+proc draw_caps {length} {
+    global unit_w unit_cap_w cap_y
+    if {abs($length * 200 - round($length * 200)) > 1e-6} {
+        error "plate length $length um is off the 5 nm grid"
+    }
+    set drawn [expr {floor($length * 100 + 1e-6) / 100.0}]
+    foreach name {ca cb} x [list 0.3 [expr {$unit_w / 2 + 0.3}]] {
+        place_device cap_cmim $name $x $cap_y w $unit_cap_w l $drawn
+        if {$length - $drawn > 1e-6} {
+            set plate_top [expr {$cap_y + 0.6 + $drawn}]
+            paint_box mimcap [expr {$x + 0.6}] $plate_top [expr {$x + 0.6 + $unit_cap_w}] [expr {$plate_top + 0.005}]
+            paint_box metal5 $x [expr {$plate_top + 0.6}] [expr {$x + 1.2 + $unit_cap_w}] [expr {$plate_top + 0.605}]
+        }
+    }
 }
 
-proc draw_unit {} {
+proc draw_unit {cell length} {
     global unit_w switch_w switch_nf switch_l pull_w pulldown_l pullup_l
-    load bank_unit
+    load $cell
     draw_rails
-    draw_caps
+    draw_caps $length
 
-    # pull-ups, sources to VDD
-    place_device sg13_lv_pmos mua 0.32 1.0 w $pull_w l $pullup_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    # pull-ups, drains under the A and B columns, sources down to VR
+    place_device sg13_lv_pmos mua 1.82 1.0 w $pull_w l $pullup_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
     place_device sg13_lv_pmos mub [expr {$unit_w - 3.68}] 1.0 w $pull_w l $pullup_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
-    paint_mirrored metal1 0.65 0.6 0.91 1.54
+    paint_mirrored metal1 2.15 1.08 2.41 1.54
+    paint_mirrored via1   2.13 0.78 2.43 1.08
 
     # pull-downs, sources to VSS
     place_device sg13_lv_nmos mda 1.38 3.5 w $pull_w l $pulldown_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
@@ -164,9 +199,10 @@ proc draw_unit {} {
     # switch, gate contacts at the bottom
     place_device sg13_lv_nmos msw [expr {$unit_w / 2 - 0.66}] 3.5 w $switch_w l $switch_l nf $switch_nf topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
 
-    # SW: gates of all five devices
-    paint_mirrored metal1 1.85 1.685 2.15 2.0
-    paint_mirrored via1   1.85 1.7   2.15 2.0
+    # SW: gates of all five devices. The Metal1 to the pull-up gate runs
+    # 0.18 um above the top of the pull-up source strip, which lies under it.
+    paint_mirrored metal1 1.85 1.72  2.98 2.0
+    paint_mirrored via1   1.85 1.72  2.15 2.02
     paint_mirrored metal1 1.85 3.98  2.15 4.28
     paint_mirrored via1   1.85 3.98  2.15 4.28
     paint_mirrored metal2 1.85 1.7   2.15 4.28
@@ -198,12 +234,13 @@ proc draw_unit {} {
     paint_mirrored metal4 3.6  0   3.9  6.7
 }
 
-# Dummy unit: the same plates, shorted and tied to VSS, over the same rails.
-proc draw_dummy {} {
+# Dummy unit: the plates of its neighbour's bit, shorted and tied to VSS, over
+# the same rails.
+proc draw_dummy {cell length} {
     global unit_w
-    load bank_dummy
+    load $cell
     draw_rails
-    draw_caps
+    draw_caps $length
     paint_mirrored metal5 0.3  4.8  5.02 6.4
     paint_mirrored metal6 1.1  4.68 4.22 7.3
     paint_mirrored via5   2.35 5.1  2.97 5.72
@@ -215,11 +252,12 @@ proc draw_dummy {} {
 }
 
 # Spare slot: plates shorted to their own tank line, so LOP and LON keep
-# equal loads where the array holds one slot more than it has units.
+# equal loads where the array holds one slot more than it has units. Its
+# plates are those of bit 0, whose image it is.
 proc draw_spare {} {
     load bank_spare
     draw_rails
-    draw_caps
+    draw_caps [plate_length 0]
     paint_mirrored metal5 0.3  4.8  5.02 6.4
     paint_mirrored metal6 1.1  4.68 4.22 7.3
     paint_mirrored via5   2.35 5.1  2.97 5.72
@@ -262,6 +300,40 @@ set row_height    [expr {$leaf_depth + 0.3}]
 # Metal4 leaves of a unit, x within its slot; SW leaves both sides for balance
 array set leaf_x {A 3.6 B 6.74 SW 2.4 SWR 7.94}
 
+# VR trunk on Metal2 between the VSS trunk and the array
+set vr_trunk_x {-0.55 -0.25}
+
+# Bit whose plates the slot at row, col holds, with row and col clamped into
+# the array, so that a dummy takes the plates of the unit next to it
+proc slot_bit {row col} {
+    global bank_rows bank_cols
+    set row [expr {max(0, min($row, [llength $bank_rows] - 1))}]
+    set col [expr {max(0, min($col, $bank_cols - 1))}]
+    set bit [lindex $bank_rows $row $col]
+    return [expr {$bit eq "S" ? 0 : $bit}]
+}
+
+proc ring_bits {} {
+    global bank_rows bank_cols
+    set rows [llength $bank_rows]
+    set bits {}
+    for {set row -1} {$row <= $rows} {incr row} {
+        for {set col -1} {$col <= $bank_cols} {incr col} {
+            if {$row < 0 || $row >= $rows || $col < 0 || $col >= $bank_cols} {
+                lappend bits [slot_bit $row $col]
+            }
+        }
+    }
+    return [lsort -unique $bits]
+}
+
+proc row_key {row} {
+    global bank_rows
+    if {$row < 0} {return bottom}
+    if {$row >= [llength $bank_rows]} {return top}
+    return $row
+}
+
 proc draw_track {y x1 x2} {
     paint_box metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
@@ -277,12 +349,21 @@ proc draw_leaf {x y_edge y_track {y_end ""}} {
 }
 
 proc draw_bank {} {
-    global bank_rows bank_cols unit_w unit_h centre_groups leaf_x track_pitch group_pitch
-    global centre_height leaf_depth row_height bank_top bank_right row_y track_y bit_cols
+    global bank_rows bank_cols unit_w centre_groups leaf_x track_pitch group_pitch
+    global centre_height leaf_depth row_height bank_top bank_right row_y row_h track_y bit_cols
     array unset track_y
     array unset bit_cols
     set rows [llength $bank_rows]
     set half [expr {$rows / 2}]
+
+    # slot height of every row, the tallest of its slots
+    for {set row -1} {$row <= $rows} {incr row} {
+        set height 0.0
+        for {set col -1} {$col <= $bank_cols} {incr col} {
+            set height [expr {max($height, [slot_height [slot_bit $row $col]])}]
+        }
+        set row_h([row_key $row]) $height
+    }
 
     # columns of every bit
     for {set row 0} {$row < $rows} {incr row} {
@@ -292,7 +373,7 @@ proc draw_bank {} {
     }
 
     # band heights from the bottom: dummy row, rows and channels, dummy row
-    set y $unit_h
+    set y $row_h(bottom)
     set row_y(bottom) 0.0
     for {set row 0} {$row < $rows} {incr row} {
         if {$row == $half} {
@@ -301,32 +382,30 @@ proc draw_bank {} {
             set y [expr {$y + $row_height}]
         }
         set row_y($row) $y
-        set y [expr {$y + $unit_h}]
+        set y [expr {$y + $row_h($row)}]
     }
     set row_y(top) $y
-    set bank_top [expr {$y + $unit_h}]
+    set bank_top [expr {$y + $row_h(top)}]
     set bank_right [expr {($bank_cols + 2) * $unit_w}]
 
-    # units, spare and dummy ring
+    # units, spare and dummy ring, each row's strips level however tall
+    # its slots are
     for {set row -1} {$row <= $rows} {incr row} {
-        if {$row == -1} {
-            set y $row_y(bottom); set flip_y 1
-        } elseif {$row == $rows} {
-            set y $row_y(top); set flip_y 0
-        } else {
-            set y $row_y($row); set flip_y [expr {$row < $half}]
-        }
+        set key [row_key $row]
+        set y $row_y($key)
+        set flip_y [expr {$key eq "bottom" || ($key ne "top" && $row < $half)}]
         for {set col -1} {$col <= $bank_cols} {incr col} {
             set x [expr {($col + 1) * $unit_w}]
             set name r[expr {$row + 1}]c[expr {$col + 1}]
+            set bit [slot_bit $row $col]
             if {$row < 0 || $row >= $rows || $col < 0 || $col >= $bank_cols} {
-                place_cell bank_dummy $name $x $y 0 $flip_y
+                place_cell bank_dummy$bit $name $x $y $row_h($key) 0 $flip_y
             } elseif {[lindex $bank_rows $row $col] eq "S"} {
-                place_cell bank_spare $name $x $y 0 $flip_y
+                place_cell bank_spare $name $x $y $row_h($key) 0 $flip_y
             } else {
                 # odd columns mirrored, so A is on the outer switch fingers
                 # in half of the units and on the middle one in the rest
-                place_cell bank_unit $name $x $y [expr {$col % 2}] $flip_y
+                place_cell bank_unit$bit $name $x $y $row_h($key) [expr {$col % 2}] $flip_y
             }
         }
     }
@@ -335,7 +414,7 @@ proc draw_bank {} {
     # B, SW, A in the upper half, so that A and B leaves balance
     for {set row 0} {$row < $rows} {incr row} {
         set flip_y [expr {$row < $half}]
-        set edge($row) [expr {$flip_y ? $row_y($row) + $unit_h : $row_y($row)}]
+        set edge($row) [expr {$flip_y ? $row_y($row) + $row_h($row) : $row_y($row)}]
         set side($row) [expr {$flip_y ? 1 : -1}]
         if {$row == $half - 1 || $row == $half} continue
         set bit [lindex $bank_rows $row 0]
@@ -384,7 +463,7 @@ proc draw_bank {} {
 # Tracks, bit trunks and CODE ports on the right, supply trunks on the left.
 # Bits 5 and 6 run in several channels and meet on Metal2 trunks.
 proc draw_bank_wiring {} {
-    global track_y bank_right bank_top unit_w unit_h row_y bank_rows bit_cols
+    global track_y bank_right bank_top unit_w row_y row_h bank_rows bit_cols vr_trunk_x
     set trunk_x [expr {$bank_right + 1.0}]
     set port_x  [expr {$bank_right + 6.5}]
 
@@ -425,24 +504,36 @@ proc draw_bank_wiring {} {
     for {set row 0} {$row < $rows} {incr row} {lappend keys $row}
     foreach key [concat $keys top] {
         set y $row_y($key)
+        set h $row_h($key)
         set flipped [expr {$key eq "bottom" || ($key ne "top" && $key < $rows / 2)}]
         if {$flipped} {
-            lappend rails [list VDD [expr {$y + $unit_h - 0.6}] [expr {$y + $unit_h - 0.2}]]
-            lappend rails [list VSS [expr {$y + $unit_h - 3.2}] [expr {$y + $unit_h - 2.8}]]
+            lappend rails [list VDD [expr {$y + $h - 0.6}] [expr {$y + $h - 0.2}]]
+            lappend rails [list VR  [expr {$y + $h - 1.06}] [expr {$y + $h - 0.76}]]
+            lappend rails [list VSS [expr {$y + $h - 3.2}] [expr {$y + $h - 2.8}]]
         } else {
             lappend rails [list VDD [expr {$y + 0.2}] [expr {$y + 0.6}]]
+            lappend rails [list VR  [expr {$y + 0.76}] [expr {$y + 1.06}]]
             lappend rails [list VSS [expr {$y + 2.8}] [expr {$y + 3.2}]]
         }
     }
     array set supply_x {VDD -3.2 VSS -1.8}
+    lassign $vr_trunk_x vr_x1 vr_x2
+    set vr_ys {}
     foreach rail $rails {
         lassign $rail net y1 y2
+        if {$net eq "VR"} {
+            paint_box metal2 $vr_x1 $y1 0 $y2
+            lappend vr_ys $y1 $y2
+            continue
+        }
         paint_box metal1 $supply_x($net) $y1 0 $y2
         paint_box via1 $supply_x($net) $y1 [expr {$supply_x($net) + 1.0}] $y2
     }
     foreach net {VDD VSS} {
         paint_box metal2 $supply_x($net) 0 [expr {$supply_x($net) + 1.0}] $bank_top
     }
+    set vr_ys [lsort -real $vr_ys]
+    paint_box metal2 $vr_x1 [lindex $vr_ys 0] $vr_x2 [lindex $vr_ys end]
 }
 
 # Tank lines: a Metal6 (TopMetal1) stripe over each plate column, LOP over
@@ -452,11 +543,12 @@ proc draw_bank_wiring {} {
 # Between the plates a stripe narrows to the 1.64 um minimum, because LOP and
 # LON stripes side by side add straight to the tank capacitance.
 proc draw_tank_lines {bar_x1} {
-    global bank_cols bank_rows unit_w unit_h row_y tank_bar cap_y unit_cap_l
-    set rows [llength $bank_rows]
-    set reach  [expr {$cap_y + $unit_cap_l + 0.4}]
-    set bottom [expr {$row_y(0) + $unit_h - $reach}]
-    set top    [expr {$row_y([expr {$rows - 1}]) + $reach}]
+    global bank_cols bank_rows unit_w row_y row_h tank_bar
+    set last [expr {[llength $bank_rows] - 1}]
+
+    # 0.4 um past the far plate edges of the outer rows
+    set bottom [expr {$row_y(0) + 1.1}]
+    set top    [expr {$row_y($last) + $row_h($last) - 1.1}]
     set bar_x2 [expr {($bank_cols + 1) * $unit_w - 0.5}]
     set tank_bar(LOP) [list [expr {$top - 3.12}] $top]
     set tank_bar(LON) [list $bottom [expr {$bottom + 3.12}]]
@@ -474,6 +566,110 @@ proc draw_tank_lines {bar_x1} {
         lassign $tank_bar($net) y1 y2
         paint_box metal7 $bar_x1 $y1 $bar_x2 $y2
     }
+}
+
+# ------------------------------------------------------------------------------
+# Unit-node rail
+# ------------------------------------------------------------------------------
+# A column left of the bank's supply trunks. Six decoupling NMOS from VR to
+# VSS stand one above the other with tap rows between them, their sources and
+# drains on Metal2 columns at both sides and their gates on a Metal2 column in
+# the middle. Above them sit the three diodes, each in its own N-well tied to
+# its source: MP2 from MID to VSS, MP1 from VR to MID and MP0 from VDD to VR.
+# MP2 and MP1 take their gate contacts at the bottom, so the MID and VR strips
+# run straight up through the gaps between the wells. VDD, VSS and VR leave
+# on Metal3 pads, given in rail_pad as x, y of the pad's lower left.
+set decap_pitch [expr {$decap_w + 1.9}]
+
+proc draw_rail {} {
+    global rail_w rail_l decap_w decap_l decap_count decap_pitch rail_box rail_pad
+    load bank_rail
+    set width [expr {$decap_l + 0.68}]
+    set mid [expr {$width / 2}]
+
+    # decoupling devices, gate bars on top
+    for {set k 0} {$k < $decap_count} {incr k} {
+        set y [expr {1.0 + $k * $decap_pitch}]
+        place_device sg13_lv_nmos mc$k 0 $y w $decap_w l $decap_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+        foreach x [list 0.15 [expr {$width - 0.15}]] {
+            paint_strip_vias via1 $x [expr {$y + 0.35}] [expr {$y + $decap_w}]
+        }
+        set bar [expr {$y + $decap_w + 0.4}]
+        paint_box via1 [expr {$mid - 0.15}] [expr {$bar - 0.15}] [expr {$mid + 0.15}] [expr {$bar + 0.15}]
+    }
+
+    # tap rows below, between and above them, on the side columns
+    for {set k 0} {$k <= $decap_count} {incr k} {
+        set y [expr {$k * $decap_pitch}]
+        paint_box metal1 0 $y $width [expr {$y + 0.4}]
+        paint_tap ptapc 0.5 [expr {$y + 0.05}] [expr {$width - 0.5}] [expr {$y + 0.35}]
+        foreach x [list 0 [expr {$width - 0.3}]] {
+            paint_box via1 $x $y [expr {$x + 0.3}] [expr {$y + 0.4}]
+        }
+    }
+    set stack_top [expr {$decap_count * $decap_pitch + 0.4}]
+    foreach x [list 0 [expr {$width - 0.3}]] {
+        paint_box metal2 $x 0 [expr {$x + 0.3}] $stack_top
+    }
+
+    # diodes and their wells, 1.9 um apart
+    set px 1.2
+    set py(2) [expr {$stack_top + 1.2}]
+    set py(1) [expr {$py(2) + 6.8}]
+    set py(0) [expr {$py(1) + 6.8}]
+    foreach index {2 1 0} contacts {{0 1} {0 1} {1 0}} {
+        lassign $contacts topc botc
+        set y $py($index)
+        place_device sg13_lv_pmos mp$index $px $y w $rail_w l $rail_l nf 1 topc $topc botc $botc viasrc 0 viadrn 0 viagate 0
+        paint_box nwell [expr {$px - 1.1}] [expr {$y - 0.1}] [expr {$px + 2.6}] [expr {$y + 4.8}]
+    }
+
+    # N-well taps: MP2 and MP0 on their left strips, MP1 on its right strip
+    foreach index {2 1 0} x1 [list [expr {$px - 0.75}] [expr {$px + 2.0}] [expr {$px - 0.75}]] {
+        set y $py($index)
+        paint_box nsd [expr {$x1}] [expr {$y + 0.4}] [expr {$x1 + 0.3}] [expr {$y + 4.2}]
+        paint_box nsc [expr {$x1}] [expr {$y + 0.5}] [expr {$x1 + 0.3}] [expr {$y + 4.1}]
+        if {$index == 1} {
+            paint_box metal1 [expr {$px + 1.21}] [expr {$y + 2.0}] [expr {$x1 + 0.3}] [expr {$y + 2.4}]
+        } else {
+            paint_box metal1 $x1 [expr {$y + 2.0}] [expr {$px + 0.59}] [expr {$y + 2.4}]
+        }
+    }
+
+    # MP2: gate and right strip down to the top tap row (VSS)
+    paint_box metal1 [expr {$px + 1.13}] [expr {$py(2) + 0.07}] [expr {$px + 1.47}] [expr {$py(2) + 0.44}]
+    paint_box metal1 [expr {$px + 1.21}] [expr {$stack_top - 0.2}] [expr {$px + 1.47}] [expr {$py(2) + 0.44}]
+
+    # MID: MP2 left strip up to MP1 gate and left strip
+    paint_box metal1 [expr {$px + 0.33}] [expr {$py(2) + 4.0}] [expr {$px + 0.59}] [expr {$py(1) + 0.44}]
+    paint_box metal1 [expr {$px + 0.33}] [expr {$py(1) + 0.07}] [expr {$px + 0.67}] [expr {$py(1) + 0.44}]
+    box values [expr {$px + 0.33}]um [expr {$py(2) + 5.0}]um [expr {$px + 0.59}]um [expr {$py(2) + 5.3}]um
+    label MID c metal1
+
+    # VR: MP1 right strip up to MP0 right strip and gate, and across the gap
+    # to the gate column of the decoupling devices
+    paint_box metal1 [expr {$px + 1.21}] [expr {$py(1) + 4.0}] [expr {$px + 1.47}] [expr {$py(0) + 0.7}]
+    paint_box metal1 [expr {$px + 1.13}] [expr {$py(0) + 4.24}] [expr {$px + 1.47}] [expr {$py(0) + 4.61}]
+    set gap [expr {($py(1) + $py(0) + 4.7) / 2}]
+    paint_box via1 [expr {$px + 1.19}] [expr {$gap - 0.15}] [expr {$px + 1.49}] [expr {$gap + 0.15}]
+    paint_box metal2 [expr {$px + 1.19}] [expr {$gap - 0.15}] [expr {$mid + 0.15}] [expr {$gap + 0.15}]
+    paint_box metal2 [expr {$mid - 0.15}] [expr {1.0 + $decap_w + 0.25}] [expr {$mid + 0.15}] [expr {$gap + 0.15}]
+    box values [expr {$mid - 0.15}]um [expr {$gap - 0.15}]um [expr {$mid + 0.15}]um [expr {$gap + 0.15}]um
+    label VR c metal2
+
+    # Metal3 pads: VDD above MP0's tap, VSS on the right column, VR on the
+    # gate column
+    set vdd_x [expr {$px - 0.75}]
+    set vdd_y [expr {$py(0) + 5.2}]
+    paint_box metal1 $vdd_x [expr {$py(0) + 4.0}] [expr {$vdd_x + 0.3}] [expr {$vdd_y + 0.5}]
+    paint_stack {via1 via2} $vdd_x $vdd_y [expr {$vdd_x + 0.3}] [expr {$vdd_y + 0.5}]
+    set vss_y [expr {$stack_top / 2 - 2.0}]
+    set vr_y  [expr {$stack_top / 2}]
+    paint_box via2 [expr {$width - 0.3}] $vss_y $width [expr {$vss_y + 0.4}]
+    paint_box via2 [expr {$mid - 0.15}] $vr_y [expr {$mid + 0.15}] [expr {$vr_y + 0.4}]
+    set rail_pad [dict create VDD [list $vdd_x $vdd_y] VSS [list [expr {$width - 0.3}] $vss_y] \
+        VR [list [expr {$mid - 0.15}] $vr_y]]
+    set rail_box [list $width [expr {$vdd_y + 0.5}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -966,9 +1162,10 @@ proc draw_tail {} {
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
-draw_unit
-draw_dummy
+foreach bit {0 1 2 3 4 5 6} {draw_unit bank_unit$bit [plate_length $bit]}
+foreach bit [ring_bits] {draw_dummy bank_dummy$bit [plate_length $bit]}
 draw_spare
+draw_rail
 draw_pair
 draw_tail
 load osc_core
@@ -977,6 +1174,23 @@ load osc_core
 draw_bank
 draw_bank_wiring
 set centre_y [expr {$bank_top / 2}]
+
+# unit-node rail left of the supply trunks, level with the bank centre, its
+# pads on Metal3 to the VDD, VSS and VR trunks
+lassign $rail_box rail_width rail_height
+set rail_x [expr {-3.6 - $rail_width}]
+set rail_y [expr {$centre_y - $rail_height / 2}]
+box values ${rail_x}um ${rail_y}um ${rail_x}um ${rail_y}um
+getcell bank_rail child 0 0 0
+array set trunk_x [list VDD {-3.2 -2.2} VSS {-1.8 -0.8} VR $vr_trunk_x]
+foreach net {VDD VSS VR} {
+    lassign [dict get $rail_pad $net] pad_x pad_y
+    lassign $trunk_x($net) x1 x2
+    set y1 [expr {$rail_y + $pad_y}]
+    set y2 [expr {$y1 + 0.4}]
+    paint_box metal3 [expr {$rail_x + $pad_x}] $y1 $x2 $y2
+    paint_box via2 $x1 $y1 $x2 $y2
+}
 
 # Right to left: LOP return strap, LON return strap over the fixed caps'
 # bottom-plate contacts, fixed caps above and below the pair, pair, tail.

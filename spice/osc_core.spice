@@ -17,7 +17,7 @@ xbank   LOP LON CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 VDD VSS  osc_bank
 
 * fixed tank capacitance
 * Two plates in opposite orientation keep the tank symmetric.
-xcfp    LOP LON  cap_cmim w=14.5e-6 l=14.5e-6 m=1
-xcfn    LON LOP  cap_cmim w=14.5e-6 l=14.5e-6 m=1
+xcfp    LOP LON  cap_cmim w=13.7e-6 l=13.7e-6 m=1
+xcfn    LON LOP  cap_cmim w=13.7e-6 l=13.7e-6 m=1
 
 .ends osc_core

@@ -14,7 +14,14 @@ import gen_osc_bank  # noqa: E402
 
 
 def unit_lines(text):
-    return [line.split() for line in text.splitlines() if line.endswith(" bank_unit")]
+    return [line.split() for line in text.splitlines() if " bank_unit " in line]
+
+
+def layout_plate_lengths():
+    script = (ROOT / "layout" / "osc_core.tcl").read_text()
+    match = re.search(r"^set unit_cap_l\s+\{([^}]*)\}", script, re.MULTILINE)
+    assert match, "layout/osc_core.tcl sets no unit_cap_l list"
+    return [float(value) for value in match.group(1).split()]
 
 
 def test_binary_weights():
@@ -29,6 +36,16 @@ def test_separate_instances_without_m():
     assert len(names) == 127 == len(set(names))
     units = [line for line in text.splitlines() if " bank_unit" in line]
     assert not any(re.search(r"\bm=", line) for line in units)
+
+
+def test_plate_length_per_bit():
+    for unit in unit_lines(gen_osc_bank.bank_netlist()):
+        bit = int(unit[5].removeprefix("CODE"))
+        assert unit[8:] == [f"cap_l={gen_osc_bank.PLATE_LENGTHS[bit]}e-6"]
+
+
+def test_plate_lengths_match_layout():
+    assert layout_plate_lengths() == gen_osc_bank.PLATE_LENGTHS
 
 
 def test_drawn_bank_has_no_wire_load():
@@ -47,7 +64,12 @@ def test_each_bit_has_bias_scaled_to_its_units():
     text = gen_osc_bank.bank_netlist()
     bias = [line.split() for line in text.splitlines() if line.endswith(" bank_bias") or " bank_bias m=" in line]
     assert [line[-1] for line in bias] == [f"m={2 ** bit}" for bit in range(7)]
-    assert [line[1:4] for line in bias] == [[f"A{bit}", f"B{bit}", f"CODE{bit}"] for bit in range(7)]
+    assert [line[1:5] for line in bias] == [[f"A{bit}", f"B{bit}", f"CODE{bit}", "VR"] for bit in range(7)]
+
+
+def test_one_rail_feeds_every_bias():
+    rails = [line.split() for line in gen_osc_bank.bank_netlist().splitlines() if line.endswith(" bank_rail")]
+    assert rails == [["xrail", "VR", "VDD", "VSS", "bank_rail"]]
 
 
 def test_committed_netlist_is_current():

@@ -12,9 +12,18 @@ BITS = 7
 PORTS = ["LOP", "LON"] + [f"CODE{bit}" for bit in range(BITS)] + ["VDD", "VSS"]
 RULE = "* " + "=" * 78
 
+# Unit plate length of each bit in um, bits 0 to 6, the same list as
+# unit_cap_l in layout/osc_core.tcl. The lengths even out the carries of the
+# drawn bank, so they are retuned from each new extraction.
+PLATE_LENGTHS = [4.105, 4.14, 4.13, 4.075, 4.07, 4.13, 4.11]
+
 
 def units_per_bit(bits=BITS):
     return [2 ** bit for bit in range(bits)]
+
+
+def plate_length(bit):
+    return f"{PLATE_LENGTHS[bit]:g}e-6"
 
 
 def bank_netlist(bits=BITS):
@@ -31,15 +40,18 @@ def bank_netlist(bits=BITS):
         "",
     ]
     lines.append(f".subckt osc_bank {' '.join(PORTS)}")
+    lines.append("")
+    lines.append("* off-state rail of the unit nodes")
+    lines.append("xrail  VR VDD VSS  bank_rail")
     for bit, count in enumerate(units_per_bit(bits)):
         lines.append("")
         lines.append(f"* bit {bit}, {count} unit{'s' if count > 1 else ''}")
-        bias = f"A{bit} B{bit} CODE{bit} VDD VSS"
+        bias = f"A{bit} B{bit} CODE{bit} VR VDD VSS"
         lines.append(f"xbias{bit}  {bias}  bank_bias m={count}")
         for unit in range(count):
             name = f"b{bit}u{unit}"
             nets = f"LOP LON A{bit} B{bit} CODE{bit} VSS"
-            lines.append(f"x{name}  {nets}  bank_unit")
+            lines.append(f"x{name}  {nets}  bank_unit cap_l={plate_length(bit)}")
     lines.append("")
     lines.append(".ends osc_bank")
     return "\n".join(lines) + "\n"

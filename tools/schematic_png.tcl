@@ -23,6 +23,29 @@ foreach {inst symbol type} [xschem instance_list] {
   xschem setprop instance $inst value $text fast
 }
 
+# Cell parameters
+# A device size given as a parameter of the cell, such as l={cap_l}, leaves
+# the kit's symbols nothing to evaluate, so it is drawn with the parameter's
+# default from the cell's own symbol template.
+set defaults [dict create]
+set symbol [open [file rootname [xschem get schname]].sym]
+foreach line [split [read $symbol] "\n"] {
+  if {[regexp {^template="name=\S+\s+(.*)"$} $line -> pairs]} {
+    foreach pair $pairs {
+      lassign [split $pair =] key value
+      dict set defaults $key $value
+    }
+  }
+}
+close $symbol
+foreach {inst symbol type} [xschem instance_list] {
+  foreach key {w l} {
+    if {[regexp {^\{(\w+)\}$} [xschem getprop instance $inst $key] -> name] && [dict exists $defaults $name]} {
+      xschem setprop instance $inst $key [dict get $defaults $name] fast
+    }
+  }
+}
+
 # Picture size
 # At most 1280 x 900 and 850000 pixels, and 2 pixels a grid unit, which
 # keeps each PNG under 100 kB.

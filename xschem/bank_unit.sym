@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname cap_l=@cap_l"
+template="name=x1 cap_l=4.11e-6"
 }
 V {}
 S {}
@@ -28,3 +28,4 @@ L 4 -100 50 -80 50 {}
 T {VSS} -75 44 0 0 0.2 0.2 {}
 T {@symname} -70 -95 0 0 0.3 0.3 {}
 T {@name} -70 75 0 0 0.2 0.2 {}
+T {cap_l=@cap_l} 75 75 0 1 0.2 0.2 {}
