@@ -62,8 +62,10 @@ rmix    mix_s  mixcm  100
 iac     lon  lop  dc 0 ac 1
 
 * Direct Newton fails on this operating point at every code and gmin stepping
-* then costs a second each, so the deck starts with a short gmin ramp instead.
-.option noopiter gminsteps=5
+* then costs a second each, so the deck starts with a gmin ramp instead. With
+* 5 steps one slow mismatch sample failed at code 109 and fell back to a
+* transient operating point that never ended, so the ramp has 10.
+.option noopiter gminsteps=10
 
 * With the core's enable low, the tail's source sits between two devices
 * that are both off, so its voltage is set by leakage alone and at -40 C the

@@ -242,6 +242,59 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - With EN low the tail's source lies between the open switch and the tail device, whose gate stays at the IREF voltage, so only leakage sets its voltage. At -40 C gmin and source stepping failed and the transient operating point did not finish. The clean core had converged at every corner by chance.
      - ``ac_tank.spice`` puts a 1 Tohm shunt on every node (``rshunt``), which loads the tank by 1 pS. The clean ``ac`` at slow gives the same figures as before (5.876 and 1.890 MHz, loop gain 2.9232), and the faulted copy finishes in about a minute.
 
+   * - F51
+     - At code 0 the off bank unit nodes swung to 1.74 V at ff, 1.32 V, -40 C, so the off switch and the pull-down saw up to 1.79 V against the kit's 1.5 V for sg13_lv, and the pull-up drains were forward biased by 0.47 V (``stress`` at fast, core of commit 3fd73bf).
+     - The pull-up PMOS held the off nodes at VDD, the level of the tank's own common mode, while the switch gates and pull-down sources sat at 0 V and the pull-up's N-well at VDD. An off node swings about 0.43 V either side of its bias.
+     - The pull-ups take their sources from a rail at 2/3 VDD (``bank_rail``) with their N-wells still at VDD. The off nodes then swing from about 0.47 to 1.33 V at that crossing.
+   * - F52
+     - With the pull-up sources on a rail at 0.7 VDD, the 0.15 x 2 um pull-ups let the code 63 to 64 step settle in 72 ns and the start at code 0 in 42 ns (``settle`` at slow on a hand-edited extraction), against 40 and 50 ns.
+     - At 0.76 V of gate drive instead of 1.08 V the long pull-up charges an off node slowly, and its channel capacitance, which follows the node's voltage, loads the tank while the node settles.
+     - Pull-up length 0.5 um. The same run gave 13.5 and 12.5 ns, and the smaller gate adds less capacitance to an off unit (code 0 rose by 0.67% in ``ac`` at slow).
+   * - F53
+     - A rail one PMOS gate-source voltage below VDD was tried for the off nodes, because a diode carries the charging current well. At slow it sat near 0.4 V, and ``ac`` at slow with the rail at 0.37 V moved code 0 by +0.73%.
+     - At 1.08 V and -40 C a rail of VDD less one threshold leaves the pull-ups with less gate drive than their own threshold, so the off nodes float on leakage.
+     - Three identical diode-connected PMOS in series, each in an N-well of its own tied to its source, give 2/3 VDD at every corner (0.72, 0.80 and 0.88 V at 1.08, 1.2 and 1.32 V), with a 9.6 to 10.3 pF MOS capacitor on the rail.
+   * - F54
+     - With the mixer's common mode at 0.6 V the rated mixer pair saw 1.516 V at fast (``stress``, core of commit 3fd73bf).
+     - The tank peaked at 2.116 V there, and the pair's gate follows the tank.
+     - The LOP/LON port is rated with the mixer's common mode at 0.7 V, which holds the pair within 1.5 V up to a tank peak of 2.2 V, and every fixture holds it there.
+   * - F55
+     - The largest code step sat 10 to 13% above the code-0 step at every corner, and the step from code 95 to 96 was half the uniform step (``ac``, core of commit 3fd73bf).
+     - Per unit, the plates of bits 1, 2 and 5 weighed about 1% less and those of bits 3 and 4 about 1.2% more than those of bit 6, from the wiring of the centre rows (least-squares fit of 1/f^2 over the 128 peaks).
+     - The unit plates have a length of their own for each bit (4.105, 4.14, 4.13, 4.075, 4.07, 4.13 and 4.11 um for bits 0 to 6). The per-unit weights now lie within 0.45% of bit 6's, and the largest step lies 2.1, 2.6 and 3.1% above the code-0 step at slow, typical and fast (``ac`` on commit d995bf6, at code 5 to 6).
+   * - F56
+     - Plates drawn 4.105 and 4.075 um long came out of the extraction 4.11 and 4.08 um long.
+     - The kit's cap_cmim generator grows the plate from its centre, and Magic snaps each half to the 5 nm grid.
+     - ``draw_caps`` generates such a plate 5 nm short and paints the missing strip of MIM and Metal5. The extraction reads 4.105 and 4.075 um.
+   * - F57
+     - xschem wrote the ``bank_unit`` netlist with no default for its ``cap_l`` parameter on the ``.subckt`` line.
+     - Netlisted as the top cell, xschem writes a symbol's template parameters only for its child instances.
+     - The Makefile's netlist rule appends the symbol's template parameters to the cell's ``.subckt`` line. LVS was checked with the default and with the per-instance values.
+   * - F58
+     - DRC of the new rail cell found a Metal2 area under the minimum (M2.d) at its VDD via pad.
+     - A 0.3 x 0.4 um via stack leaves 0.12 um2 of Metal2 against 0.144 um2.
+     - The pad is 0.3 x 0.5 um.
+   * - F59
+     - The pair's lower dummy row floated in the extraction (``pair_0/pair-1.G``), and ``ac`` at slow under mismatch sample 13 stopped on a singular matrix there.
+     - The tie from the tap row was drawn to the device box edge, but below the row the dummies' Metal1 sheet starts at the strip bottoms, 0.18 um further in.
+     - Each tie runs 0.1 um into its sheet, and ``tools/check_floating_nets.py`` ends the extraction on any net that is no port and touches only capacitors, gates and shorted dummies. It refused the old extraction at that net.
+   * - F60
+     - The planted fault ``bank_switch_open`` was scored "build failed, no catch" once the extraction checked for floating nets.
+     - The fault leaves one unit's gates floating, so the check stopped ``make layout`` before LVS ran.
+     - The fault builds the GDS and the LVS netlist only (``signoff/paswo_core.toml``), and LVS catches it.
+   * - F61
+     - The extraction's check refused the extracted core once it carried ``.param prelayout=0`` for the two parasitic bounds.
+     - The check took every line outside a subcircuit for an error.
+     - A ``.param`` line outside a subcircuit is accepted, and ``tests/cases/floating_nets/clean.spice`` carries one.
+   * - F62
+     - The stress bench first gave 59.95 ns for the forward bias after the code step at fast, where the junctions stayed forward biased on every tank peak.
+     - The bench took the last sample above 0.3 V, and the last sample of the span need not fall on a peak.
+     - A junction above 0.3 V anywhere in the last 2 ns of the span counts as lasting, and the figure is then the whole span.
+   * - F63
+     - ``tests/test_readme_commands.py`` failed 13 cases with "No rule to make target tools/check_floating_nets.py".
+     - The test's fresh clone copies only the files that git tracks, and the new tool was not added yet.
+     - The tool was added to git before the tests were run again (167 passed).
+
 2. Design points
 ================
 
