@@ -211,13 +211,14 @@ def table(figures, failed, corners, drawn, limits, samples, source):
     return "\n".join(lines) + "\n"
 
 
-def describe_run():
-    """The commit of the run and whether the tree held changes."""
+def describe_run(table):
+    """The commit of the run and whether the tree held changes other than the table."""
     def git(*words):
         return subprocess.run(["git", *words], capture_output=True, text=True).stdout.strip()
 
     commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    state = "a clean tree" if not git("status", "--porcelain") else "a tree with uncommitted changes"
+    state = "a clean tree" if not git("status", "--porcelain", "--", ".", f":(exclude){table}") \
+        else "a tree with uncommitted changes"
     return f"the run of `make mismatch` on commit {commit} from {state}"
 
 
@@ -230,7 +231,7 @@ def main(arguments=None):
     parser.add_argument("--out", default="doc/mismatch.rst")
     parser.add_argument("--source", help="words naming the run (default: make mismatch on the current commit)")
     options = parser.parse_args(arguments)
-    source = options.source or describe_run()
+    source = options.source or describe_run(options.out)
     try:
         corners, drawn, limits = load_config(options.config)
         wanted = options.corners.split(",")
