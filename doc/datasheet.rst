@@ -19,7 +19,7 @@ At each wake event the search logic paswo_cal counts the divided oscillator agai
                                                                                       |
     CLK 40 MHz --> paswo_cal: static /2, counter, search --> CODE[6:0], EN, DIV_EN <--+
 
-Every figure in this datasheet names the run that made it and its view. "Extracted" means the oscillator core simulated from its own Magic extraction (capacitance only) with the buffer, prescaler and converter from their schematics with estimated wire loads. "Model" means the real-number model of section 7, fitted at the same corner. The CI run is the sign-off run of ``make test`` on a clean clone of commit 72c46f6, in which every row was met and both configurations ended SIGNOFF PASS.
+Every figure in this datasheet names the run that made it and its view. "Extracted" means the oscillator core simulated from its own Magic extraction (capacitance only) with the buffer, prescaler and converter from their schematics with estimated wire loads. "Model" means the real-number model of section 7, fitted at the same corner. The CI run is the sign-off run of ``make test`` on a clean clone of commit 46db78e, in which every row was met and both configurations ended SIGNOFF PASS.
 
 2. Pins
 =======
@@ -50,7 +50,7 @@ The analog top level ``paswo`` has the pins below.
      - CMOS bank code; code 0 is the highest frequency
    * - LOP, LON
      - output
-     - tank nodes to the mixer (rated with one mixer switch pair, sg13_lv_nmos W = 10 um, L = 0.13 um per side, with the mixer's common mode at 0.6 V)
+     - tank nodes to the mixer (rated with one mixer switch pair, sg13_lv_nmos W = 10 um, L = 0.13 um per side, with the mixer's common mode at 0.7 V, which keeps that pair within the kit's 1.5 V up to a tank peak of 2.2 V)
    * - DIV4
      - output
      - CMOS square wave at RF/4, low while DIV_EN is low
@@ -145,51 +145,51 @@ The table gives every row of the specification with its worst figure at each cor
      - View
    * - span_high, transient frequency at code 0
      - at least 2.58 GHz
-     - 2.6767
-     - 2.6210
-     - 2.7338
+     - 2.7258
+     - 2.6747
+     - 2.7785
      - extracted
    * - span_low, transient frequency at code 127
      - at most 2.30 GHz
-     - 2.2022
-     - 2.1312
-     - 2.2788
+     - 2.1909
+     - 2.1202
+     - 2.2670
      - extracted
    * - step_max, largest code step
      - at most 7 MHz
-     - 5.654
-     - 5.876
-     - 5.403
+     - 5.928
+     - 6.234
+     - 5.569
      - extracted
    * - monotonic, smallest code step
      - at least 0.05 MHz
-     - 1.692
-     - 1.890
-     - 1.463
+     - 3.067
+     - 3.130
+     - 2.993
      - extracted
    * - step_max_mismatch, 10 samples
      - at most 7 MHz
-     - 5.565 to 5.750
+     - 5.907 to 5.996
      - 
      - 
      - extracted
    * - monotonic_mismatch, 10 samples
      - at least 0.05 MHz
-     - 1.451 to 1.907
+     - 3.042 to 3.088
      - 
      - 
      - extracted
    * - startup, EN to 90% amplitude from 1 mV
      - at most 200 ns
      - 
-     - 13.16
+     - 13.68
      - 
      - extracted
    * - swing, differential peak at the prescaler input
      - at least 300 mV
-     - 462.8
-     - 455.0
-     - 450.3
+     - 461.8
+     - 456.2
+     - 449.5
      - extracted
    * - prescaler, wrong periods at 3.0 GHz, 300 mV peak
      - 0
@@ -199,7 +199,7 @@ The table gives every row of the specification with its worst figure at each cor
      - schematic
    * - supply_current, core, buffer, prescaler, converter
      - at most 11 mA
-     - 9.687
+     - 9.688
      - 
      - 
      - extracted
@@ -211,15 +211,15 @@ The table gives every row of the specification with its worst figure at each cor
      - extracted
    * - calibration, distance from the target
      - at most 5 MHz
-     - 2.757
-     - 2.718
-     - 2.621
+     - 2.934
+     - 3.089
+     - 2.890
      - model
    * - model_agreement, model against transient
      - at most 0.2%
-     - 0.0792
-     - 0.1279
-     - 0.0619
+     - 0.0702
+     - 0.1122
+     - 0.0489
      - model, extracted
    * - logic_bench, failed checks
      - 0
@@ -259,9 +259,9 @@ The table gives every row of the specification with its worst figure at each cor
      - routed logic
    * - phase_noise (stretch), 1 MHz offset, estimate
      - at most -110 dBc/Hz
-     - -124.8
-     - -125.6
-     - -124.2
+     - -124.6
+     - -125.5
+     - -123.9
      - extracted
 
 The project holds rows of its own from the design reviews. Their figures come from the same run.
@@ -277,21 +277,21 @@ The project holds rows of its own from the design reviews. Their figures come fr
      - View
    * - div_en_shift, shift when DIV_EN falls
      - at most 0.5 MHz
-     - 0.040
-     - 0.059
-     - 0.034
+     - 0.056
+     - 0.064
+     - 0.037
      - extracted
    * - tail_headroom, lowest Vds - Vdsat
      - at least 50 mV
-     - 179.4
-     - 89.7
-     - 277.2
+     - 179.3
+     - 89.5
+     - 277.0
      - extracted
    * - loop_gain, small-signal, code 127
      - at least 2
-     - 3.056
-     - 2.923
-     - 3.217
+     - 2.988
+     - 2.852
+     - 3.146
      - extracted
    * - prescaler_low, wrong periods at 1.95 GHz
      - 0
@@ -301,9 +301,9 @@ The project holds rows of its own from the design reviews. Their figures come fr
      - schematic
    * - tail_at_div_en, tail change when DIV_EN rises
      - at most 5%
-     - 1.25
-     - 2.52
-     - 1.01
+     - 1.15
+     - 2.16
+     - 1.04
      - extracted
    * - codestep_periods, wrong DIV4 periods after the settle
      - 0
@@ -313,19 +313,43 @@ The project holds rows of its own from the design reviews. Their figures come fr
      - extracted
    * - bias_settle, EN to the frequency within 0.5 MHz of its settled value
      - at most 50 ns
-     - 10.36
-     - 12.09
-     - 8.31
+     - 9.06
+     - 11.09
+     - 10.69
      - extracted
    * - code_step_settle, code 63 to 64 to the frequency within 0.5 MHz
      - at most 40 ns
-     - 16.33
-     - 20.77
-     - 13.04
+     - 8.59
+     - 14.40
+     - 7.26
+     - extracted
+   * - span_high_bounds, code 0 at pre_layout 0 / 1
+     - at least 2.58 GHz
+     - 2.7258 / 2.6645
+     - 2.6747 / 2.6183
+     - 2.7785 / 2.7113
+     - extracted
+   * - span_low_bounds, code 127 at pre_layout 0 / 1
+     - at most 2.30 GHz
+     - 2.1909 / 2.1659
+     - 2.1202 / 2.0984
+     - 2.2670 / 2.2375
+     - extracted
+   * - device_stress, largest \|Vgs\|, \|Vgd\| or \|Vds\| of every MOS
+     - at most 1.5 V
+     - 1.259
+     - 1.197
+     - 1.364
+     - extracted
+   * - junction_forward, largest forward bias of a source or drain junction
+     - at most 0.3 V
+     - 0.056
+     - 0.082
+     - 0.037
      - extracted
    * - calibration_bank, calibration error, model fitted from ac alone
      - at most 5 MHz
-     - 2.806
+     - 3.081
      - 
      - 
      - model
@@ -343,9 +367,9 @@ The drawn core has a configuration of its own, ``signoff/paswo_core.toml``, with
      - View
    * - core_step_max, largest code step of the drawn core
      - at most 7 MHz
-     - 5.655
-     - 5.877
-     - 5.404
+     - 5.929
+     - 6.236
+     - 5.570
      - extracted by sign-off
    * - DRC, kit's KLayout deck
      - no error
@@ -360,7 +384,9 @@ The drawn core has a configuration of its own, ``signoff/paswo_core.toml``, with
      -
      - layout
 
-The rows ``device_stress`` and ``junction_forward`` hold the voltages across every MOS of the IP and of the rated mixer pair. The ``stress`` bench reads each device from the netlist it simulates and takes its terminal voltages over 24-period windows at codes 0 and 127 in both states, placed as in ``tran``. It then steps the code from 64 to 63 with DIV_EN low, which turns bit 6 off and bits 0 to 5 on, and follows every junction for 60 ns. The rows are not met yet and have no CI figures. The table gives the figures of ``signoff sim`` runs of the bench on the core of commit 3fd73bf with the mixer's common mode at 0.6 V.
+The rows ``device_stress`` and ``junction_forward`` hold the voltages across every MOS of the IP and of the rated mixer pair. The ``stress`` bench reads each device from the netlist it simulates and takes its terminal voltages over 24-period windows at codes 0 and 127 in both states, placed as in ``tran``. It then steps the code from 64 to 63 with DIV_EN low, which turns bit 6 off and bits 0 to 5 on, and follows every junction for 60 ns.
+
+An off bank unit's nodes swing about 0.4 V either side of their bias, so they are held at 2/3 VDD rather than at VDD. The rail VR comes from three identical diode-connected PMOS in series, each in an N-well of its own tied to its source, so it sits at 2/3 VDD at every corner, less the few millivolts that the gate leakage of its 10 pF MOS capacitor draws (0.718, 0.799 and 0.878 V at slow, typical and fast in a check of the cell in ngspice), and the pull-ups of the off units take their sources from it while their N-wells stay at VDD. On a hand-edited extraction with the rail at 0.7 VDD, an off node swung between about 0.47 and 1.33 V at ff, 1.32 V, -40 C, against 0.93 to 1.75 V with the nodes at VDD. The table gives the CI run's figures (extracted) with the device groups of the bench.
 
 .. list-table::
    :header-rows: 1
@@ -372,46 +398,73 @@ The rows ``device_stress`` and ``junction_forward`` hold the voltages across eve
      - fast
    * - device_stress, largest \|Vgs\|, \|Vgd\| or \|Vds\|
      - at most 1.5 V
-     - 1.595
-     - 1.383
-     - 1.792
+     - 1.259
+     - 1.197
+     - 1.364
    * - junction_forward, largest forward bias of a source or drain junction
      - at most 0.3 V
-     - 0.395
-     - 0.304
-     - 0.473
-   * - largest voltage across the mixer pair
+     - 0.056
+     - 0.082
+     - 0.037
+   * - pair
      -
-     - 1.283
-     - 1.049
-     - 1.516
-   * - largest forward bias in the 5 ns after the code step
+     - 1.259
+     - 1.197
+     - 1.325
+   * - bank switches, and their bias devices
      -
-     - 0.390
-     - 0.365
-     - 0.432
-   * - time until no junction is forward biased by more than 0.3 V after the code step
+     - 1.234
+     - 1.120
+     - 1.341
+   * - tail, reference and enable inverters
      -
-     - 1.23 ns
-     - 1.23 ns
-     - more than 60 ns
+     - 1.201
+     - 1.081
+     - 1.321
+   * - buffer
+     -
+     - 1.200
+     - 1.080
+     - 1.320
+   * - prescaler and converter
+     -
+     - 1.250
+     - 1.161
+     - 1.356
+   * - mixer pair, common mode 0.7 V
+     -
+     - 1.163
+     - 0.963
+     - 1.364
+   * - largest forward bias in the 5 ns after bit 6 turns off
+     -
+     - 0.356
+     - 0.329
+     - 0.297
+   * - time for which a junction stays forward biased by more than 0.3 V after that step
+     -
+     - 7.7 ns
+     - 44.8 ns
+     - 0
    * - tank common mode and highest tank voltage, code 0, use state
      -
-     - 1.195, 1.883
-     - 1.075, 1.650
-     - 1.315, 2.116
+     - 1.195, 1.864
+     - 1.075, 1.664
+     - 1.315, 2.065
 
-The largest voltage is drain to source of a bank pull-down of bit 4 at code 0, whose unit node swings about VDD while the pull-down's gate and source sit at 0 V, and the largest forward bias is on the drain of that unit's pull-up PMOS, whose N-well is at VDD. After the code step the forward bias peaks on the pull-ups of bits 0 and 1 as those bits turn on, and at fast the junctions of the off units stay above 0.3 V on every tank peak after it, as in the steady states. The mixer pair sees the tank's peak less its common mode, so at fast it exceeds 1.5 V by 16 mV.
+The largest voltage is drain to source of the pair at typical and slow, and gate to source of the mixer pair at fast, where the tank peaks at 2.065 V. Across a bank switch the largest voltage is that of an on switch's gate, and the largest steady forward bias is 82 mV on a converter drain at slow. At the five crossings of the ranges the largest voltage lies between 1.213 and 1.364 V and the largest forward bias between 0.039 and 0.085 V, and the tank peaks at 1.999 V at ff, 1.32 V, -40 C (``make crossings`` on commit d995bf6).
+
+When bit 6 turns off, its unit nodes leave 0 V with the tank swinging across them, so the switch's drain junctions are forward biased on the troughs until the pull-ups have charged the nodes towards VR. The forward bias peaks at 0.30 to 0.36 V, and it stays above 0.3 V for 7.7 ns at typical and 44.8 ns at slow, where the pull-ups have the least gate drive (up to 0.352 V and 27.0 ns at the crossings). The rows bound the steady states only, and this transient recurs at each code step of a search.
 
 5. Tuning
 =========
 
-The tuning curve is the tank's impedance peak with the core biased, on the extracted core with its real loads (``ac`` bench, 128 codes). Frequency falls monotonically with code at every corner, and the largest step sits at code 0 of the fast corner, where a uniform unit step is largest.
+The tuning curve is the tank's impedance peak with the core biased, on the extracted core with its real loads (``ac`` bench, 128 codes). Frequency falls monotonically with code at every corner, and the largest step sits at code 5 to 6 of the slow corner.
 
 .. image:: tuning.png
    :alt: Frequency and code step against code at the three corners
 
-The table gives the impedance-peak frequencies of the ``ac`` bench and the transient frequencies of the ``tran`` bench at the ends of the range, from the CI run (extracted). The transient is read in 24-period windows once the tank has settled, with nothing of the bench left on the tank, and each window is corrected for the phase that trapezoidal integration loses at every step (the correction is about 0.08%, and a run at a quarter of the step agreed within 0.002% at typical, once, outside CI, on a hand-edited extraction of the new tail before it was drawn). The transient lies up to 0.9% above the small-signal peak, most at code 127 of the slow corner and least at fast, where code 0 lies 0.06% below it. With the bench's own errors removed, that difference is the core's operation at full swing against its small-signal bias point.
+The table gives the impedance-peak frequencies of the ``ac`` bench and the transient frequencies of the ``tran`` bench at the ends of the range, from the CI run (extracted). The transient is read in 24-period windows once the tank has settled, with nothing of the bench left on the tank, and each window is corrected for the phase that trapezoidal integration loses at every step (the correction is about 0.08%, and a run at a quarter of the step agreed within 0.002% at typical, once, outside CI, on a hand-edited extraction of the new tail before it was drawn). The transient lies up to 0.9% above the small-signal peak, most at code 127 of the slow corner and least at fast, where code 0 lies 0.18% below it. With the bench's own errors removed, that difference is the core's operation at full swing against its small-signal bias point.
 
 .. list-table::
    :header-rows: 1
@@ -424,35 +477,63 @@ The table gives the impedance-peak frequencies of the ``ac`` bench and the trans
      - Largest step (MHz)
      - Smallest step (MHz)
    * - tt
-     - 2.6689
-     - 2.1899
-     - 2.6767
-     - 2.2022
-     - 5.654
-     - 1.692
+     - 2.7208
+     - 2.1782
+     - 2.7258
+     - 2.1909
+     - 5.928
+     - 3.067
    * - slow
-     - 2.6068
-     - 2.1123
-     - 2.6210
-     - 2.1312
-     - 5.876
-     - 1.890
+     - 2.6619
+     - 2.1012
+     - 2.6747
+     - 2.1202
+     - 6.234
+     - 3.130
    * - fast
-     - 2.7355
-     - 2.2761
-     - 2.7338
-     - 2.2788
-     - 5.403
-     - 1.463
+     - 2.7835
+     - 2.2634
+     - 2.7785
+     - 2.2670
+     - 5.569
+     - 2.993
 
-Under mismatch (10 samples at typical, extracted) the largest step lies between 5.565 and 5.750 MHz and the smallest between 1.451 and 1.907 MHz, so every code stays monotonic.
+Under mismatch (10 samples at typical, extracted) the largest step lies between 5.907 and 5.996 MHz and the smallest between 3.042 and 3.088 MHz, so every code stays monotonic. With 30 samples at slow and at fast the largest step reaches 6.278 and 5.706 MHz and the smallest falls to 3.105 and 2.968 MHz, with no failed run (``make mismatch`` on commit 91760e0, tabled in *PASWO code steps under mismatch*).
+
+The plates of each bit have a length of their own, because the wiring of the centre rows made the units of bits 1, 2 and 5 about 1% light and those of bits 3 and 4 about 1.2% heavy. The largest step then sat 10 to 13% above the code-0 step, and the step from code 95 to 96 was half a step. With the lengths of section 10 the per-unit weights lie within 0.45% of bit 6's (least-squares fit of 1/f^2 over the 128 peaks), and the largest step, at code 5 to 6, lies 2.1 to 3.1% above the code-0 step.
+
+Magic extracts metal-to-poly coupling but no contact sidewalls, while the kit's ``pre_layout=1`` adds its full estimate of gate-to-contact and fringe capacitance, so the extraction's truth lies between the two bounds. Every extracted MOS takes the bound from the parameter ``prelayout``, and the rows ``span_high_bounds`` and ``span_low_bounds`` run ``tran`` at both. The table gives code 0 and code 127 at both bounds from the CI run, and the worst crossings from ``make crossings`` on commit d995bf6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0, pre_layout 0 / 1 (GHz)
+     - Code 127, pre_layout 0 / 1 (GHz)
+   * - tt
+     - 2.7258 / 2.6645
+     - 2.1909 / 2.1659
+   * - slow
+     - 2.6747 / 2.6183
+     - 2.1202 / 2.0984
+   * - fast
+     - 2.7785 / 2.7113
+     - 2.2670 / 2.2375
+   * - ff, 1.32 V, 85 C, wcs
+     - 2.6612 / 2.6009
+     - 2.1074 / 2.0841
+   * - ss, 1.08 V, -40 C, bcs
+     - 2.7967 / 2.7337
+     - 2.2837 / 2.2566
+
+Code 0 at ``pre_layout=1`` lies 0.81% above 2.58 GHz at ff, 1.32 V, 85 C, wcs, and code 127 at ``pre_layout=0`` lies 0.71% under 2.30 GHz at ss, 1.08 V, -40 C, bcs.
 
 6. Start-up, settling, swing, current and phase noise
 =====================================================
 
-Start-up is measured from the rising edge of EN with a 1 mV differential imbalance applied at that edge, to 90% of the final differential amplitude. The ``startup`` bench gives 13.16 ns at slow, 1.08 V and -40 C (extracted), against a limit of 200 ns, and 7.63 ns at code 0. Before the tail was redrawn the same start took 59.55 ns, most of it spent while the tail current came up through its transmission gate. With the current present within a nanosecond of EN, the amplitude grows from 1 mV with a time constant under 1 ns at a loop gain near 3. The logic's 200 ns start-up wait therefore covers the slowest start with a wide margin.
+Start-up is measured from the rising edge of EN with a 1 mV differential imbalance applied at that edge, to 90% of the final differential amplitude. The ``startup`` bench gives 13.68 ns at slow, 1.08 V and -40 C (extracted), against a limit of 200 ns, and 7.47 ns at code 0. Before the tail was redrawn the same start took 59.55 ns, most of it spent while the tail current came up through its transmission gate. With the current present within a nanosecond of EN, the amplitude grows from 1 mV with a time constant under 1 ns at a loop gain near 3. The logic's 200 ns start-up wait therefore covers the slowest start with a wide margin.
 
-The tail mirrors of the core and the buffer keep their gates on the IREF diode while EN is low, and EN closes a switch in each tail's source, so the bias is in place when the tank starts. The ``settle`` bench starts the tank from the same 1 mV at code 0 with DIV_EN high and reads its frequency in 20-period windows. The settling time runs from EN at VDD/2 until every later window lies within 0.5 MHz of the window 300 ns after EN (row ``bias_settle``, at most 50 ns, a quarter of the logic's start-up wait). The same bench steps the code from 63 to 64, the step of the most units, and times the frequency from the code at the pins to 0.5 MHz of its value 100 ns later (row ``code_step_settle``, at most 40 ns). It also gives the time at which the buffer's tail current, averaged over each tank period, stays within 1% of its value at 300 ns. The table gives the CI run's figures (extracted), and at the five crossings of the ranges (slow and fast process against the other supply, temperature and passives) the figures lie between 7.95 and 12.85 ns for the frequency, 7.3 and 9.6 ns for the buffer tail, and 10.3 and 29.6 ns for the code step (``make crossings`` on commit 9115df4).
+The tail mirrors of the core and the buffer keep their gates on the IREF diode while EN is low, and EN closes a switch in each tail's source, so the bias is in place when the tank starts. The ``settle`` bench starts the tank from the same 1 mV at code 0 with DIV_EN high and reads its frequency in 20-period windows. The settling time runs from EN at VDD/2 until every later window lies within 0.5 MHz of the window 300 ns after EN (row ``bias_settle``, at most 50 ns, a quarter of the logic's start-up wait). The same bench steps the code from 63 to 64, the step of the most units, and times the frequency from the code at the pins to 0.5 MHz of its value 100 ns later (row ``code_step_settle``, at most 40 ns). It also gives the time at which the buffer's tail current, averaged over each tank period, stays within 1% of its value at 300 ns. The table gives the CI run's figures (extracted), and at the five crossings of the ranges (slow and fast process against the other supply, temperature and passives) the figures lie between 8.80 and 11.46 ns for the frequency, 7.19 and 9.40 ns for the buffer tail, and 6.87 and 14.81 ns for the code step (``make crossings`` on commit d995bf6).
 
 .. list-table::
    :header-rows: 1
@@ -463,20 +544,20 @@ The tail mirrors of the core and the buffer keep their gates on the IREF diode w
      - Buffer tail settled (ns)
      - Code 63 to 64 settled (ns)
    * - tt
-     - 10.36
-     - -0.016
-     - 6.43
-     - 16.33
+     - 9.06
+     - +0.023
+     - 6.67
+     - 8.59
    * - slow
-     - 12.09
-     - -0.071
-     - 8.08
-     - 20.77
+     - 11.09
+     - -0.026
+     - 7.91
+     - 14.40
    * - fast
-     - 8.31
-     - -0.011
-     - 9.23
-     - 13.04
+     - 10.69
+     - +0.176
+     - 8.71
+     - 7.26
 
 The picture shows the frequency against time after EN at the three corners of the CI run. Before the tail was redrawn the slow corner read 20 MHz high 30 ns after EN and settled only after about 250 ns, because each tail gate reached the IREF diode through a transmission gate with almost no gate drive when slow and cold (design review, section 6, W11). A tank cycled per packet is now usable at its calibrated frequency a few tens of nanoseconds after EN rises.
 
@@ -496,30 +577,30 @@ The swing and the supply current at each code come from the ``tran`` bench of th
      - Current, code 64 (mA)
      - Current, code 127 (mA)
    * - tt
-     - 474.2
-     - 462.8
+     - 469.2
+     - 461.8
      - 471.7
      - 9.66
      - 9.69
      - 9.69
    * - slow
-     - 455.0
-     - 478.0
-     - 488.0
-     - 8.54
-     - 8.56
+     - 456.2
+     - 476.9
+     - 486.4
      - 8.53
+     - 8.56
+     - 8.52
    * - fast
-     - 479.2
-     - 456.5
-     - 450.3
-     - 10.63
-     - 10.67
+     - 470.8
+     - 453.5
+     - 449.5
+     - 10.65
      - 10.68
+     - 10.69
 
-The current limit of 11 mA applies at typical. At fast, 1.32 V and 85 C the same circuits draw 10.68 mA.
+The current limit of 11 mA applies at typical. At fast, 1.32 V and 85 C the same circuits draw 10.69 mA.
 
-The phase noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The ``noise`` bench takes the tank's noise current density from ``.noise`` of the core and coil and converts it with the linear tank model L(df) = i_n^2 Rp^2 (f0 / (2 Q df))^2 / Vpeak^2, with Vpeak from the transient swing. It gives -124.8, -125.6 and -124.2 dBc/Hz at 1 MHz offset at typical, slow and fast, against the stretch target of -110 dBc/Hz. The estimate leaves out the noise that the pair's switching folds onto the carrier, so it is a bound from below on the phase noise, not a prediction of it.
+The phase noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The ``noise`` bench takes the tank's noise current density from ``.noise`` of the core and coil and converts it with the linear tank model L(df) = i_n^2 Rp^2 (f0 / (2 Q df))^2 / Vpeak^2, with Vpeak from the transient swing. It gives -124.6, -125.5 and -123.9 dBc/Hz at 1 MHz offset at typical, slow and fast, against the stretch target of -110 dBc/Hz. The estimate leaves out the noise that the pair's switching folds onto the carrier, so it is a bound from below on the phase noise, not a prediction of it.
 
 7. Calibration
 ==============
@@ -546,25 +627,25 @@ The fitted parameters of the calibration state are below, from the ``model`` ben
      - d(127)
      - Bank fit
    * - tt
-     - 1776.7
-     - 6.800
-     - -0.212%
-     - -0.518%
-     - 0.039%
+     - 1709.2
+     - 7.554
+     - -0.114%
+     - -0.551%
+     - 0.047%
    * - slow
-     - 1862.1
-     - 7.684
-     - -0.369%
-     - -0.882%
-     - 0.044%
+     - 1785.5
+     - 8.518
+     - -0.316%
+     - -0.895%
+     - 0.055%
    * - fast
-     - 1691.4
-     - 5.928
-     - 0.051%
-     - -0.071%
-     - 0.035%
+     - 1633.3
+     - 6.601
+     - 0.172%
+     - -0.123%
+     - 0.042%
 
-The comparison with transient frequency in the use state gives the table below. The calibration state agrees as closely, and the largest difference of either state is the row ``model_agreement`` (0.079%, 0.128% and 0.062% at typical, slow and fast). A negative d means that the transient lies above the impedance peak. The line through codes 16 and 112 misses code 0 at slow by 0.13%, within the row, so the model keeps its linear d(code).
+The comparison with transient frequency in the use state gives the table below. The calibration state agrees as closely, and the largest difference of either state is the row ``model_agreement`` (0.070%, 0.112% and 0.049% at typical, slow and fast). A negative d means that the transient lies above the impedance peak. The line through codes 16 and 112 misses code 0 at slow by 0.11%, within the row, so the model keeps its linear d(code).
 
 .. list-table::
    :header-rows: 1
@@ -575,20 +656,20 @@ The comparison with transient frequency in the use state gives the table below. 
      - Code 127, transient / model (GHz)
      - Largest difference
    * - tt
-     - 2.67667 / 2.67560
-     - 2.40011 / 2.40202
-     - 2.20218 / 2.20181
-     - 0.079% (code 64)
+     - 2.72585 / 2.72519
+     - 2.40998 / 2.41168
+     - 2.19090 / 2.19076
+     - 0.070% (code 64)
    * - slow
-     - 2.62095 / 2.61760
-     - 2.33320 / 2.33452
-     - 2.13116 / 2.13148
-     - 0.128% (code 0)
+     - 2.67471 / 2.67171
+     - 2.34413 / 2.34554
+     - 2.12020 / 2.12069
+     - 0.112% (code 0)
    * - fast
-     - 2.73378 / 2.73507
-     - 2.47219 / 2.47371
-     - 2.27883 / 2.27821
-     - 0.062% (code 64)
+     - 2.77853 / 2.77989
+     - 2.48080 / 2.48186
+     - 2.26696 / 2.26672
+     - 0.049% (code 0)
 
 The calibration row runs paswo_cal against the model with the 640-cycle window. The targets lie every 1 MHz from the use-state frequency at code 0 down to that at code 127 of the corner, and on every 2 MHz channel from 2402 to 2480 MHz. The search counts the calibration-state frequency, and the error is the distance of the use-state frequency at the chosen code from the target.
 
@@ -605,30 +686,30 @@ The calibration row runs paswo_cal against the model with the 640-cycle window. 
      - At target (MHz)
      - Code chosen
    * - tt
-     - 514
-     - 2675 to 2202
-     - 2.757
-     - 2600
-     - 15
+     - 575
+     - 2725 to 2191
+     - 2.934
+     - 2676
+     - 8
    * - slow
-     - 526
-     - 2617 to 2132
-     - 2.718
-     - 2589
-     - 5
+     - 591
+     - 2671 to 2121
+     - 3.089
+     - 2644
+     - 4
    * - fast
-     - 497
-     - 2735 to 2279
-     - 2.621
-     - 2700
-     - 7
+     - 553
+     - 2779 to 2267
+     - 2.890
+     - 2777
+     - 0
 
 The error stays under half the largest step plus one count. The DIV_EN shift moves the use state by less than 0.1 MHz from the counted state, because only the buffer's gate-drain capacitance carries the divider's state to the tank.
 
 8. Drift between events
 =======================
 
-Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (the two ``signoff sim`` runs of ``make drift`` on commit 31b5510, whose circuits and layout are those of the CI run and whose ``tran`` bench differs from it only by the 1 Tohm node shunt of failure record F50, extracted core). Each sensitivity is the change between the two ends of its range divided by the range.
+Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (the ``signoff sim`` runs of ``make drift`` on commit 46db78e, the commit of the CI run, extracted core). Each sensitivity is the change between the two ends of its range divided by the range.
 
 .. list-table::
    :header-rows: 1
@@ -641,30 +722,30 @@ Between events the oscillator runs open-loop, so a change of temperature or supp
      - f at 1.32 V (GHz)
      - Supply (MHz/V)
    * - 0
-     - 2.67716
-     - 2.67543
-     - -13.8 (-5.2 ppm/K)
-     - 2.67673
-     - 2.67683
-     - +0.4
+     - 2.72656
+     - 2.72445
+     - -17.0 (-6.2 ppm/K)
+     - 2.72648
+     - 2.72546
+     - -4.3
    * - 64
-     - 2.40178
-     - 2.39862
-     - -25.3 (-10.5 ppm/K)
-     - 2.40045
-     - 2.39988
-     - -2.4
+     - 2.41200
+     - 2.40857
+     - -27.4 (-11.4 ppm/K)
+     - 2.41076
+     - 2.40975
+     - -4.2
    * - 127
-     - 2.20405
-     - 2.20049
-     - -28.4 (-12.9 ppm/K)
-     - 2.20303
-     - 2.20149
-     - -6.4
+     - 2.19275
+     - 2.18925
+     - -28.0 (-12.8 ppm/K)
+     - 2.19190
+     - 2.19009
+     - -7.6
 
-The frequencies are those of the use state. The lumped coil of the benches has no temperature coefficient, so these figures hold the drift of the transistors and the cap_cmim bank only, and a drawn coil adds its own. The earlier figures of this section (up to -22.1 kHz/K and -11.8 MHz/V, commit 77104c2) were read from transients with the 40 fF kick on the EN pin, the tail bias of the transmission gates and no integrator correction. Which of these moved the supply figure at code 0 from -11.8 to +0.4 MHz/V was not separated.
+The frequencies are those of the use state. The lumped coil of the benches has no temperature coefficient, so these figures hold the drift of the transistors and the cap_cmim bank only, and a drawn coil adds its own. Before the bank's off-state nodes moved from VDD to the rail at 2/3 VDD, the same runs gave -28.4 kHz/K and -6.4 MHz/V at code 127 and +0.4 MHz/V at code 0 (commit 31b5510). The rail follows the supply, and its share of the change at code 0 was not separated from that of the wider bank.
 
-The calibration leaves at most 2.76 MHz of error at typical (model). With the 5 MHz limit, the remaining budget sets how far temperature or supply may move before a new event is needed, as the table shows for the worst code.
+The calibration leaves at most 2.93 MHz of error at typical (model). With the 5 MHz limit, the remaining budget sets how far temperature or supply may move before a new event is needed, as the table shows for the worst code.
 
 .. list-table::
    :header-rows: 1
@@ -673,11 +754,11 @@ The calibration leaves at most 2.76 MHz of error at typical (model). With the 5 
      - Worst sensitivity
      - Change that uses the remaining budget
    * - temperature
-     - -28.4 kHz/K (code 127)
-     - 79 K
+     - -28.0 kHz/K (code 127)
+     - 74 K
    * - supply
-     - -6.4 MHz/V (code 127)
-     - 350 mV
+     - -7.6 MHz/V (code 127)
+     - 273 mV
 
 With a regulated supply, as in the published receiver, the supply term is small, so temperature sets the recalibration interval. The logic costs one event of 129.0 us for each recalibration.
 
@@ -712,7 +793,7 @@ The published receiver (doctoral dissertation on reconfigurable wake-up receiver
 10. Layout
 ==========
 
-The oscillator core (pair, tail mirror, bank and fixed capacitors) is drawn by ``layout/osc_core.tcl`` in Magic. The pair is common-centroid with dummies, the tail mirror is interdigitated about its reference diode with a row of tail switches below it, whose replica finger sits under the diode, and the bank is an 8 x 16 array of identical units with each bit spread symmetrically about the centre and a ring of dummy units. The cell measures 316.9 x 178.8 um. Its DRC with the kit's KLayout deck has no error and its LVS matches the schematic in the CI run.
+The oscillator core (pair, tail mirror, bank and fixed capacitors) is drawn by ``layout/osc_core.tcl`` in Magic. The pair is common-centroid with dummies, the tail mirror is interdigitated about its reference diode with a row of tail switches below it, whose replica finger sits under the diode, and the bank is an 8 x 16 array of units with each bit spread symmetrically about the centre and a ring of dummy units. The plates of each bit have a length of their own (4.105, 4.14, 4.13, 4.075, 4.07, 4.13 and 4.11 um for bits 0 to 6, all 3.52 um wide), which evens out the wiring that each bit's units carry, and every row takes the height of its tallest slot. The rail cell of the off-state unit nodes sits left of the bank's supply trunks, with its three diodes in N-wells of their own and its 10 pF MOS capacitor. Every dummy is tied to VSS, and the extraction stops on any net that is no port and touches only capacitors, gates and shorted dummies. The cell measures 316.9 x 181.6 um. Its DRC with the kit's KLayout deck has no error and its LVS matches the schematic in the CI run.
 
 .. image:: osc_core_layout.png
    :alt: Layout of osc_core
@@ -760,9 +841,11 @@ Each leaf cell is an xschem schematic, drawn by ``make schematic-png``. The leve
    * - osc_tail
      - reference diode and tail mirror (5.5 mA) with a switch in the tail's source, the switch's replica in the diode's source, the switch driver and the tail capacitor
    * - bank_unit
-     - one bank unit: two cap_cmim plates and their NMOS switch
+     - one bank unit: two cap_cmim plates, whose length ``cap_l`` is set for each bit, and their NMOS switch
    * - bank_bias
-     - DC paths for the unit nodes, on and off
+     - DC paths for the unit nodes: to VSS while the bit is on, to the rail VR through a PMOS whose N-well stays at VDD while it is off
+   * - bank_rail
+     - VR at 2/3 VDD from three identical diode-connected PMOS in series, each in an N-well of its own, and a 10 pF MOS capacitor
    * - cml_buffer
      - capacitive divider to a lower common mode, differential pair, rppd loads, tail mirror switched in its source
    * - cml_latch, cml_latch_low
@@ -778,6 +861,8 @@ Each leaf cell is an xschem schematic, drawn by ``make schematic-png``. The leve
    :alt: bank_unit
 .. image:: schematics/bank_bias.png
    :alt: bank_bias
+.. image:: schematics/bank_rail.png
+   :alt: bank_rail
 .. image:: schematics/cml_buffer.png
    :alt: cml_buffer
 .. image:: schematics/cml_latch.png
@@ -790,10 +875,10 @@ Each leaf cell is an xschem schematic, drawn by ``make schematic-png``. The leve
 12. Open items
 ==============
 
-Every row of the specification is met in the CI run. The items below are not covered, and the open list ``signoff/pending`` holds the first two.
+Every row of the specification and of the project is met in the CI run, and the open list ``signoff/pending`` holds no item. The items below are not covered.
 
-- The bank's off-state switches and bias devices see more than the kit's 1.5 V for sg13_lv at code 0, and the bias pull-up drains are forward biased on every tank peak, so the rows ``device_stress`` and ``junction_forward`` are not met (section 4). The mixer pair sees 1.516 V at fast with its common mode at 0.6 V.
-- The band is met with the extraction's devices at ``pre_layout=0``, which drops the kit's estimate of gate-to-contact and fringe capacitance that Magic does not extract. With ``pre_layout=1`` code 0 gave 2.5544 GHz at slow (``ac``, before the tail was redrawn), under the 2.58 GHz row, so the band is not yet shown at both bounds. At ``pre_layout=0`` the crossing ss, 1.08 V, -40 C with passives bcs reads 2.29526 GHz at code 127, 0.2% inside the 2.30 GHz row (``make crossings`` on commit 9115df4).
+- The band is held at both bounds of the extraction's parasitics (section 5), because Magic extracts no contact sidewalls and no field solver is on this machine. Where the truth lies between the two bounds is not known.
+- The ``ac`` fixture needs its gmin ramp of 10 steps for every operating point to converge at -40 C. With 5 or 20 steps some codes at slow failed and fell to a transient operating point that never ended, and the cause was not established (failure record F64).
 - The buffer, prescaler and converter are simulated from their schematics with estimated wire loads, because they are not drawn. Antenna and density rules were not run on the drawn core, and the current density of its VSS port and trunk (Metal2, 1 um wide, which carries the tail's 5.5 mA next to the port) was not checked against the kit's electromigration rules.
 - The drift figures of section 8 were run at typical process only, and the coil in every bench is a lumped model without temperature coefficient.
 - The flow times the logic at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, which are the ones the kit has, with one nominal parasitic extraction for both.

@@ -170,7 +170,7 @@ The model, the logic bench and the flow were checked while they were built, by r
 5. Review of the drawn core and the model
 =========================================
 
-The drawn core, the model, the logic bench and the flow were reviewed after they landed, by reading the netlists, the layout script, the extraction and the benches and by running the project's benches unchanged or with one parameter moved. The table gives each case with its severity, its fix and what covers it. Eight of the ten cases are repaired below. The other two change the core and its extraction, and they stand on the open list (``signoff/pending``) until the core is redrawn. No limit of the specification was eased.
+The drawn core, the model, the logic bench and the flow were reviewed after they landed, by reading the netlists, the layout script, the extraction and the benches and by running the project's benches unchanged or with one parameter moved. The table gives each case with its severity, its fix and what covers it. Every case is repaired. W1 and W2 took a redesign of the bank's off state and a redrawn core, whose own review is in section 7. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -184,18 +184,18 @@ The drawn core, the model, the logic bench and the flow were reviewed after they
    * - W1
      - At code 0 the off-state bank nodes swing to 1.74 V while the off switch gates and the bias devices sit at 0 V. A check over every MOS gave up to 1.60, 1.78 and 1.76 V across a bank switch at typical, fast and ff with -40 C, against the kit's 1.5 V for sg13_lv, and up to 0.46 V of forward bias on the bias pull-up drains.
      - serious
-     - Not repaired yet. The bank's off state is to be redesigned and a stress bench added.
-     - Open item ``device_stress``.
+     - Repaired. The pull-ups take their sources from a rail at 2/3 VDD (``bank_rail``: three identical diode-connected PMOS, each in an N-well of its own, and a 10 pF MOS capacitor), while their N-wells stay at VDD, and their length is 0.5 um so that an off node follows a code step. On a hand-edited extraction with the rail at 0.7 VDD an off node swung between about 0.47 and 1.33 V at ff, 1.32 V, -40 C. The LOP/LON port is rated with the mixer's common mode at 0.7 V (failure records F51 to F54).
+     - Rows ``device_stress`` (at most 1.5 V) and ``junction_forward`` (at most 0.3 V) on the ``stress`` bench, which reads every MOS of the IP and the rated mixer pair from the netlist it simulates: 1.259, 1.197 and 1.364 V and 0.056, 0.082 and 0.037 V at typical, slow and fast in the CI run of commit 46db78e, and 1.2131 to 1.3635 V and 0.0394 to 0.0848 V at the five crossings (``make crossings`` on commit d995bf6).
    * - W2
      - With the kit's ``pre_layout=1`` estimate on the same extraction, code 0 gives 2.5544 GHz (``ac``, slow) and 2.5439 GHz (``tran``, ff, 1.32 V, 85 C, wcs), under the 2.58 GHz row.
      - serious
-     - Not repaired yet. The band is to be held at both parasitic bounds by project rows.
-     - Open item ``span_both_bounds``.
+     - Repaired. Every extracted MOS takes ``pre_layout`` from the parameter ``prelayout``, and ``tran`` runs at 0 and at 1 for two project rows. The uneven carries were removed first with a plate length for each bit (F55). The plates were then lengthened by about 7% and the fixed plates shrunk from 14.5 to 13.7 um, and the shorter pull-ups of W1 lower an off unit's capacitance as well.
+     - Rows ``span_high_bounds`` and ``span_low_bounds`` (code 0 at ``pre_layout=1`` 2.6645, 2.6183 and 2.7113 GHz and code 127 at ``pre_layout=0`` 2.1909, 2.1202 and 2.2670 GHz at typical, slow and fast in the CI run of commit 46db78e). At the five crossings (``make crossings`` on commit d995bf6) code 0 at ``pre_layout=1`` reads 2.6009 GHz at ff, 1.32 V, 85 C, wcs, 0.81% above 2.58 GHz, and code 127 at ``pre_layout=0`` reads 2.2837 GHz at ss, 1.08 V, -40 C, bcs, 0.71% under 2.30 GHz. The largest step under 30 mismatch samples is 6.278 MHz at slow (*PASWO code steps under mismatch*, ``make mismatch`` on commit 91760e0).
    * - W3
      - The pair's lower dummy row floats in the extraction. ``ac`` at slow under mismatch sample 13 stops on a singular matrix at that node.
      - serious
      - Repaired. The tie from each tap row of the pair now runs into its dummy row's Metal1 sheet, and every dummy of the core is on VSS. The extraction stops on a net that is no port and touches only capacitors, gates and shorted dummies (``tools/check_floating_nets.py``).
-     - The check at the end of ``make layout``, which refused the old extraction at ``pair_0/pair-1.G``, and ``tests/test_floating_nets.py``. ``ac`` at slow ran every one of mismatch samples 1 to 13 on the redrawn core.
+     - The check at the end of ``make layout``, which refused the old extraction at ``pair_0/pair-1.G``, and ``tests/test_floating_nets.py``. ``ac`` at slow ran every one of mismatch samples 1 to 13 on the core with the tied dummies, and ``make mismatch`` on commit 91760e0 ran all 30 samples at slow and at fast on the core of W1 and W2 with no failed run.
    * - W4
      - The model bench fitted and judged slow and fast at 1.2 V, because the deck's own supply came after the corner's header.
      - serious for the figures
@@ -256,3 +256,44 @@ The landing that repaired W4, W5, W7, W8 and W10 was rerun from a clean clone, a
      - serious for the figures
      - The model is fitted and judged on transients that carry none of the three errors.
      - Row ``model_agreement`` (0.079%, 0.128% and 0.062% at typical, slow and fast in the CI run of commit 72c46f6).
+
+7. Review of the planned core change
+====================================
+
+The order that repaired W1 to W3 was read before the work by one reviewer who had no part in it, against the specification, the plan and the landed design. The table gives each of its five findings with the answer built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Code 0 at ``pre_layout=1`` at ff, 1.32 V, 85 C, wcs and code 127 at ``pre_layout=0`` at ss, 1.08 V, -40 C, bcs need a capacitance ratio of 1.258 where the core gave 1.236, and widening the bank raises the largest step about in proportion.
+     - serious
+     - The uneven carries were removed before the bank was widened (F55), and the margins were budgeted at about 0.5% at each end.
+     - The crossings of W2 (0.81% and 0.71%) and the largest step under mismatch, 6.278 MHz at slow against the 7 MHz row.
+   * - C2
+     - A raised gate low level alone leaves the pull-down at 1.74 V and the pull-up forward biased, and resistor bias to VDD alone leaves the switch at 1.74 V.
+     - serious
+     - The unit-node rail was taken, at 2/3 VDD, which holds the pull-ups on at 1.08 V and -40 C. A rail of VDD less one threshold failed there (F53), and the first rail with 2 um pull-ups failed the settling rows (F52).
+     - Rows ``device_stress`` and ``junction_forward`` (W1), and ``bias_settle`` and ``code_step_settle`` (9.06, 11.09 and 10.69 ns and 8.59, 14.40 and 7.26 ns at typical, slow and fast in the CI run of commit 46db78e).
+   * - C3
+     - A step under 2 ps at 2.79 GHz would make ``tran`` about 32 minutes and ``whole`` about 84.
+     - serious
+     - ``tran`` and the model's transient correct each window from the steps the run took, and ``whole`` and ``codestep`` count the tank's own edges, where the error cancels.
+     - ``tests/test_tank_frequency.py`` (W6).
+   * - C4
+     - The rated mixer pair on LOP/LON with its channel at 0.4 V sees 1.64 V at ff, 1.32 V, -40 C.
+     - serious
+     - The ``stress`` rows cover the mixer pair. At 0.6 V it still saw 1.516 V at fast (F54), so the port is rated with the mixer's common mode at 0.7 V.
+     - ``stress.stress_mixer_v`` (1.163, 0.963 and 1.364 V at typical, slow and fast in the CI run of commit 46db78e, the largest voltage of the fast corner).
+   * - C5
+     - A unit node falls to about -0.4 V for under 1 ns when its bit turns off, under every fix.
+     - moderate
+     - The rows bound the steady states. The ``stress`` bench steps bit 6 off (code 64 to 63) and prints the largest forward bias in the next 5 ns and how long any junction stays above 0.3 V, and the datasheet states both.
+     - ``stress.turnoff_forward_v`` and ``stress.turnoff_forward_ns`` (0.356, 0.329 and 0.297 V, lasting above 0.3 V for 7.7, 44.8 and 0 ns at typical, slow and fast in the CI run of commit 46db78e). At slow the pulse lasts far longer than the estimate of the review, because the pull-ups charge the nodes towards VR with the least gate drive there.
+

@@ -245,7 +245,7 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
    * - F51
      - At code 0 the off bank unit nodes swung to 1.74 V at ff, 1.32 V, -40 C, so the off switch and the pull-down saw up to 1.79 V against the kit's 1.5 V for sg13_lv, and the pull-up drains were forward biased by 0.47 V (``stress`` at fast, core of commit 3fd73bf).
      - The pull-up PMOS held the off nodes at VDD, the level of the tank's own common mode, while the switch gates and pull-down sources sat at 0 V and the pull-up's N-well at VDD. An off node swings about 0.43 V either side of its bias.
-     - The pull-ups take their sources from a rail at 2/3 VDD (``bank_rail``) with their N-wells still at VDD. The off nodes then swing from about 0.47 to 1.33 V at that crossing.
+     - The pull-ups take their sources from a rail at 2/3 VDD (``bank_rail``) with their N-wells still at VDD. On a hand-edited extraction with the rail at 0.7 VDD the off nodes swung from about 0.47 to 1.33 V at that crossing, and the ``stress`` rows are met at every corner and crossing.
    * - F52
      - With the pull-up sources on a rail at 0.7 VDD, the 0.15 x 2 um pull-ups let the code 63 to 64 step settle in 72 ns and the start at code 0 in 42 ns (``settle`` at slow on a hand-edited extraction), against 40 and 50 ns.
      - At 0.76 V of gate drive instead of 1.08 V the long pull-up charges an off node slowly, and its channel capacitance, which follows the node's voltage, loads the tank while the node settles.
@@ -295,6 +295,11 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
      - The test's fresh clone copies only the files that git tracks, and the new tool was not added yet.
      - The tool was added to git before the tests were run again (167 passed).
 
+   * - F64
+     - The first ``make mismatch`` on the new core hung in ``ac`` at slow under sample 10, at code 109: gmin and source stepping failed and the transient operating point ran for over 10 minutes before the run was stopped. With a ramp of 20 gmin steps the run without mismatch at slow failed at code 0 in the same way.
+     - The ac fixture skips direct Newton and ramps gmin in a few steps at each code, and on the new core some of these operating points at -40 C do not converge on that path. Why the new core is more sensitive than the old one was not established.
+     - A ramp of 10 steps. It converged at every code of all 62 runs of ``make mismatch`` and of the clean runs, and ``ac`` at slow under sample 10 took 12 s.
+
 2. Design points
 ================
 
@@ -312,4 +317,4 @@ The table gives the plan's design points that were missed once, or that no row c
      - The tail mirror gave 3.43 mA at slow instead of 4.0 mA, because its Vds (0.29 V) sat far below that of the reference diode (0.58 V) at L = 0.26 um. The 160 um pair and 5.5 mA tail give 2.47 at the ss_hot crossing and more elsewhere (``ac``, extracted core, ``make crossings``). Met, and held by the project row ``loop_gain``.
    * - D2
      - Gate and junction voltages of the pair within the kit's rating for sg13_lv devices.
-     - With the larger loop gain the tank swings 1.15 V differential peak at code 0 at slow and up to 1.35 V at ff with -40 C (``startup``, ``make crossings``), so each tank node peaks well above VDD. No bench compares the pair's Vgs and Vgd with the kit's rating, and sign-off does not check voltages across devices. It stays on the open list as ``device_stress``, which the review of the drawn core widened to the bank's off-state switches and bias devices (design review, section 5, W1).
+     - With the larger loop gain the tank swings 1.15 V differential peak at code 0 at slow and up to 1.35 V at ff with -40 C (``startup``, ``make crossings``), so each tank node peaks well above VDD. Sign-off does not check voltages across devices, so the ``stress`` bench reads every MOS of the IP and the rated mixer pair, and the rows ``device_stress`` and ``junction_forward`` hold them at every corner (design review, section 5, W1). Met since the bank's off state was redesigned (F51).
