@@ -24,9 +24,9 @@ class TableError(Exception):
     """The run cannot be tabled."""
 
 
-def load_config(path):
-    """Rows (name to limits and unit) and corner names, following includes."""
-    rows, corners, drawn, seen = {}, {}, {}, set()
+def read_config(path):
+    """Every row, corner and cell view of a configuration, following includes."""
+    specs, corners, drawn, seen = [], {}, {}, set()
 
     def visit(file):
         if file in seen:
@@ -46,11 +46,17 @@ def load_config(path):
         for cell in data.get("cell", []):
             if "layout" in cell:
                 drawn[cell["name"]] = bool(cell["layout"])
-        for spec in data.get("spec", []):
-            if not spec.get("stretch"):
-                rows[spec["name"]] = {"min": spec.get("min"), "max": spec.get("max"), "unit": spec.get("unit", "")}
+        specs.extend(data.get("spec", []))
 
     visit(path)
+    return specs, corners, drawn
+
+
+def load_config(path):
+    """Rows (name to limits and unit) and corner names, following includes."""
+    specs, corners, drawn = read_config(path)
+    rows = {spec["name"]: {"min": spec.get("min"), "max": spec.get("max"), "unit": spec.get("unit", "")}
+            for spec in specs if not spec.get("stretch")}
     return rows, corners, drawn
 
 

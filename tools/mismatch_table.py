@@ -14,8 +14,9 @@ import csv
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from crossings_table import TableError, limit_text, meets, read_config
 
 RULE    = "=" * 72
 FIGURES = ("max_step_mhz", "min_step_mhz")
@@ -24,43 +25,18 @@ TROUBLE = re.compile(r"^\s*(?:(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:).*$|"
                      r"^.*(?:singular matrix|Timestep too small|simulation\(s\) aborted).*$", re.MULTILINE)
 
 
-class TableError(Exception):
-    """The run cannot be tabled."""
-
-
 # ------------------------------------------------------------------------------
 # Configuration
 # ------------------------------------------------------------------------------
 def load_config(path):
     """Corners, cells with their views, and the limits of the sampled rows by figure."""
-    corners, drawn, limits, seen = {}, {}, {}, set()
-
-    def visit(file):
-        if file in seen:
-            return
-        seen.add(file)
-        try:
-            data = tomllib.loads(Path(file).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise TableError(f"cannot read {file}: {error}") from None
-        include = data.get("include", [])
-        for name in [include] if isinstance(include, str) else include:
-            visit(name)
-        for corner in data.get("corner", []):
-            corners[corner["name"]] = corner
-        library = data.get("library", {})
-        for cell in library.get("cells", []):
-            drawn.setdefault(cell, bool(library.get("layout")))
-        for cell in data.get("cell", []):
-            if "layout" in cell:
-                drawn[cell["name"]] = bool(cell["layout"])
-        for spec in data.get("spec", []):
-            figure = spec.get("figure", "").removeprefix("ac.")
-            if figure in FIGURES and spec.get("samples"):
-                limits[figure] = {"row": spec["name"], "min": spec.get("min"), "max": spec.get("max"),
-                                  "unit": spec.get("unit", "")}
-
-    visit(path)
+    specs, corners, drawn = read_config(path)
+    limits = {}
+    for spec in specs:
+        figure = spec.get("figure", "").removeprefix("ac.")
+        if figure in FIGURES and spec.get("samples"):
+            limits[figure] = {"row": spec["name"], "min": spec.get("min"), "max": spec.get("max"),
+                              "unit": spec.get("unit", "")}
     return corners, drawn, limits
 
 
@@ -126,19 +102,6 @@ def read_runs(run, corners, samples):
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
-def meets(value, limit):
-    return (limit["min"] is None or value >= limit["min"]) and (limit["max"] is None or value <= limit["max"])
-
-
-def limit_text(limit):
-    parts = []
-    if limit["min"] is not None:
-        parts.append(f"at least {limit['min']:g}")
-    if limit["max"] is not None:
-        parts.append(f"at most {limit['max']:g}")
-    return " and ".join(parts) + (f" {limit['unit']}" if limit["unit"] else "")
-
-
 def cell(figures, corner, sample, name, limits):
     if (corner, sample) not in figures:
         return "failed"
