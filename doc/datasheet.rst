@@ -323,13 +323,13 @@ The project holds rows of its own from the design reviews. Their figures come fr
      - 14.40
      - 7.26
      - extracted
-   * - span_high_bounds, code 0 at pre_layout 0 / 1
+   * - span_high_bounds, code 0 at pre_layout=1, after span_high's pre_layout=0
      - at least 2.58 GHz
      - 2.7258 / 2.6645
      - 2.6747 / 2.6183
      - 2.7785 / 2.7113
      - extracted
-   * - span_low_bounds, code 127 at pre_layout 0 / 1
+   * - span_low_bounds, code 127 at pre_layout=1, after span_low's pre_layout=0
      - at most 2.30 GHz
      - 2.1909 / 2.1659
      - 2.1202 / 2.0984
@@ -502,7 +502,7 @@ Under mismatch (10 samples at typical, extracted) the largest step lies between 
 
 The plates of each bit have a length of their own, because the wiring of the centre rows made the units of bits 1, 2 and 5 about 1% light and those of bits 3 and 4 about 1.2% heavy. The largest step then sat 10 to 13% above the code-0 step, and the step from code 95 to 96 was half a step. With the lengths of section 10 the per-unit weights lie within 0.45% of bit 6's (least-squares fit of 1/f^2 over the 128 peaks), and the largest step, at code 5 to 6, lies 2.1 to 3.1% above the code-0 step.
 
-Magic extracts metal-to-poly coupling but no contact sidewalls, while the kit's ``pre_layout=1`` adds its full estimate of gate-to-contact and fringe capacitance, so the extraction's truth lies between the two bounds. Every extracted MOS takes the bound from the parameter ``prelayout``, and the rows ``span_high_bounds`` and ``span_low_bounds`` run ``tran`` at both. The table gives code 0 and code 127 at both bounds from the CI run, and the worst crossings from ``make crossings`` on commit d995bf6.
+Magic extracts metal-to-poly coupling but no contact sidewalls, while the kit's ``pre_layout=1`` adds its full estimate of gate-to-contact and fringe capacitance, so the extraction's truth lies between the two bounds. Every extracted MOS takes the bound from the parameter ``prelayout``. The rows ``span_high`` and ``span_low`` hold the lower bound, at which every bench runs by default, and ``span_high_bounds`` and ``span_low_bounds`` run ``tran`` once more at ``pre_layout=1``. The table gives code 0 and code 127 at both bounds from the CI run, and the worst crossings from ``make crossings`` on commit d995bf6.
 
 .. list-table::
    :header-rows: 1

@@ -189,8 +189,8 @@ The drawn core, the model, the logic bench and the flow were reviewed after they
    * - W2
      - With the kit's ``pre_layout=1`` estimate on the same extraction, code 0 gives 2.5544 GHz (``ac``, slow) and 2.5439 GHz (``tran``, ff, 1.32 V, 85 C, wcs), under the 2.58 GHz row.
      - serious
-     - Repaired. Every extracted MOS takes ``pre_layout`` from the parameter ``prelayout``, and ``tran`` runs at 0 and at 1 for two project rows. The uneven carries were removed first with a plate length for each bit (F55). The plates were then lengthened by about 7% and the fixed plates shrunk from 14.5 to 13.7 um, and the shorter pull-ups of W1 lower an off unit's capacitance as well.
-     - Rows ``span_high_bounds`` and ``span_low_bounds`` (code 0 at ``pre_layout=1`` 2.6645, 2.6183 and 2.7113 GHz and code 127 at ``pre_layout=0`` 2.1909, 2.1202 and 2.2670 GHz at typical, slow and fast in the CI run of commit 46db78e). At the five crossings (``make crossings`` on commit d995bf6) code 0 at ``pre_layout=1`` reads 2.6009 GHz at ff, 1.32 V, 85 C, wcs, 0.81% above 2.58 GHz, and code 127 at ``pre_layout=0`` reads 2.2837 GHz at ss, 1.08 V, -40 C, bcs, 0.71% under 2.30 GHz. The largest step under 30 mismatch samples is 6.278 MHz at slow (*PASWO code steps under mismatch*, ``make mismatch`` on commit 91760e0).
+     - Repaired. Every extracted MOS takes ``pre_layout`` from the parameter ``prelayout``, and two project rows run ``tran`` at ``pre_layout=1`` beside the span rows at 0. The uneven carries were removed first with a plate length for each bit (F55). The plates were then lengthened by about 7% and the fixed plates shrunk from 14.5 to 13.7 um, and the shorter pull-ups of W1 lower an off unit's capacitance as well.
+     - Rows ``span_high_bounds`` and ``span_low_bounds`` at ``pre_layout=1`` with ``span_high`` and ``span_low`` at 0 (code 0 at ``pre_layout=1`` 2.6645, 2.6183 and 2.7113 GHz and code 127 at ``pre_layout=0`` 2.1909, 2.1202 and 2.2670 GHz at typical, slow and fast in the CI run of commit 46db78e). At the five crossings (``make crossings`` on commit d995bf6) code 0 at ``pre_layout=1`` reads 2.6009 GHz at ff, 1.32 V, 85 C, wcs, 0.81% above 2.58 GHz, and code 127 at ``pre_layout=0`` reads 2.2837 GHz at ss, 1.08 V, -40 C, bcs, 0.71% under 2.30 GHz. The largest step under 30 mismatch samples is 6.278 MHz at slow (*PASWO code steps under mismatch*, ``make mismatch`` on commit 91760e0).
    * - W3
      - The pair's lower dummy row floats in the extraction. ``ac`` at slow under mismatch sample 13 stops on a singular matrix at that node.
      - serious

@@ -60,8 +60,8 @@ The project holds rows of its own from the design reviews. Their figures come fr
 | tail_at_div_en: tail current change when DIV_EN rises with the tank running | at most 5% | 1.15 | 2.16 | 1.04 | extracted core |
 | codestep_periods: wrong DIV4 periods after the settle, code 63 to 64 and back | 0 | 0 | 0 | 0 | extracted core |
 | calibration_bank: calibration error of the model fitted from the `ac` peaks alone, at typical | at most 5 MHz | 3.081 | | | model |
-| span_high_bounds: transient frequency at code 0 with pre_layout 0 / 1 on every extracted MOS | at least 2.58 GHz | 2.7258 / 2.6645 | 2.6747 / 2.6183 | 2.7785 / 2.7113 | extracted core |
-| span_low_bounds: transient frequency at code 127 with pre_layout 0 / 1 on every extracted MOS | at most 2.30 GHz | 2.1909 / 2.1659 | 2.1202 / 2.0984 | 2.2670 / 2.2375 | extracted core |
+| span_high_bounds: transient frequency at code 0 with pre_layout=1 on every extracted MOS (pre_layout=0, from span_high, before the slash) | at least 2.58 GHz | 2.7258 / 2.6645 | 2.6747 / 2.6183 | 2.7785 / 2.7113 | extracted core |
+| span_low_bounds: transient frequency at code 127 with pre_layout=1 on every extracted MOS (pre_layout=0, from span_low, before the slash) | at most 2.30 GHz | 2.1909 / 2.1659 | 2.1202 / 2.0984 | 2.2670 / 2.2375 | extracted core |
 | device_stress: largest \|Vgs\|, \|Vgd\| or \|Vds\| of every MOS of the IP and the rated mixer pair | at most 1.5 V | 1.259 | 1.197 | 1.364 | extracted core |
 | junction_forward: largest forward bias of a MOS source or drain junction | at most 0.3 V | 0.056 | 0.082 | 0.037 | extracted core |
 
@@ -107,7 +107,7 @@ Every transient bench (`tran`, `settle`, `startup`, `codestep`, `whole`, `stress
 
 The stress bench (`benches/stress.py`) is a command bench as well. It reads every sg13_lv MOS below the IP and the mixer pair from the netlist it simulates, so it judges the extraction and, with `--schematic`, the schematic alike. It runs `benches/stress.sp` on the fixture and prints the largest voltage between two terminals of any device, the largest junction forward bias, the largest voltage of each group of devices with the device and terminals that gave it, and the forward bias after bit 6 turns off. Outside the core a device's group is its cell. Inside it the pair has its gate and one side on LOP or LON, a bank switch has both sides on bank unit nodes (the inner plates of the bank's cap_cmim), a bank bias device has one side on a unit node or its gate on a CODE pin, a device with drain, gate and source on one net is a dummy, and the rest form the tail group. The extraction's net names hold '/' and '-', which ngspice reads as operators in `let` and `meas`, so the bench saves each net with `.save v(NET)`, which takes any name, and reads the binary raw file itself. It took about 53 s at each corner in the CI run.
 
-Every MOS of the extraction takes the kit's `pre_layout` from the parameter `prelayout`, which the extraction sets to 0 and `tran` and `ac` set again in their decks, so that `signoff sim ... --at prelayout=0,1` and the rows `span_high_bounds` and `span_low_bounds` run both bounds of the extraction's parasitics. Magic extracts metal-to-poly coupling but no contact sidewalls, so the truth lies between them.
+Every MOS of the extraction takes the kit's `pre_layout` from the parameter `prelayout`, which the extraction sets to 0 and `tran` and `ac` set again in their decks, so that `signoff sim ... --at prelayout=0,1` runs both bounds of the extraction's parasitics. The rows `span_high` and `span_low` hold the lower bound, and `span_high_bounds` and `span_low_bounds` run `tran` once more at the upper bound, `prelayout=1`. Magic extracts metal-to-poly coupling but no contact sidewalls, so the truth lies between them.
 
 The benches simulate the drawn core from a Magic extraction of its own in which parallel fingers and bias devices are merged into one device with M, because Magic's netlist of single fingers holds 769 devices against about 165 in the schematic, which would have made the transient benches several times slower (an estimate from the device count, not a run). It is extracted from the same GDS that `signoff/paswo_core.toml` checks with DRC and LVS, and sign-off refuses it when it is not an extraction of the schematic (seen while the bank fault was built with the layout patched alone). The two extractions were compared once by running `ac` at typical on each, on the layout before its last retune, and gave the same figures (2.643 GHz at code 0 and 4.53 MHz for the largest step).
 
