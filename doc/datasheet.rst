@@ -38,7 +38,7 @@ The analog top level ``paswo`` has the pins below.
      - 1.08 to 1.32 V
    * - IREF
      - input
-     - 100 uA reference current into the pin; every bias is mirrored from it
+     - 100 uA reference current into the pin, from which every bias is mirrored. The figures of this datasheet hold for a source with no capacitance on the pin (section 8).
    * - EN
      - input
      - CMOS, oscillator and buffer on; low opens the switches in their tail sources, while the mirror gates stay biased from IREF
@@ -101,7 +101,7 @@ The search logic ``paswo_cal`` has the pins below. ``clk`` and ``div4`` are unre
 3. Operating modes and sequences
 ================================
 
-PASWO has three modes. In the off mode EN and DIV_EN are low, and the tail of every block is off. Only the IREF diode carries current, and the tail mirror gates of the core and the buffer stay at its voltage, so the tank's bias needs no settling when EN rises. In the calibration mode both are high and paswo_cal counts DIV4. In the use mode EN is high with DIV_EN low, so the prescaler and converter are off while the tank and buffer run at the code found.
+PASWO has three modes. In the off mode EN and DIV_EN are low, and the tail of every block is off. Only the IREF diode and the state-setting pull-downs of the four prescaler latches carry current, besides leakage. Each pull-down holds its latch off balance through a load resistor while DIV_EN is low, so that every divider starts in the same phase. The tail mirror gates of the core and the buffer stay at the diode's voltage, so the tank's bias needs no settling when EN rises. In the calibration mode both are high and paswo_cal counts DIV4. In the use mode EN is high with DIV_EN low, so the prescaler and converter are off while the tank and buffer run at the code found.
 
 A calibration event begins with a start pulse. The logic raises osc_en and div_en and waits 8 clk cycles (200 ns) for the tank to start. For each bit from 6 down to 0 it sets the bit, waits 2 clk cycles for the bank and the amplitude to settle, opens the counter for one window and compares the count with the target. A count above the target means the frequency is too high, so the bit is kept. After bit 0 the code c and c + 1 bracket the target, and one more window measures the code of the two that was not measured yet. The code whose count lies nearer the target is kept, and a tie keeps c. Targets above f(0) end at code 0 and targets below f(127) end at code 127. The target count is f_target x T_window / 8, so one count is 0.5 MHz at RF with the default window.
 
@@ -709,7 +709,7 @@ The error stays under half the largest step plus one count. The DIV_EN shift mov
 8. Drift between events
 =======================
 
-Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (the ``signoff sim`` runs of ``make drift`` on commit 46db78e, the commit of the CI run, extracted core). Each sensitivity is the change between the two ends of its range divided by the range.
+Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (the ``signoff sim`` runs of ``make drift`` on commit 46db78e, the commit of the CI run, extracted core). Each sensitivity is the change between the two ends of its range divided by the range. IREF was fed from an ideal 100 uA source with no capacitance on the pin, as in every bench of the project. The tail mirror gates sit directly on the IREF diode, and the tail node's second harmonic reaches them through the gate-drain capacitance of the 275 um tail device, so capacitance on the pin changes the ripple on the gates and with it the tail current's modulation. Capacitance on the pin raises both the temperature and the supply sensitivity. No project bench loads the pin, so the budget table below holds for an unloaded source only, and a host takes its recalibration interval from its own reference and pin load.
 
 .. list-table::
    :header-rows: 1
@@ -881,5 +881,6 @@ Every row of the specification and of the project is met in the CI run, and the 
 - The ``ac`` fixture needs its gmin ramp of 10 steps for every operating point to converge at -40 C. With 5 or 20 steps some codes at slow failed and fell to a transient operating point that never ended, and the cause was not established (failure record F64).
 - The buffer, prescaler and converter are simulated from their schematics with estimated wire loads, because they are not drawn. Antenna and density rules were not run on the drawn core, and the current density of its VSS port and trunk (Metal2, 1 um wide, which carries the tail's 5.5 mA next to the port) was not checked against the kit's electromigration rules.
 - The drift figures of section 8 were run at typical process only, and the coil in every bench is a lumped model without temperature coefficient.
+- No bench measures the supply current of the off mode.
 - The flow times the logic at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, which are the ones the kit has, with one nominal parasitic extraction for both.
 - A change of target or win_sel during an event is not tested, and the datasheet requires both to be held.

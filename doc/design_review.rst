@@ -55,7 +55,7 @@ The plan was reviewed by reading only, before any circuit existed, by reviewers 
 2. Later cases
 ==============
 
-A second reading of the plan and the specification raised the case below. It was worked by reading and checked by the shortest simulation that shows it.
+Later readings of the plan, the specification and the datasheet raised the cases below. S1 was worked by reading and checked by the shortest simulation that shows it, and S2 by the operating point of the top level in the off mode and by runs of the ``tran`` fixture with a capacitor added from IREF to VSS, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -71,6 +71,11 @@ A second reading of the plan and the specification raised the case below. It was
      - serious
      - The shift when DIV_EN falls is held to 0.5 MHz at every corner by a project row on ``tran``, so a larger shift fails sign-off whatever the model says. The model must take its use-state frequencies from transients of the whole chain with the prescaler and converter running and stopped at its fitting codes.
      - ``div_en_shift`` row on ``tran.div_en_shift_mhz``. The model's part stays on the open list until the model is built.
+   * - S2
+     - Drift sensitivities rise with capacitance on IREF, which no bench loads, and the prescaler latches' state-setting pull-downs also draw current in the off mode.
+     - moderate
+     - Datasheet sections 2, 3 and 8 state both.
+     - No bench measures either.
 
 3. Review of the first landing
 ==============================
