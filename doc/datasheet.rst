@@ -709,7 +709,7 @@ The error stays under half the largest step plus one count. The DIV_EN shift mov
 8. Drift between events
 =======================
 
-Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (the ``signoff sim`` runs of ``make drift`` on commit 46db78e, the commit of the CI run, extracted core). Each sensitivity is the change between the two ends of its range divided by the range. IREF was fed from an ideal 100 uA source with no capacitance on the pin, as in every bench of the project. The tail mirror gates sit directly on the IREF diode, and the tail node's second harmonic reaches them through the gate-drain capacitance of the 275 um tail device, so capacitance on the pin changes the ripple on the gates and with it the tail current's modulation. Capacitance on the pin raises both the temperature and the supply sensitivity. No project bench loads the pin, so the budget table below holds for an unloaded source only, and a host takes its recalibration interval from its own reference and pin load.
+Between events the oscillator runs open-loop, so a change of temperature or supply after calibration moves the frequency away from its target. The sensitivities below come from ``tran`` at typical process with only the temperature or the supply moved (the ``signoff sim`` runs of ``make drift`` on commit 46db78e, the commit of the CI run, extracted core). Each sensitivity is the change between the two ends of its range divided by the range. IREF was fed from an ideal 100 uA source with no capacitance on the pin, as in every bench of the project. The tail mirror gates sit directly on the IREF diode, and the tail node's second harmonic reaches them through the gate-drain capacitance of the 275 um tail device. Capacitance on the pin changes that ripple and with it the tail current's modulation, and it raises both the temperature and the supply sensitivity, so the budget table below holds for an unloaded source only. A host takes its recalibration interval from its own reference and pin load.
 
 .. list-table::
    :header-rows: 1
